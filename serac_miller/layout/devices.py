@@ -146,7 +146,15 @@ def mos(builder, kind, w_um, l_um, nf):
         cell.shapes(builder.layers["met1"]).insert(strip)
         sds.append(strip)
 
-    drawn = Drawn(cell, {"sd": sds, "gate": gates, "diff": kdb.Box(0, 0, length, w), "pitch": pitch})
+    pins = {
+        "sd": sds,
+        "gate": gates,
+        "diff": kdb.Box(0, 0, length, w),
+        "implant": kdb.Box(-sdm, -sdm, length + sdm, w + sdm),
+        "implant_layer": info["implant"],
+        "pitch": pitch,
+    }
+    drawn = Drawn(cell, pins)
     builder.drawn[name] = drawn
     return drawn
 

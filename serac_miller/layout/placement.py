@@ -45,20 +45,21 @@ def _unit_nets(unit):
     return sds, gates
 
 
-def shared_source_row(builder, kind, w_um, l_um, units, dummy_gate):
+def shared_source_row(builder, kind, w_um, l_um, units):
     """One diffusion: units abut on their common source, a dummy gate at each end.
 
     Every unit needs an even finger count and the same source net. The end
-    dummies have source and drain on that net, so LVS drops them.
+    dummies have gate, source and drain on that net, so LVS drops them.
     """
     source = units[0].source
-    sds = [source]
+    dummy_gate = source
+    sds = [source, source]
     gates = [dummy_gate]
     for unit in units:
         if unit.fingers % 2 or unit.source != source:
             raise ValueError("shared-source units need an even finger count and one source net")
         unit_sds, unit_gates = _unit_nets(unit)
-        sds += unit_sds
+        sds += unit_sds[1:]
         gates += unit_gates
     sds.append(source)
     gates.append(dummy_gate)
@@ -66,8 +67,11 @@ def shared_source_row(builder, kind, w_um, l_um, units, dummy_gate):
     return Row([Island(strip, sds, gates)], kind)
 
 
-def island_row(builder, kind, w_um, l_um, units, dummy_gate):
-    """Each unit on its own diffusion, for units whose sources differ; dummies at the row ends."""
+def island_row(builder, kind, w_um, l_um, units):
+    """Each unit on its own diffusion, for units whose sources differ; dummies at the row ends.
+
+    An end dummy has all its terminals on the source of its unit, so LVS drops it.
+    """
     islands = []
     x = 0
     space = dbu(rule("diff_space"))
@@ -77,10 +81,10 @@ def island_row(builder, kind, w_um, l_um, units, dummy_gate):
         sds, gates = _unit_nets(unit)
         if index == 0:
             sds = [sds[0]] + sds
-            gates = [dummy_gate] + gates
+            gates = [unit.source] + gates
         if index == len(units) - 1:
             sds = sds + [sds[-1]]
-            gates = gates + [dummy_gate]
+            gates = gates + [unit.source]
         strip = devices.mos(builder, kind, w_um, l_um, len(gates))
         islands.append(Island(strip, sds, gates, x))
         x += strip.pins["diff"].right + space
@@ -115,4 +119,14 @@ def place_row(builder, cell, row, y, flip):
             sd_pins.append((net, box.transformed(trans)))
         for net, box in zip(island.gate_nets, island.strip.pins["gate"]):
             gate_pins.append((net, box.transformed(trans)))
+
+    # islands sit closer than the implant spacing, so one implant spans the row
+    if len(row.islands) > 1:
+        first, last = row.islands[0], row.islands[-1]
+        implant = first.strip.pins["implant"]
+        layer = first.strip.pins["implant_layer"]
+        height = first.strip.pins["diff"].top
+        bottom, top = (height - implant.top, height - implant.bottom) if flip else (implant.bottom, implant.top)
+        right = last.x + last.strip.pins["implant"].right
+        builder.box(cell, layer, first.x + implant.left, y + bottom, right, y + top)
     return sd_pins, gate_pins

@@ -2,6 +2,7 @@
 
 import klayout.db as kdb
 
+from ..netlist import STAGE1_PORTS
 from ..sizing import finger_width
 from . import block, devices, placement
 from .placement import Unit
@@ -16,7 +17,6 @@ TRUNK_PITCH = dbu(0.6)
 PAIR_PORTS = ["inp", "inn", "vl", "vr", "vbp", "vdd"]
 MIRROR_PORTS = ["vl", "vr", "o1p", "o1n", "vss"]
 LOAD_PORTS = ["o1p", "o1n", "vcmfb1", "vdd"]
-STAGE1_PORTS = ["inp", "inn", "o1p", "o1n", "vbp", "vcmfb1", "vdd", "vss"]
 
 
 def pair(builder, devices_):
@@ -24,9 +24,9 @@ def pair(builder, devices_):
     per_unit = m1["fingers"] // 2
     a = Unit("inp", "vl", "tail", per_unit)
     b = Unit("inn", "vr", "tail", per_unit)
-    upper = placement.shared_source_row(builder, PFET, finger_width(m1), m1["l"], placement.abba(a, b, 2), "vdd")
+    upper = placement.shared_source_row(builder, PFET, finger_width(m1), m1["l"], placement.abba(a, b, 2))
     tail = [Unit("vbp", "tail", "vdd", 2) for _ in range(m0["fingers"] // 2)]
-    lower = placement.shared_source_row(builder, PFET, finger_width(m0), m0["l"], tail, "vdd")
+    lower = placement.shared_source_row(builder, PFET, finger_width(m0), m0["l"], tail)
     return block.build(builder, "ota3_pair", [upper, lower], "n", "vdd", PAIR_PORTS)
 
 
@@ -54,9 +54,9 @@ def mirror(builder, devices_):
         "5": Unit("vl", "x5", "vss", 2),
         "6": Unit("vr", "x6", "vss", 2),
     }
-    upper = placement.island_row(builder, NFET, finger_width(a), a["l"], [upper_units[d] for d in order], "vss")
+    upper = placement.island_row(builder, NFET, finger_width(a), a["l"], [upper_units[d] for d in order])
     lower_order = mirror_order(b["fingers"] // 2)
-    lower = placement.shared_source_row(builder, NFET, finger_width(b), b["l"], [lower_units[d] for d in lower_order], "vss")
+    lower = placement.shared_source_row(builder, NFET, finger_width(b), b["l"], [lower_units[d] for d in lower_order])
     return block.build(builder, "ota3_mirror", [upper, lower], "p", "vss", MIRROR_PORTS)
 
 
@@ -65,7 +65,7 @@ def load1(builder, devices_):
     per_unit = m7["fingers"] // 2
     a = Unit("vcmfb1", "o1p", "vdd", per_unit)
     b = Unit("vcmfb1", "o1n", "vdd", per_unit)
-    row = placement.shared_source_row(builder, PFET, finger_width(m7), m7["l"], placement.abba(a, b, 2), "vdd")
+    row = placement.shared_source_row(builder, PFET, finger_width(m7), m7["l"], placement.abba(a, b, 2))
     return block.build(builder, "ota3_load1", [row], "n", "vdd", LOAD_PORTS)
 
 
