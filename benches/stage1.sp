@@ -8,7 +8,7 @@ vload vcmfb1 0 {vdd}
 
 * tail bias: a replica of M0 as a diode, on its own supply so that vsup carries only the tail current
 vbias bsup 0 {vdd}
-ibias vbp 0 70u
+ibias vbp 0 80u
 xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=16
 
 * input: common mode vcm, differential vid
@@ -71,6 +71,16 @@ let t3 = @m.xr3b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x3)
 let t4 = @m.xr4b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x4)
 let t5 = @m.xr5b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x5)
 let t6 = @m.xr6b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x6)
+let x3 = v(xdut.x2.x3)
+let x4 = v(xdut.x2.x4)
+let x5 = v(xdut.x2.x5)
+let x6 = v(xdut.x2.x6)
+let tail = v(xdut.x1.tail)
+echo "vx3 = $&x3"
+echo "vx4 = $&x4"
+echo "vx5 = $&x5"
+echo "vx6 = $&x6"
+echo "vtail = $&tail"
 echo "triode_m3b = $&t3"
 echo "triode_m4b = $&t4"
 echo "triode_m5b = $&t5"

@@ -9,6 +9,10 @@ def write_atomic(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    # mkstemp makes the file private; give it the mode a plain open would
+    mask = os.umask(0)
+    os.umask(mask)
+    os.chmod(temporary, 0o666 & ~mask)
     try:
         with os.fdopen(handle, "wb" if isinstance(data, bytes) else "w") as stream:
             stream.write(data)

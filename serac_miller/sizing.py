@@ -9,21 +9,21 @@ MIN_PFET_L = 0.35
 MIN_NFET_FINGER_W = 0.42
 MIN_L = 0.15
 
-# devices of the input stage, with the finger multiple that their row pattern needs
+# devices of the input stage, their kind and the finger multiple that their row pattern needs
 STAGE1 = {
-    "M0": 2,
-    "M1": 4,
-    "M2": 4,
-    "M3a": 4,
-    "M4a": 4,
-    "M5a": 4,
-    "M6a": 4,
-    "M3b": 4,
-    "M4b": 4,
-    "M5b": 4,
-    "M6b": 4,
-    "M7": 4,
-    "M8": 4,
+    "M0": ("pfet_01v8_lvt", 2),
+    "M1": ("pfet_01v8_lvt", 4),
+    "M2": ("pfet_01v8_lvt", 4),
+    "M3a": ("nfet_01v8_lvt", 4),
+    "M4a": ("nfet_01v8_lvt", 4),
+    "M5a": ("nfet_01v8_lvt", 4),
+    "M6a": ("nfet_01v8_lvt", 4),
+    "M3b": ("nfet_01v8_lvt", 4),
+    "M4b": ("nfet_01v8_lvt", 4),
+    "M5b": ("nfet_01v8_lvt", 4),
+    "M6b": ("nfet_01v8_lvt", 4),
+    "M7": ("pfet_01v8_lvt", 4),
+    "M8": ("pfet_01v8_lvt", 4),
 }
 
 # devices drawn side by side in one pattern, which must be equal
@@ -49,7 +49,7 @@ def check(record):
     devices = record.get("devices")
     if not isinstance(devices, dict):
         raise SizingError("devices: missing or not an object")
-    for name, multiple in STAGE1.items():
+    for name, (expected, multiple) in STAGE1.items():
         if name not in devices:
             raise SizingError(f"devices.{name}: missing")
         device = devices[name]
@@ -58,6 +58,8 @@ def check(record):
         kind = device.get("kind")
         if kind not in KINDS:
             raise SizingError(f"devices.{name}.kind: expected one of {', '.join(KINDS)}, found {kind!r}")
+        if kind != expected:
+            raise SizingError(f"devices.{name}.kind: the input stage draws it as {expected}, found {kind}")
         for field in ("w", "l", "fingers"):
             if field not in device:
                 raise SizingError(f"devices.{name}.{field}: missing")

@@ -9,16 +9,12 @@ MARGIN = dbu(0.6)
 EXPORT_GAP = dbu(0.5)
 
 
-def _band_depth(count):
-    return router.FIRST_BUS + (count - 1) * router.BUS_PITCH + M2_BUS // 2 + dbu(0.3)
-
-
 def build(builder, name, rows, ring_kind, ring_net, exports):
     """Draws the group as cell `name`: rows[0] with gates up, rows[1] (if any) below it with gates down.
 
     ring_kind is "p" (p+ ring, nMOS group) or "n" (n+ ring in n-well, pMOS
     group); its met1 joins ring_net. Nets in exports leave on met2 at the
-    left edge. ring=False leaves the guard ring out, for deliberate test bugs.
+    left edge.
     """
     cell = builder.new_cell(name)
     wiring = router.Wiring(builder, cell)
@@ -28,7 +24,7 @@ def build(builder, name, rows, ring_kind, ring_net, exports):
     gate_edge = max(box.top for _, box in gate_pins)
     top = wiring.band(gate_pins, gate_edge, +1)
     sd_edge = min(box.bottom for _, box in sd_pins)
-    bottom = wiring.band(sd_pins, sd_edge, -1)
+    bottom = wiring.band(sd_pins, sd_edge, -1, width=router.WIDE_BUS)
     right = upper.width
 
     if len(rows) > 1:
@@ -38,26 +34,26 @@ def build(builder, name, rows, ring_kind, ring_net, exports):
         # flipped, the S/D strips face up and their top edge lies height - strip_bottom above y
         strip_bottom = min(box.bottom for box in lower.islands[0].strip.pins["sd"])
         reach = height - strip_bottom
-        y = bottom - _band_depth(len(lower_nets)) - reach
+        y = bottom - router.band_depth(len(lower_nets), router.WIDE_BUS) - reach
         sd_low, gate_low = placement.place_row(builder, cell, lower, y, True)
         edge = max(box.top for _, box in sd_low)
-        wiring.band(sd_low, edge, +1, lower_nets)
+        wiring.band(sd_low, edge, +1, lower_nets, width=router.WIDE_BUS)
         gate_edge = min(box.bottom for _, box in gate_low)
         bottom = wiring.band(gate_low, gate_edge, -1)
         right = max(right, lower.width)
 
     trunk_nets = wiring.joined()
-    first_trunk = -dbu(0.6)
-    trunks = router.trunk_positions(trunk_nets, first_trunk)
-    inner_left = (min(trunks.values()) if trunks else first_trunk) - M1_VIA_PAD // 2 - MARGIN
-    inner = kdb.Box(inner_left, bottom - MARGIN, right + MARGIN, top + MARGIN)
-    ring_x = inner.left - TAP_WIDTH // 2
+    widths = wiring.trunk_widths(trunk_nets)
+    trunks = router.trunk_positions(trunk_nets, -dbu(0.6), widths)
+    leftmost = min((trunks[net] - widths[net] // 2 for net in trunk_nets), default=-dbu(0.6))
+    inner = kdb.Box(leftmost - MARGIN, bottom - MARGIN, right + MARGIN, top + MARGIN)
+    ring_side = kdb.Box(inner.left - TAP_WIDTH, inner.bottom, inner.left, inner.top)
     outer_left = inner.left - TAP_WIDTH
     if ring_kind == "n":
         outer_left -= dbu(rule("nwell_enc_ntap"))
     export_x = outer_left - EXPORT_GAP
 
-    pins = wiring.finish(trunks, exports, export_x, {ring_net: ring_x})
+    pins = wiring.finish(trunks, widths, exports, export_x, {ring_net: ring_side})
 
     if ring_kind == "n":
         well = dbu(rule("nwell_enc_ntap")) + TAP_WIDTH

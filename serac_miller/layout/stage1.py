@@ -4,9 +4,9 @@ import klayout.db as kdb
 
 from ..netlist import STAGE1_PORTS
 from ..sizing import finger_width
-from . import block, devices, placement
+from . import block, devices, placement, router
 from .placement import Unit
-from .tech import M1_VIA_PAD, M2_BUS, VIA, dbu, rule
+from .tech import M1_VIA_PAD, dbu
 
 PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
@@ -89,19 +89,17 @@ def stage1(builder, devices_, parts):
     x0 = -TRUNK_GAP
     trunk_x = {net: x0 - i * TRUNK_PITCH for i, net in enumerate(nets)}
     spans = {net: [] for net in nets}
-    half = M2_BUS // 2
+    half = M1_VIA_PAD // 2
     for net, pin in pins:
         x = trunk_x[net]
-        yc = pin.center().y
-        builder.box(cell, "met2", x - VIA // 2 - dbu(rule("m2_enc_via_end")), yc - half, pin.right, yc + half)
-        devices.via1(builder, cell, x, yc)
-        spans[net].append(yc)
-    reach = VIA // 2 + dbu(rule("m1_enc_via_end"))
+        builder.box(cell, "met2", x - half, pin.bottom, pin.right, pin.top)
+        router.via_array(builder, cell, kdb.Box(x - half, pin.bottom, x + half, pin.top))
+        spans[net] += [pin.bottom, pin.top]
     for net, ys in spans.items():
         x = trunk_x[net]
-        builder.box(cell, "met1", x - M1_VIA_PAD // 2, min(ys) - reach, x + M1_VIA_PAD // 2, max(ys) + reach)
+        builder.box(cell, "met1", x - half, min(ys), x + half, max(ys))
         if net in STAGE1_PORTS:
-            builder.label(cell, "met1", net, x, min(ys))
+            builder.label(cell, "met1", net, x, min(ys) + M1_VIA_PAD // 2)
     drawn = devices.Drawn(cell, {"trunks": trunk_x})
     builder.drawn["ota3_stage1"] = drawn
     return drawn
