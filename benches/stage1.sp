@@ -124,5 +124,17 @@ echo "ratio = $&ratio_p"
 echo "ratio = $&ratio_n"
 echo "ratio = $&ratio_p_down"
 echo "ratio = $&ratio_n_down"
+* balance point: the vid at which both sides carry equal current, which a closed loop would hold
+dc vid -0.02 0.02 0.0005
+let unbalance = i(von) - i(vop)
+let io1p = -i(vop) * 1e6
+let itail = -i(vsup) * 1e6
+meas dc offset_v find v(diff) when unbalance=0
+meas dc io1p_balanced find io1p when unbalance=0
+meas dc itail_balanced find itail when unbalance=0
+let offset_mv = offset_v * 1000
+let ratio_balanced = io1p_balanced / (itail_balanced / 2)
+echo "offset_mv = $&offset_mv"
+echo "ratio_balanced = $&ratio_balanced"
 .endc
 .end

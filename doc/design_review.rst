@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan of ota3 was reviewed before any design work, and a second review read the plan and the specification later. Each finding below was checked against the plan and the kit. The last column names the test or run that covers it in this project, or says that the part is not built yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 20
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Sized by equation (9) with the exact damping, the loop reaches only 24 to 47 deg of phase margin at tt, because equation (9) assumes the wrong natural frequency and drops both zeros.
+     - blocks sign-off
+     - Cm1, gm3 and gm3/gm2 are sized on the full loop gain of equation (3) with both zeros and the node capacitances from the gm/ID tables. Equation (9) stays for the acceptance case only.
+     - not built yet: the sizing core and the loop bench come with stages 2 and 3 (``project:sizing:acceptance``, ``ota3:spec:phase_margin``)
+   * - R2
+     - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
+     - blocks sign-off at the 1.08 V corners, or a false pass
+     - vocm = VDD/2 in every bench, output devices checked at both ends of the swing, held error printed against the sampled input.
+     - not built yet: the sh bench; the second review made the held error binding (C3)
+   * - R3
+     - No fixed input CM or stage-1 output CM serves all corners, because VSG of the pMOS pair runs from 0.05 V to 0.63 V over the table.
+     - blocks sign-off
+     - vicm and the CMFB 1 reference come from replicas in the bias cell, and the loop bench level-shifts its feedback to vicm.
+     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners; the bias cell and its replicas are not built yet
+   * - R4
+     - nfet switches cannot pass mid-rail nodes at the cold 1.08 V corners (3 to 50 MOhm), so CMFB and the Cm2 bank stop working, which a held-clock loop bench hides.
+     - blocks sign-off and the trim
+     - transmission gates for the CMFB switches, bootstrapped switches for the Cm2 bank, Ron checked per switch and corner.
+     - not built yet (``project:trim:calibration``, ``ota3:spec:pm_code_step``)
+   * - R5
+     - With CMFB 2 on M15/M16, the stage-2 output CM is set only by the difference of two mirrored currents, so a 2 % mismatch moves I(M13) by about 1.4 times.
+     - blocks sign-off
+     - one CM loop for stages 2 and 3, acting on M11/M12, with M15/M16 on a fixed mirror.
+     - not built yet: the op bench over mismatch; the second review found this loop's sign wrong (C1)
+   * - R6
+     - LVS cannot see a removed p+ ring, because extraction joins all p-substrate into one net.
+     - fault not caught
+     - two faults: the pair's n-well ring left out (the ring is that well's only tap), and a p+ ring left out, caught by the project's ring check.
+     - ``signoff run`` faults: ``pair_well_ring_removed`` fails lvs of ``ota3_pair``, ``mirror_ring_removed`` fails ``make check-layout``; ring check cases in ``tests/test_check.py``
+   * - R7
+     - With Cm1 quartered the loop is unstable, but 180 deg plus a wrapped phase reads about 330 deg, so the fault would pass.
+     - fault not caught
+     - pm_deg from the phase unwrapped from 1 Hz, a DC phase near 0 deg required, a failing margin when -180 deg comes first.
+     - not built yet: the loop bench and the Cm1 fault (``project:fault:cm1_quarter``)
+   * - R8
+     - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
+     - wrong result
+     - SR2 = I(M17)/Cm2 and SR3 = (2 I(M15) - I1,peak - I(M17))/CL; slew predicted with the bench's own 10 to 90 % rule.
+     - not built yet (``project:sizing:prediction``)
+   * - R9
+     - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
+     - blocks sign-off
+     - the sizing tool closes gain, PM and current jointly and reports the binding row.
+     - not built yet: the sizing tool and the loop and op benches
+   * - R10
+     - The planned CI takes about 60 minutes on two cores.
+     - CI time-out
+     - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
+     - ``.ci/run`` timed at each release; this release's CI runs only the stage-1 bench
+   * - R11
+     - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
+     - wrong result if assumed
+     - no device speed is inferred from a corner's name.
+     - the stage-1 bench at all 21 corners; its vicm search uses node voltages only
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 20
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - CMFB 2 has only capacitors and transmission gates between the outputs and the M11/M12 gates. A rise of the output CM raises those gates, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further: two inversions, so positive feedback.
+     - blocks sign-off
+     - an inverting CM stage between the capacitor network and the M11/M12 gates, in the current and headroom budgets, and a binding row on cm_pm_deg.
+     - held by sign analysis of the plan, not simulated because stages 2 and 3 are not drawn; row ``cm_phase_margin`` pending
+   * - C2
+     - The AC loop bench runs from a DC operating point, where the bootstrapped Cm2 switches hold no boost charge and stay off, so pm_deg is judged without the selected units.
+     - blocks the trim acceptance
+     - the selected gates are driven from a pumped rail brought out as a test net, which AC benches set to the transient bench's value at the same corner.
+     - held by reading the plan; not built yet, row ``pm_code_step`` pending
+   * - C3
+     - settle_ns compares the output with its own final value, so a clipped output that settles early passes while held_error_pct, a stretch row, shows a 1.4 % error.
+     - false pass
+     - held_error_pct is a binding project row at every corner, limited to 0.05 % (the static error of a 66 dB loop gain), and the calibration rejects codes that miss it.
+     - held by reading the plan; not built yet, row ``held_error`` pending
+   * - C4
+     - No bench powers the block up, so a bias that stays at zero current or a CMFB that never charges can pass every row.
+     - false pass
+     - a start-up bench that ramps vdd from 0 with empty capacitors and running clocks at every corner, with a binding row on supply current and both CM errors.
+     - held by reading the plan; not built yet, row ``startup`` pending

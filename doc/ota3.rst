@@ -1,0 +1,161 @@
+ota3 design notes
+=================
+
+ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3, the Miller capacitors, both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
+
+Input stage
+-----------
+
+The pMOS pair M1/M2 with its tail M0 drives the nonlinear current mirror of Section 3.1 of the paper. Each diode M3a/M4a sits over a triode device M3b/M4b whose gate is taken from the other side, and the output devices M5a/M6a sit over M5b/M6b with gates on their own side. With no input the triode devices only degenerate the mirror. A large input turns the favoured side's triode device on harder and the other side's off, so that the output current on the favoured side rises far above the tail current.
+
+.. list-table:: Nets of ``ota3_stage1``
+   :header-rows: 1
+
+   * - net
+     - meaning
+   * - inp, inn
+     - gates of M1 and M2
+   * - vl, vr
+     - drains of M1 and M2, the diode nodes V_L and V_R
+   * - o1p, o1n
+     - drains of M5a and M6a and of the loads M7 and M8
+   * - vbp
+     - gate of the tail M0
+   * - vcmfb1
+     - gates of the loads M7/M8, driven by CMFB 1
+   * - vdd, vss
+     - supply; vdd is also the body of every pMOS and vss of every nMOS
+
+.. list-table:: Devices (``designs/ota3/sizing.json``, W is the total width)
+   :header-rows: 1
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+   * - M0
+     - pfet_01v8_lvt
+     - 120
+     - 1.0
+     - 16
+   * - M1, M2
+     - pfet_01v8_lvt
+     - 60
+     - 0.35
+     - 8
+   * - M3a to M6a
+     - nfet_01v8_lvt
+     - 36
+     - 3.0
+     - 4
+   * - M3b to M6b
+     - nfet_01v8_lvt
+     - 30
+     - 0.5
+     - 4
+   * - M7, M8
+     - pfet_01v8_lvt
+     - 40
+     - 1.0
+     - 4
+
+The sizes are hand-written first sizes. The tail is biased by an 80 uA replica of M0, which gives 62 to 76 uA and so about 31 to 38 uA per side over the corners.
+
+Sizing the triode devices
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cross-coupled triode devices form a positive feedback loop. With M3a carrying the fixed current of M1, a change of V_L moves the drain of M4b by the ratio of its transconductance to its drain conductance. In triode this ratio is VDS/(VGS - VT - VDS), and V_R follows that drain because the current of M4a is fixed. The loop gain is therefore about
+
+.. math:: k^2, \qquad k = \frac{V_{DS,b}}{V_{GS,b} - V_T - V_{DS,b}}
+
+and the stage latches to one side when k reaches 1. A weak triode device raises VDS and lowers the overdrive of the triode gate at once, so the margin vanishes fastest at -40 C, where VT is highest. The first choice, M3b at 15/0.5 under M3a at 30/1, latched at the cold corners when the stage-1 testbench was run on the schematic at all 21 corners (quiescent ratios of 6.7 and 0.51 on the two sides at ss_m40_1v08). At 30/0.5 the triode devices sit at 23 to 33 mV with a vdsat of 0.08 to 0.16 V, so k lies between 0.23 (ff_125_1v32) and 0.51 (fs_m40_1v08), as estimated from the triode figures of the extracted runs.
+
+The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which at sf_m40_1v08 is only 0.24 V. The current of M5a then falls by the output conductance of the stack over that difference. A long M3a to M6a (L = 3 um, W/L = 12) keeps this under 3.5 % at every corner, at the cost of boost (the worst corner fell from 14.8 at L = 1 um to 7.1). Longer devices with a higher W/L lowered the diode voltage and moved the cold corners back towards the latch.
+
+Layout
+~~~~~~
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - cell
+     - content
+   * - ``ota3_pair``
+     - M1/M2 as one shared-source row in ABBA order (four fingers per unit), M0 below as a second row, in an n+ ring that is the only tap of its n-well
+   * - ``ota3_mirror``
+     - M3a to M6a as contact islands in the order 3 5 4 6 6 4 5 3, M3b to M6b below them as a shared-source row in the same order, in a p+ ring
+   * - ``ota3_load1``
+     - M7/M8 as one shared-source row in ABBA order, in an n+ ring
+   * - ``ota3_stage1``
+     - the three blocks stacked, joined by met1 trunks at the left edge
+
+Every row ends in a dummy gate whose terminals are all on the row's source net, so LVS drops it. Source and drain buses are 0.8 um of met2, because the triode devices sit at a few tens of mV and a bus resistance of a few tens of ohms moves the quiescent ratio by a percent. Gate buses are minimum width.
+
+Stage-1 testbench
+~~~~~~~~~~~~~~~~~
+
+``benches/stage1.sp`` turns M7/M8 off (vcmfb1 at vdd) and holds both outputs at the stage-1 output CM with voltage sources, so the current in each source is the mirror output current and the current in the vdd source is the tail current. The tail is biased from a replica of M0 on its own supply. The bench picks vicm at each corner by iterating the operating point until the tail node sits at (2 VDD + V_L)/3, which splits the headroom between M0 and the pair, and holds the outputs at the same voltage, because stage 2 is a pMOS pair of the same kind as stage 1.
+
+.. list-table:: Figures of the stage-1 testbench
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - boost
+     - each side's output current at 0.3 V differential input in its favour over its quiescent current, once per side
+   * - ratio
+     - each side's quiescent output current over half the tail current, from a sweep upwards and one downwards (a latch shows as hysteresis)
+   * - ratio_balanced
+     - the same at the input that makes both output currents equal, which a closed loop would hold
+   * - offset_mv
+     - that input, in mV
+   * - triode_m3b to triode_m6b
+     - vdsat minus VDS of each triode device at rest, positive in triode, from bench replicas driven by copies of the node voltages
+   * - itail_ua, io1p_ua, io1n_ua, vl, vr
+     - the quiescent point
+
+The bench arithmetic was checked by hand once against its own sweep table (extracted netlist, tt): io1p is 430.9 uA at vid = -0.3 V and 34.30 uA at rest, so boost is 12.56, and the tail is 69.09 uA, so ratio is 0.9927, as printed.
+
+Results
+~~~~~~~
+
+From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release, at all 21 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - least
+     - greatest
+     - worst corner
+   * - stage1_boost
+     - at least 5
+     - 7.14
+     - 21.1
+     - fs_125_1v08
+   * - stage1_ratio
+     - 0.95 to 1.05
+     - 0.967
+     - 1.009
+     - sf_m40_1v08
+
+Over 20 mismatch samples at tt (stretch rows), the ratio at zero input spreads from 0.935 to 1.061, because the stage's own offset (2.6 mV sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.985 to 1.013. The 2.6 mV sigma is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
+
+Parts not yet built
+-------------------
+
+These rules come from the second review of the plan and bind the parts when they are drawn.
+
+CMFB 2
+  The switched-capacitor network alone gives no inversion. A rise of the output CM raises the gates of M11/M12, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further, so the loop is positive feedback. An inverting CM stage is placed between the capacitor network and the M11/M12 gates, with its current and headroom counted in the budgets. The loop bench reports cm_pm_deg for this loop, and the project row ``cm_phase_margin`` holds it to the specification's 55 deg.
+
+Cm2 bank in AC testbenches
+  A DC operating point holds no boost charge, so a bootstrapped switch is off in every AC analysis. The gates of the selected Cm2 units are driven continuously from a pumped rail that is brought out as a test net. AC testbenches set it to the voltage that the transient testbench measures at the same corner. The project row ``pm_code_step`` requires pm_deg to move with every Cm2 code step at tt and ss_m40_1v08.
+
+Held error
+  settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. held_error_pct is a binding project row (``held_error``) at every corner, limited to 0.05 %, the static error of a 66 dB loop gain at unity feedback. The calibration rejects any code that misses it.
+
+Start-up
+  No other testbench enters the zero-current state of the bias or an empty CMFB. A start-up testbench ramps vdd from 0 with every capacitor discharged and the clocks running, at every corner, and reports started = 1 only when the supply current and both CM errors reach their op-bench values within a stated time (project row ``startup``).
