@@ -141,7 +141,7 @@ From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release
      - 1.009
      - sf_m40_1v08
 
-Over 20 mismatch samples at tt (stretch rows), the ratio at zero input spreads from 0.935 to 1.061, because the stage's own offset (2.6 mV sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.985 to 1.013. The 2.6 mV sigma is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
+Over 20 mismatch samples at tt (the stretch rows, from ``signoff sim signoff/ota3.toml stage1 --corner tt`` on the extracted netlist), the ratio at zero input spreads from 0.935 to 1.061, because the stage's own offset (2.6 mV sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.985 to 1.013. The 2.6 mV sigma is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
 
 Parts not yet built
 -------------------
