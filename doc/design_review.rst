@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ota3 was reviewed before any design work, and a second review read the plan and the specification later. Each finding below was checked against the plan and the kit. The last column names the test or run that covers it in this project, or says that the part is not built yet.
+The plan of ota3 was reviewed before any design work, and a second review read the plan and the specification later. The first review's findings came with single-device runs and numeric models. The second review's cases were checked here by reading the plan, because none of their blocks is drawn yet. The last column names the test or run that covers each finding in this project, or says that the part is not built yet.
 
 First review
 ------------
@@ -64,7 +64,7 @@ First review
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out
      - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
-     - ``.ci/run`` timed at each release; this release's CI runs only the stage-1 bench
+     - ``.ci/run`` of this release: 89 s on 8 cores and 205 s under ``taskset -c 0,1``, with only the stage-1 bench
    * - R11
      - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
      - wrong result if assumed

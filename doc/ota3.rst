@@ -60,7 +60,7 @@ The pMOS pair M1/M2 with its tail M0 drives the nonlinear current mirror of Sect
      - 1.0
      - 4
 
-The sizes are hand-written first sizes. The tail is biased by an 80 uA replica of M0, which gives 62 to 76 uA and so about 31 to 38 uA per side over the corners.
+The sizes are hand-written first sizes. The tail is biased by an 80 uA replica of M0, which gives 62 to 76 uA and so about 31 to 38 uA per side over the corners (extracted netlists, ``signoff run signoff/ota3.toml``).
 
 Sizing the triode devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -43,7 +43,7 @@ def _name_um(value):
     return f"{value:g}".replace(".", "p").replace("-", "m")
 
 
-def _stack(low, high, size, space):
+def stack(low, high, size, space):
     """Centred positions of as many cuts of `size` as fit between low and high."""
     count = max(1, (high - low + space) // (size + space))
     used = count * size + (count - 1) * space
@@ -128,13 +128,13 @@ def mos(builder, kind, w_um, l_um, nf):
 
     # source and drain contacts
     licon_low = dbu(rule("diff_enc_licon_end"))
-    licons = _stack(licon_low, w - licon_low, LICON, dbu(rule("licon_space")))
+    licons = stack(licon_low, w - licon_low, LICON, dbu(rule("licon_space")))
     li_end = dbu(rule("li_enc_licon_end"))
     li_low = licons[0] - li_end
     li_high = licons[-1] + LICON + li_end
     m1_end = dbu(rule("m1_enc_mcon_end"))
     mcon_high = w - dbu(0.07)
-    mcons = _stack(max(li_low, licons[0]), min(li_high, mcon_high), MCON, dbu(rule("mcon_space")))
+    mcons = stack(max(li_low, licons[0]), min(li_high, mcon_high), MCON, dbu(rule("mcon_space")))
     sds = []
     for centre in sd_centres:
         for y in licons:
@@ -152,7 +152,6 @@ def mos(builder, kind, w_um, l_um, nf):
         "diff": kdb.Box(0, 0, length, w),
         "implant": kdb.Box(-sdm, -sdm, length + sdm, w + sdm),
         "implant_layer": info["implant"],
-        "pitch": pitch,
     }
     drawn = Drawn(cell, pins)
     builder.drawn[name] = drawn
@@ -197,10 +196,10 @@ def tap_ring(builder, kind, inner_w_um, inner_h_um):
     ]
     for horizontal, line, low, high in runs:
         margin = dbu(rule("tap_enc_licon"))
-        for position in _stack(low + margin, high - margin, LICON, space):
+        for position in stack(low + margin, high - margin, LICON, space):
             _cut(builder, cell, "licon", horizontal, line, position, LICON)
         margin = dbu(0.06)
-        for position in _stack(low + margin, high - margin, MCON, mspace):
+        for position in stack(low + margin, high - margin, MCON, mspace):
             _cut(builder, cell, "mcon", horizontal, line, position, MCON)
 
     drawn = Drawn(cell, {"ring": ring, "outer": outer, "inner": inner})

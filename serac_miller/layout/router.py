@@ -40,8 +40,8 @@ def via_array(builder, cell, box):
     enclosure = dbu(rule("m1_enc_via_end"))
     space = dbu(rule("via_space"))
     inner = box.enlarged(-enclosure, -enclosure)
-    columns = devices._stack(inner.left, inner.right, VIA, space)
-    rows = devices._stack(inner.bottom, inner.top, VIA, space)
+    columns = devices.stack(inner.left, inner.right, VIA, space)
+    rows = devices.stack(inner.bottom, inner.top, VIA, space)
     for x in columns:
         for y in rows:
             builder.box(cell, "via1", x, y, x + VIA, y + VIA)
@@ -84,15 +84,12 @@ class Wiring:
         self.buses += buses.values()
         return edge + direction * band_depth(len(nets), width)
 
-    def nets(self):
-        return sorted({bus.net for bus in self.buses})
-
-    def joined(self, extra=()):
-        """Nets that need a trunk: more than one bus, or listed in extra."""
+    def joined(self):
+        """Nets that need a trunk: those with more than one bus."""
         count = defaultdict(int)
         for bus in self.buses:
             count[bus.net] += 1
-        return sorted(net for net in count if count[net] > 1 or net in extra)
+        return sorted(net for net in count if count[net] > 1)
 
     def trunk_widths(self, nets):
         widths = defaultdict(int)

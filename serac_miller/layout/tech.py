@@ -112,17 +112,11 @@ def dbu(value_um):
     return int(round(units / grid)) * grid
 
 
-def snap_up(value_um):
-    grid = int(round(GRID / DBU))
-    units = int(round(value_um / DBU + 0.4999))
-    return -(-units // grid) * grid
-
 
 # derived sizes shared by the generators, in database units
 LICON = dbu(rule("licon_size"))
 MCON = dbu(rule("mcon_size"))
 VIA = dbu(rule("via_size"))
-SD_CONTACT = dbu(2 * rule("licon_to_gate") + rule("licon_size"))
 LI_PAD = dbu(rule("licon_size") + 2 * rule("li_enc_licon_end"))
 M1_VIA_PAD = dbu(rule("via_size") + 2 * rule("m1_enc_via"))
 M2_BUS = dbu(rule("via_size") + 2 * rule("m2_enc_via"))
