@@ -2,9 +2,9 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIZING = designs/ota3/sizing.json
 CELLS = ota3_pair ota3_mirror ota3_load1 ota3_stage1
 
-.PHONY: all setup netlist layout check-layout signoff test clean
+.PHONY: all setup netlist record layout check-layout signoff test clean
 
-all: netlist layout check-layout
+all: netlist record layout check-layout
 
 .venv/bin/python:
 	python3 -m venv .venv
@@ -15,6 +15,9 @@ setup: .venv/bin/python
 
 netlist:
 	$(PYTHON) -m serac_miller.cli netlist --sizing $(SIZING) --out cells
+
+record:
+	$(PYTHON) -m serac_miller.cli nmc-record --out doc/nmc_model.rst
 
 layout:
 	$(PYTHON) -m serac_miller.cli layout --sizing $(SIZING) --out build/gds

@@ -19,7 +19,7 @@ First review
      - Sized by equation (9) with the exact damping, the loop reaches only 24 to 47 deg of phase margin at tt, because equation (9) assumes the wrong natural frequency and drops both zeros.
      - blocks sign-off
      - Cm1, gm3 and gm3/gm2 are sized on the full loop gain of equation (3) with both zeros and the node capacitances from the gm/ID tables. Equation (9) stays for the acceptance case only.
-     - not built yet: the sizing core and the loop bench come with stages 2 and 3 (``project:sizing:acceptance``, ``ota3:spec:phase_margin``)
+     - ``tests/test_nmc.py``: at the first plan's point (gm1 0.6 mA/V, Cm1 0.8 pF, gm3 6.7 mA/V, gm3/gm2 = 4, Cm2 1.74 pF from the exact damping, C1 = C2 = 50 fF, 25 dB per stage) the full response gives 40.3 deg where equation (9) promises 64 deg. The full response agrees with an ngspice run of the same linear model (the first plan's point with unequal stages, ``tests/cases/nmc_macromodel.sp``) to the test's 1 % and 0.5 deg. The tool's prediction against the ``loop`` bench comes with stages 2 and 3 (``project:sizing:prediction``)
    * - R2
      - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
      - blocks sign-off at the 1.08 V corners, or a false pass
@@ -49,12 +49,12 @@ First review
      - With Cm1 quartered the loop is unstable, but 180 deg plus a wrapped phase reads about 330 deg, so the fault would pass.
      - fault not caught
      - pm_deg from the phase unwrapped from 1 Hz, a DC phase near 0 deg required, a failing margin when -180 deg comes first.
-     - not built yet: the loop bench and the Cm1 fault (``project:fault:cm1_quarter``)
+     - the rule is in the tool's margin (``nmc.margin``), tested in ``tests/test_nmc.py``: the first plan's point with Cm1 quartered gives a negative margin, a loop of the wrong sign is refused, and a phase that passes -180 deg before crossover gives a negative margin. The loop bench's own unwrap and the Cm1 fault come with the loop bench (``project:fault:cm1_quarter``)
    * - R8
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
      - SR2 = I(M17)/Cm2 and SR3 = (2 I(M15) - I1,peak - I(M17))/CL; slew predicted with the bench's own 10 to 90 % rule.
-     - not built yet (``project:sizing:prediction``)
+     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The comparison with the tt ``sh`` bench comes with the S/H bench (``project:sizing:prediction``)
    * - R9
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off

@@ -1,12 +1,162 @@
 """The serac-miller command."""
 
 import argparse
+import math
 import sys
+import tomllib
+from pathlib import Path
 
-from . import netlist, sizing
+from . import netlist, nmc, si, sizing
 from .layout import write
 
 SIZING = "designs/ota3/sizing.json"
+RECORD = "doc/nmc_model.rst"
+
+UNITS = {
+    "gm": "S",
+    "cm": "F",
+    "wn": "rad/s",
+    "gbw": "Hz",
+    "ugf": "Hz",
+    "pm": "deg",
+    "gain_db": "dB",
+    "sr": "V/s",
+    "tau": "s",
+    "rise_time": "s",
+    "slew_vus": "V/us",
+    "step": "V",
+}
+
+NMC_FIELDS = ("gm1", "gm2", "zeta", "pm", "cl", "cm1", "gbw", "c1", "c2", "stage_gain")
+SEARCH_FIELDS = ("gm1", "gm3", "zeta", "pm", "cl", "c1", "c2", "stage_gain", "ratio")
+SLEW_FIELDS = ("i17", "i15", "i1_peak", "cm2", "cl", "step", "ugf", "beta")
+
+
+def unit(name):
+    for prefix, symbol in UNITS.items():
+        if name == prefix or name.startswith(prefix):
+            return symbol
+    return ""
+
+
+def show(name, value):
+    symbol = unit(name)
+    if symbol:
+        print(f"{name} = {si.engineering(value)} {symbol}")
+    else:
+        print(f"{name} = {value:.5g}")
+
+
+def inputs(args, fields):
+    """Values from --from FILE, then from the options, each read with its SPICE suffix."""
+    values = {}
+    if args.source is not None:
+        path = Path(args.source)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise nmc.NmcError(f"{path}: cannot be read ({error.strerror})") from error
+        try:
+            table = tomllib.loads(text)
+        except tomllib.TOMLDecodeError as error:
+            raise nmc.NmcError(f"{path}: not valid TOML ({error})") from error
+        for key in table:
+            if key not in fields:
+                raise nmc.NmcError(f"{path}: {key}: not a field of this command ({', '.join(fields)})")
+        values.update(table)
+    for field in fields:
+        given = getattr(args, field, None)
+        if given is not None:
+            values[field] = given
+    parsed = {}
+    for field, value in values.items():
+        if field == "stage_gain":
+            gains = value if isinstance(value, list) else [value]
+            parsed[field] = tuple(si.parse(field, gain) for gain in gains)
+        else:
+            parsed[field] = si.parse(field, value)
+    return parsed
+
+
+def require(values, *fields):
+    for field in fields:
+        if field not in values:
+            raise nmc.NmcError(f"{field}: missing")
+
+
+def run_nmc(args):
+    values = inputs(args, NMC_FIELDS)
+    require(values, "gm1", "gm2", "zeta", "pm", "cl")
+    results = nmc.acceptance(
+        values["gm1"],
+        values["gm2"],
+        values["zeta"],
+        values["pm"],
+        values["cl"],
+        cm1_value=values.get("cm1"),
+        gbw=values.get("gbw"),
+        c1=values.get("c1", 0.0),
+        c2=values.get("c2", 0.0),
+        gains_db=values.get("stage_gain", (40.0,)),
+    )
+    for name in ("gm3", "cm1", "cm2", "cm2_exact", "cm2_printed"):
+        show(name, results[name])
+    show("zeta", results["zeta_leading"])
+    for name in ("zeta_exact", "zeta_printed", "wn", "gbw", "pm_eq9", "gain_db", "ugf_full", "pm_full", "ugf_full_exact", "pm_full_exact"):
+        show(name, results[name])
+    if nmc.is_paper_point(values["gm1"], values["gm2"], values["zeta"], values["pm"], values["cl"]):
+        for name, value in nmc.PAPER_ROUNDED.items():
+            show(f"{name}_paper", value)
+
+
+def run_search(args):
+    values = inputs(args, SEARCH_FIELDS)
+    require(values, "gm1", "gm3", "zeta", "pm", "cl")
+    gains = values.get("stage_gain", (40.0,))
+    design = nmc.search(
+        values["gm1"],
+        values["gm3"],
+        values["cl"],
+        values["zeta"],
+        values["pm"],
+        c1=values.get("c1", 0.0),
+        c2=values.get("c2", 0.0),
+        gains_db=gains,
+        ratio=values.get("ratio"),
+    )
+    show("ratio", design.ratio)
+    show("gm2", design.gm2)
+    show("cm1", design.cm1)
+    show("cm2", design.cm2)
+    show("zeta_full", design.zeta)
+    show("zeta_exact", nmc.damping("exact", design.gm2, values["gm3"], design.cm2, values["cl"]))
+    show("gain_db", design.gain_db)
+    show("ugf_full", design.ugf)
+    show("pm_full", design.pm)
+    show("gbw", values["gm1"] / (2 * math.pi * design.cm1))
+    show("pm_eq9", nmc.pm_eq9(values["gm1"], values["gm3"], design.cm1, values["cl"], values["zeta"]))
+    show("cm1_eq9", nmc.cm1_eq9(values["gm1"], values["gm3"], values["cl"], values["zeta"], values["pm"]))
+
+
+def run_slew(args):
+    values = inputs(args, SLEW_FIELDS)
+    require(values, "i17", "i15", "i1_peak", "cm2", "cl", "ugf")
+    step = values.get("step", 1.0)
+    beta = values.get("beta", 1.0)
+    sr2, sr3, rate = nmc.slew_rates(values["i17"], values["i15"], values["i1_peak"], values["cm2"], values["cl"])
+    tau = 1 / (2 * math.pi * nmc.positive("beta", beta) * nmc.positive("ugf", values["ugf"]))
+    show("sr2", sr2)
+    show("sr3", sr3)
+    show("sr", rate)
+    show("tau", tau)
+    show("rise_time", nmc.rise_time(step, rate, tau))
+    show("slew_vus", nmc.slew_vus(step, rate, tau))
+
+
+def value_options(command, fields, text):
+    command.add_argument("--from", dest="source", metavar="FILE", help="a TOML file with the same fields")
+    for field in fields:
+        command.add_argument(f"--{field.replace('_', '-')}", dest=field, help=text.get(field))
 
 
 def main(argv=None):
@@ -24,7 +174,46 @@ def main(argv=None):
     command = commands.add_parser("check-layout", help="guard rings and implant layers of drawn cells")
     command.add_argument("gds", nargs="+")
 
+    command = commands.add_parser("nmc", help="gm3, Cm1 and Cm2 from equations (6) to (9), and the full-response phase margin")
+    value_options(
+        command,
+        NMC_FIELDS,
+        {
+            "gbw": "gain-bandwidth in Hz, in place of --cm1",
+            "c1": "stage-1 output capacitance, default 0",
+            "c2": "stage-2 output capacitance, default 0",
+            "stage_gain": "gain of each stage in dB, one value or three separated by commas, default 40",
+            "pm": "phase margin in deg",
+        },
+    )
+
+    command = commands.add_parser("nmc-search", help="Cm1, gm3/gm2 and Cm2 for a phase margin and damping on the full response")
+    value_options(
+        command,
+        SEARCH_FIELDS,
+        {"ratio": "hold gm3/gm2 at this value", "stage_gain": "gain of each stage in dB, default 40", "pm": "phase margin in deg"},
+    )
+
+    command = commands.add_parser("slew", help="slew rates of stages 2 and 3 and the predicted slew_vus")
+    value_options(
+        command,
+        SLEW_FIELDS,
+        {
+            "i17": "stage-2 tail current",
+            "i15": "stage-3 load current",
+            "i1_peak": "boosted stage-1 current",
+            "ugf": "unity-gain frequency of the OTA in Hz",
+            "beta": "feedback factor, default 1",
+            "step": "differential step in V, default 1",
+        },
+    )
+
+    command = commands.add_parser("nmc-record", help="write the derivation record")
+    command.add_argument("--out", default=RECORD)
+
     args = parser.parse_args(argv)
+    if isinstance(getattr(args, "stage_gain", None), str):
+        args.stage_gain = args.stage_gain.split(",")
     try:
         if args.command == "netlist":
             for path in netlist.write_all(args.sizing, args.out):
@@ -32,11 +221,21 @@ def main(argv=None):
         elif args.command == "layout":
             for path in write.write_all(args.sizing, args.out):
                 print(f"wrote {path}")
-        else:
+        elif args.command == "check-layout":
             from .layout import check
 
             return check.main(args.gds)
-    except sizing.SizingError as error:
+        elif args.command == "nmc":
+            run_nmc(args)
+        elif args.command == "nmc-search":
+            run_search(args)
+        elif args.command == "slew":
+            run_slew(args)
+        else:
+            from . import nmc_record
+
+            print(f"wrote {nmc_record.write(args.out)}")
+    except (sizing.SizingError, nmc.NmcError, si.ValueFormatError) as error:
         print(f"serac-miller: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,6 +1,23 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage: the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction.
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction) and the sizing core: the symbolic three-pole model, its compensation formulas and the phase margin of its full response.
+
+## Sizing core
+
+`serac-miller nmc` takes gm1, gm2, the damping, the phase margin, CL and either Cm1 or the gain-bandwidth, and prints gm3 from equation (9), Cm2 in the leading-order, exact and printed forms, the damping in all three, and the phase margin of the unfactored response:
+
+    serac-miller nmc --gm1 1m --gm2 2m --zeta 0.7 --pm 64 --cl 2p --cm1 0.964p
+
+Values take SPICE suffixes (`m` is milli, `meg` is mega), and `--c1`, `--c2` and `--stage-gain` (dB, one value or three) set the node capacitances and the stage gains of the full response (default 0 F, 0 F, 40 dB). The same fields can come from a TOML file with `--from`. Each result is printed as `name = value unit` in SI units with an exponent that is a multiple of 3.
+
+| command | prints |
+|---|---|
+| `serac-miller nmc` | gm3, cm1, cm2, cm2_exact, cm2_printed, zeta, zeta_exact, zeta_printed, wn, gbw, pm_eq9, gain_db, ugf_full, pm_full, and the full response at the exact Cm2 |
+| `serac-miller nmc-search` | for gm1, gm3, CL, C1, C2 and the stage gains, the gm3/gm2, Cm1 and Cm2 that reach a phase margin and damping on the full response with the highest unity-gain frequency, and what equation (9) would have given |
+| `serac-miller slew` | SR2 and SR3 in the device names of Fig. 2, and slew_vus from a slew-then-settling model with the testbench's 10 to 90 % rule |
+| `serac-miller nmc-record` | rewrites `doc/nmc_model.rst`, the derivation beside the paper's printed forms |
+
+The phase margin is 180 deg plus the loop-gain phase unwrapped from below the dominant pole, taken at the worst unity crossing. It is negative when the phase reaches -180 deg while the magnitude is still above 1, and a loop whose phase does not start near 0 deg is refused as a sign error. The search holds the damping of the two non-dominant poles of the unfactored denominator.
 
 ## Commands
 
@@ -8,10 +25,10 @@ Both commands do their own set-up on a fresh machine (a virtual environment in `
 
 | command | does |
 |---|---|
-| `make signoff` | writes every schematic and layout from `designs/ota3/sizing.json`, runs the ring and layer check, then `signoff run signoff/ota3.toml` |
+| `make signoff` | writes every schematic and layout from `designs/ota3/sizing.json` and the model record, runs the ring and layer check, then `signoff run signoff/ota3.toml` |
 | `make test` | the project's pytest tests |
 
-`bash .ci/run` does both from a clean state and prints `signoff/pending`. Smaller targets are `make netlist`, `make layout` and `make check-layout`. A bench can be run by hand with `signoff sim signoff/ota3.toml stage1 --corner tt` (add `--schematic` for the schematic netlist).
+`bash .ci/run` does both from a clean state and prints `signoff/pending`. Smaller targets are `make netlist`, `make record`, `make layout` and `make check-layout`. A bench can be run by hand with `signoff sim signoff/ota3.toml stage1 --corner tt` (add `--schematic` for the schematic netlist).
 
 ## Tools
 
@@ -21,13 +38,13 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 
 | path | holds |
 |---|---|
-| `serac_miller/` | the tool: sizing record, netlist writer, command line |
+| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, batch ngspice runner, sizing record, netlist writer, command line |
 | `serac_miller/layout/` | layers and rules, primitives, placement, router, blocks, GDS writer, ring and layer check |
 | `designs/ota3/sizing.json` | device sizes (hand-written first sizes of the input stage) |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
-| `tests/` | pytest, with `cases/` (inputs written here) and `faults/` (deliberate test bugs) |
-| `doc/` | design notes of the input stage, design review table |
+| `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
+| `doc/` | design notes of the input stage, NMC model record (generated), design review table |
 
 GDS goes to `build/gds/` and is never committed.
