@@ -94,8 +94,8 @@ From 1 + a s + b s^2 = 1 + 2 zeta s/wn + s^2/wn^2, the natural frequency is 1/sq
      - :math:`1`
    * - zeta, exact
      - :math:`\frac{\sqrt{C_{m2}} \left(- g_{m2} + g_{m3}\right)}{2 \sqrt{C_{L}} \sqrt{g_{m2}} \sqrt{g_{m3}}}`
-     - 
-     - 
+     - :math:`\frac{\sqrt{C_{m2}} \sqrt[4]{g_{m3}}}{2 \sqrt{C_{L}} \sqrt[4]{g_{m2}}}` (7)
+     - :math:`\frac{- g_{m2} + g_{m3}}{\sqrt[4]{g_{m2}} g_{m3}^{\frac{3}{4}}}`
    * - zeta, gm3 >> gm2
      - :math:`\frac{\sqrt{C_{m2}} \sqrt{g_{m3}}}{2 \sqrt{C_{L}} \sqrt{g_{m2}}}`
      - :math:`\frac{\sqrt{C_{m2}} \sqrt[4]{g_{m3}}}{2 \sqrt{C_{L}} \sqrt[4]{g_{m2}}}` (7)

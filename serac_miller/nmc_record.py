@@ -155,7 +155,7 @@ def text():
         ["quantity", "derived", "printed", "derived over printed"],
         [
             ["wn", inline(forms["wn"]), inline(nmc.PRINTED_WN) + " (6)", inline(ratio(forms["wn"], nmc.PRINTED_WN))],
-            ["zeta, exact", inline(zeta_exact), "", ""],
+            ["zeta, exact", inline(zeta_exact), inline(nmc.PRINTED_ZETA) + " (7)", inline(ratio(zeta_exact, nmc.PRINTED_ZETA))],
             ["zeta, gm3 >> gm2", inline(zeta_leading), inline(nmc.PRINTED_ZETA) + " (7)", inline(ratio(zeta_leading, nmc.PRINTED_ZETA))],
             ["Cm2, exact", inline(forms["cm2_exact"]), "", ""],
             ["Cm2, gm3 >> gm2", inline(forms["cm2_leading"]), inline(nmc.PRINTED_CM2) + " (8)", inline(ratio(forms["cm2_leading"], nmc.PRINTED_CM2))],

@@ -94,6 +94,7 @@ def test_acceptance_case_by_hand():
     assert results["cm2_exact"] == pytest.approx(4 * 0.49 * 2e-3 * gm3 / (gm3 - 2e-3) ** 2 * 2e-12, rel=1e-9)
     assert results["cm2_printed"] == pytest.approx(4 * 0.49 * 2e-12 / math.sqrt(gm3 / 2e-3), rel=1e-9)
     assert results["zeta_exact"] == pytest.approx((gm3 - 2e-3) / (2 * math.sqrt(2e-3 * gm3)) * math.sqrt(results["cm2"] / 2e-12), rel=1e-9)
+    assert results["zeta_printed"] == pytest.approx(0.5 * math.sqrt(results["cm2"] / 2e-12 * math.sqrt(gm3 / 2e-3)), rel=1e-9)
     assert results["wn"] == pytest.approx(math.sqrt(2e-3 * gm3 / (results["cm2"] * 2e-12)), rel=1e-9)
     assert results["pm_eq9"] == pytest.approx(64, abs=1e-9)
 
@@ -265,6 +266,11 @@ def test_macromodel_in_ngspice_agrees(tmp_path):
     assert printed["gain_db"][0] == pytest.approx(tool.gain_db, rel=0.01)
     assert printed["ugf_hz"][0] == pytest.approx(tool.ugf, rel=0.01)
     assert printed["pm_deg"][0] == pytest.approx(tool.pm, abs=0.5)
+
+    poles = [complex(real, imaginary) for real, imaginary in zip(printed["pole_re"], printed["pole_im"])]
+    assert len(poles) == 3
+    upper = max(poles, key=lambda pole: pole.imag)
+    assert nmc.damping_full(point) == pytest.approx(-upper.real / abs(upper), rel=0.01)
 
     # the tolerances are tight enough to see a doubled gm1 and swapped node capacitances
     assert nmc.full_response(replace(point, gm1=2 * point.gm1)).ugf > tool.ugf * 1.01

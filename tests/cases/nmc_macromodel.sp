@@ -30,5 +30,13 @@ echo "gain_db = $&gain_db"
 echo "phase_start_deg = $&phase_start"
 echo "ugf_hz = $&ugf"
 echo "pm_deg = $&pm_deg"
+
+pz in 0 out 0 vol pol
+foreach index 1 2 3
+  let re = real(pole($index))
+  let im = imag(pole($index))
+  echo "pole_re = $&re"
+  echo "pole_im = $&im"
+end
 .endc
 .end
