@@ -32,7 +32,7 @@ def parse(text, deck, corner=""):
     return figures
 
 
-def run(deck, folder, expect=(), corner="", files=()):
+def run(deck, folder, expect=(), corner=""):
     """Runs a deck in its own folder and returns its figures; every name in expect must be printed."""
     deck = Path(deck)
     folder = Path(folder)
@@ -41,8 +41,6 @@ def run(deck, folder, expect=(), corner="", files=()):
         raise NgspiceError(f"{deck}: ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(deck, folder / deck.name)
-    for extra in files:
-        shutil.copy(extra, folder / Path(extra).name)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(
