@@ -64,7 +64,7 @@ First review
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out
      - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
-     - ``.ci/run`` of this release: 89 s on 8 cores and 205 s under ``taskset -c 0,1``, with only the stage-1 bench
+     - ``.ci/run`` with the sizing core and only the stage-1 bench: 111 s on 8 cores and 229 s under ``taskset -c 0,1``
    * - R11
      - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
      - wrong result if assumed
