@@ -24,7 +24,6 @@ UNITS = {
     "tau": "s",
     "rise_time": "s",
     "slew_vus": "V/us",
-    "step": "V",
 }
 
 NMC_FIELDS = ("gm1", "gm2", "zeta", "pm", "cl", "cm1", "gbw", "c1", "c2", "stage_gain")

@@ -208,8 +208,6 @@ def cm1_eq9(gm1_value, gm3_value, cl_value, zeta_value, pm_degrees):
 def pm_eq9(gm1_value, gm3_value, cm1_value, cl_value, zeta_value):
     """The phase margin that equation (9) promises for a given Cm1, in degrees."""
     k = cm1_value * gm3_value / (2 * zeta_value * gm1_value * cl_value)
-    if k <= 1:
-        return 0.0
     return math.degrees(math.atan((k * k - 1) / (2 * zeta_value * k)))
 
 

@@ -133,6 +133,15 @@ def test_first_plan_point_misses_55_deg_while_equation_9_promises_64():
     assert nmc.pm_eq9(point.gm1, point.gm3, point.cm1, point.cl, 0.7) == pytest.approx(64, abs=0.5)
 
 
+@pytest.mark.parametrize("scale, sign", [(1.0, 1), (0.25, -1)])
+def test_equation_9_margin_keeps_its_sign(scale, sign):
+    gm3 = nmc.gm3_eq9(1e-3, 0.964e-12, 2e-12, 0.7, 64.0)
+    promised = nmc.pm_eq9(1e-3, gm3, 0.964e-12 * scale, 2e-12, 0.7)
+    assert promised * sign > 0
+    if scale == 1.0:
+        assert promised == pytest.approx(64, abs=1e-9)
+
+
 def test_quarter_cm1_gives_a_negative_margin():
     stable = first_plan_point()
     assert nmc.full_response(stable).pm > 0
