@@ -147,6 +147,13 @@ def positive(field, value):
     return float(value)
 
 
+def mirror_pole(value):
+    """The input stage's mirror pole in Hz; infinity leaves it out."""
+    if value == math.inf:
+        return value
+    return positive("mirror", value)
+
+
 def not_negative(field, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise NmcError(f"{field}: expected a number, found {value!r}")
@@ -226,6 +233,7 @@ class Point:
     r3: float
     c1: float = 0.0
     c2: float = 0.0
+    mirror: float = math.inf
 
     @classmethod
     def with_gains(cls, gains_db, **values):
@@ -245,6 +253,7 @@ class Point:
             positive(field, getattr(self, field))
         for field in ("c1", "c2"):
             not_negative(field, getattr(self, field))
+        mirror_pole(self.mirror)
         return self
 
 
@@ -258,15 +267,19 @@ def _coefficient_functions():
     )
 
 
-def coefficients(point):
-    """Numerator and denominator of A(s), highest power first, for numpy.polyval."""
+def coefficients(point, mirror=True):
+    """Numerator and denominator of A(s), highest power first, for numpy.polyval.
+
+    The mirror pole of the input stage (Hz) divides gm1 by 1 + s/wm; mirror=False leaves it out.
+    """
     point.check()
     values = (point.gm1, point.gm2, point.gm3, point.r1, point.r2, point.r3, point.c1, point.c2, point.cm1, point.cm2, point.cl)
     num, den = _coefficient_functions()
-    return (
-        np.array([function(*values) for function in reversed(num)]),
-        np.array([function(*values) for function in reversed(den)]),
-    )
+    num = np.array([function(*values) for function in reversed(num)])
+    den = np.array([function(*values) for function in reversed(den)])
+    if mirror and math.isfinite(point.mirror):
+        den = np.polymul(den, [1 / (2 * np.pi * point.mirror), 1.0])
+    return num, den
 
 
 def loop_gain(point, frequencies):
@@ -402,7 +415,7 @@ def is_paper_point(gm1_value, gm2_value, zeta_value, pm_degrees, cl_value):
 
 def damping_full(point):
     """Damping of the two non-dominant poles of the unfactored denominator (above 1 when both are real)."""
-    _, den = coefficients(point)
+    _, den = coefficients(point, mirror=False)
     poles = np.roots(den)
     poles = poles[np.argsort(np.abs(poles))]
     if len(poles) != 3 or np.any(poles.real >= 0) or abs(poles[0].imag) > 1e-9 * abs(poles[0]):
@@ -454,7 +467,7 @@ def _rising_root(field, function, start):
     return optimize.brentq(function, low, high, xtol=low * 1e-12, rtol=1e-10, maxiter=200)
 
 
-def design_at(ratio, gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0.0, c2=0.0, gains_db=(40.0,)):
+def design_at(ratio, gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0.0, c2=0.0, gains_db=(40.0,), mirror=math.inf):
     """For one gm3/gm2, the least Cm1 that reaches the margin and the Cm2 that gives the damping, both on the full response."""
     if ratio <= 1:
         raise NmcError(f"ratio: the exact damping needs gm3 above gm2, found gm3/gm2 = {ratio:g}")
@@ -462,7 +475,8 @@ def design_at(ratio, gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0
 
     def make_point(cm1_value, cm2_value):
         return Point.with_gains(
-            gains_db, gm1=gm1_value, gm2=gm2_value, gm3=gm3_value, cm1=cm1_value, cm2=cm2_value, cl=cl_value, c1=c1, c2=c2
+            gains_db, gm1=gm1_value, gm2=gm2_value, gm3=gm3_value, cm1=cm1_value, cm2=cm2_value, cl=cl_value, c1=c1, c2=c2,
+            mirror=mirror,
         )
 
     def least_cm1(cm1_value, cm2_value):
@@ -505,7 +519,7 @@ def fastest(designs):
     return best
 
 
-def search(gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0.0, c2=0.0, gains_db=(40.0,), ratio=None, ratio_range=(1.25, 100.0)):
+def search(gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0.0, c2=0.0, gains_db=(40.0,), ratio=None, ratio_range=(1.25, 100.0), mirror=math.inf):
     """Cm1, gm3/gm2 and Cm2 that reach the margin and damping with the highest unity-gain frequency."""
     gm1_value = positive("gm1", gm1_value)
     gm3_value = positive("gm3", gm3_value)
@@ -514,7 +528,7 @@ def search(gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1=0.0, c2=0.0
     pm_target = margin_degrees("pm", pm_target)
     c1 = not_negative("c1", c1)
     c2 = not_negative("c2", c2)
-    arguments = (gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1, c2, gains_db)
+    arguments = (gm1_value, gm3_value, cl_value, zeta_value, pm_target, c1, c2, gains_db, mirror_pole(mirror))
     if ratio is not None:
         return design_at(positive("ratio", ratio), *arguments)
 

@@ -485,3 +485,44 @@ def test_garbled_numbers_are_refused(text):
 )
 def test_engineering_notation(value, text):
     assert si.engineering(value) == text
+
+
+# mirror pole of the input stage
+
+def _single_pole_point(**extra):
+    return nmc.Point(gm1=1e-3, gm2=1e-3, gm3=1e-2, cm1=1e-12, cm2=1e-12, cl=2e-12, r1=1e6, r2=1e5, r3=1e4, **extra)
+
+
+def test_no_mirror_pole_changes_nothing():
+    plain = nmc.full_response(_single_pole_point())
+    far = nmc.full_response(_single_pole_point(mirror=math.inf))
+    assert far == plain
+
+
+def test_mirror_pole_costs_its_phase_by_hand():
+    plain = nmc.full_response(_single_pole_point())
+    pole = 4 * plain.ugf
+    slowed = nmc.full_response(_single_pole_point(mirror=pole))
+    frequency = np.array([slowed.ugf])
+    ratio = nmc.loop_gain(_single_pole_point(mirror=pole), frequency) / nmc.loop_gain(_single_pole_point(), frequency)
+    assert -np.degrees(np.angle(ratio[0])) == pytest.approx(math.degrees(math.atan(slowed.ugf / pole)), rel=1e-9)
+    assert abs(ratio[0]) == pytest.approx(1 / math.hypot(1, slowed.ugf / pole), rel=1e-9)
+    assert plain.pm - slowed.pm == pytest.approx(12.6, abs=0.1)
+    assert slowed.gain_db == pytest.approx(plain.gain_db, abs=1e-9)
+
+
+def test_mirror_pole_leaves_the_damping_of_the_pair():
+    assert nmc.damping_full(_single_pole_point(mirror=1e8)) == nmc.damping_full(_single_pole_point())
+
+
+@pytest.mark.parametrize("value", [0.0, -1e8])
+def test_mirror_pole_must_be_positive(value):
+    with pytest.raises(nmc.NmcError, match="mirror"):
+        nmc.full_response(_single_pole_point(mirror=value))
+
+
+def test_search_needs_more_cm1_behind_a_mirror_pole():
+    free = nmc.search(1e-3, 1e-2, 2e-12, 0.7, 60.0, c1=50e-15, c2=50e-15, gains_db=(30.0,), ratio=8.0)
+    slowed = nmc.search(1e-3, 1e-2, 2e-12, 0.7, 60.0, c1=50e-15, c2=50e-15, gains_db=(30.0,), ratio=8.0, mirror=3 * free.ugf)
+    assert slowed.cm1 > free.cm1
+    assert slowed.pm == pytest.approx(60.0, abs=0.01)
