@@ -109,3 +109,588 @@ def load(path):
 
 def finger_width(device):
     return device["w"] / device["fingers"]
+
+
+# sizing from the specification
+
+import re
+import tomllib
+from dataclasses import dataclass, field
+
+from . import nmc, stages
+from .stages import Device
+
+KIT_MIM = "sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice"
+PATTERN = {
+    "M0": 2, "M1": 4, "M2": 4, "M3a": 4, "M4a": 4, "M5a": 4, "M6a": 4, "M3b": 4, "M4b": 4, "M5b": 4, "M6b": 4,
+    "M7": 4, "M8": 4, "M9": 4, "M10": 4, "M17": 2, "M11": 4, "M12": 4, "M13": 4, "M14": 4, "M15": 4, "M16": 4,
+}
+TWINS = {"M2": "M1", "M4a": "M3a", "M5a": "M3a", "M6a": "M3a", "M4b": "M3b", "M5b": "M3b", "M6b": "M3b",
+         "M8": "M7", "M10": "M9", "M12": "M11", "M14": "M13", "M16": "M15"}
+ORDER = ["M0", "M1", "M2", "M3a", "M4a", "M5a", "M6a", "M3b", "M4b", "M5b", "M6b", "M7", "M8",
+         "M9", "M10", "M17", "M11", "M12", "M13", "M14", "M15", "M16"]
+CHOSEN = ("M0", "M1", "M7", "M9", "M17", "M11", "M13", "M15")
+MIRROR = ("M3a", "M3b")
+PM_ITERATIONS = 12
+CURRENT_ITERATIONS = 12
+NOMINAL_VDS = 0.3
+NOMINAL_VSB = 0.2
+SWING = 0.5
+
+
+class SpecError(SizingError):
+    pass
+
+
+def _table(path, what):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot be read ({error.strerror})") from error
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from error
+
+
+def _get(table, key, where):
+    if key not in table:
+        raise SpecError(f"{where}.{key}: missing")
+    return table[key]
+
+
+def _positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{where}: expected a positive number, found {value!r}")
+    return float(value)
+
+
+def _options(value, where):
+    values = value if isinstance(value, list) else [value]
+    if not values:
+        raise SpecError(f"{where}: empty list")
+    return [_positive(item, where) for item in values]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Limits:
+    corners: tuple
+    rows: dict
+
+
+def read_limits(limits_path, project_path):
+    """Corners and row limits of the specification, and the stage-1 rows of the project, as written there."""
+    limits = _table(limits_path, "limits")
+    corners = []
+    for entry in limits.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpecError(f"{limits_path}: corner {entry.get('name', '?')}: unreadable ({error})") from error
+    if not any(corner.name == "tt" for corner in corners):
+        raise SpecError(f"{limits_path}: no corner named tt")
+    rows = {}
+    for path, table in ((limits_path, limits), (project_path, _table(project_path, "project"))):
+        for entry in table.get("spec", []):
+            if "name" in entry:
+                rows[entry["name"]] = {key: entry[key] for key in ("min", "max", "unit", "figure") if key in entry}
+    for name, bound in (("dc_gain", "min"), ("phase_margin", "min"), ("supply_current", "max"), ("slew_rate", "min"),
+                        ("stage1_ratio", "min"), ("stage1_ratio", "max")):
+        if bound not in rows.get(name, {}):
+            raise SpecError(f"{name}: no {bound} limit in {limits_path} or {project_path}")
+    return Limits(tuple(corners), rows)
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    cl: float
+    pm_start: float
+    pm_margin: float
+    zeta: float
+    gain_db: float
+    latch_gain: float
+    bandwidth_ratio: float
+    ratio_margin: float
+    current_margin: float
+    bias_current: float
+    reference: Device
+    reference_gm_id: float
+    tail: float
+    stage3: float
+    choices: dict = field(default_factory=dict)
+
+
+def read_spec(path):
+    table = _table(path, "spec")
+    where = str(path)
+    targets = _get(table, "targets", where)
+    budget = _get(table, "budget", where)
+    bias = _get(table, "bias", where)
+    if _get(bias, "scheme", f"{where}: bias") != "constant_gm":
+        raise SpecError(f"{where}: bias.scheme: only constant_gm is modelled, found {bias['scheme']!r}")
+    reference = _get(bias, "reference", f"{where}: bias")
+    choices = {}
+    for stage in ("stage1", "stage2", "stage3"):
+        section = _get(table, stage, where)
+        for name, entry in section.items():
+            if name in ("tail_ua", "current_ua"):
+                continue
+            if name not in CHOSEN + MIRROR:
+                raise SpecError(f"{where}: {stage}.{name}: not a device that the tool sizes")
+            choice = {"l": _options(_get(entry, "l", f"{stage}.{name}"), f"{stage}.{name}.l"),
+                      "w": _options(_get(entry, "w", f"{stage}.{name}"), f"{stage}.{name}.w")}
+            if name in MIRROR:
+                choice["fingers"] = [int(_positive(item, f"{stage}.{name}.fingers"))
+                                     for item in _options(_get(entry, "fingers", f"{stage}.{name}"), f"{stage}.{name}.fingers")]
+            else:
+                choice["gm_id"] = _positive(_get(entry, "gm_id", f"{stage}.{name}"), f"{stage}.{name}.gm_id")
+            choices[name] = choice
+    missing = [name for name in CHOSEN + MIRROR if name not in choices]
+    if missing:
+        raise SpecError(f"{where}: no choice for {', '.join(missing)}")
+    return Spec(
+        path=where,
+        cl=_positive(_get(_get(table, "load", where), "cl_pf", f"{where}: load"), "load.cl_pf") * 1e-12,
+        pm_start=_positive(_get(targets, "phase_margin_deg", "targets"), "targets.phase_margin_deg"),
+        pm_margin=_positive(_get(targets, "margin_deg", "targets"), "targets.margin_deg"),
+        zeta=_positive(_get(targets, "zeta", "targets"), "targets.zeta"),
+        gain_db=_positive(_get(targets, "gain_db", "targets"), "targets.gain_db"),
+        latch_gain=_positive(_get(targets, "latch_gain", "targets"), "targets.latch_gain"),
+        bandwidth_ratio=_positive(_get(targets, "bandwidth_ratio", "targets"), "targets.bandwidth_ratio"),
+        ratio_margin=_positive(_get(targets, "ratio_margin", "targets"), "targets.ratio_margin"),
+        current_margin=_positive(_get(budget, "margin_ma", "budget"), "budget.margin_ma") * 1e-3,
+        bias_current=_positive(_get(budget, "bias_ma", "budget"), "budget.bias_ma") * 1e-3,
+        reference=Device(_get(reference, "kind", "bias.reference"), _positive(_get(reference, "l", "bias.reference"), "bias.reference.l"),
+                         _positive(_get(reference, "w", "bias.reference"), "bias.reference.w"), 1),
+        reference_gm_id=_positive(_get(reference, "gm_id", "bias.reference"), "bias.reference.gm_id"),
+        tail=_positive(_get(table["stage1"], "tail_ua", "stage1"), "stage1.tail_ua") * 1e-6,
+        stage3=_positive(_get(table["stage3"], "current_ua", "stage3"), "stage3.current_ua") * 1e-6,
+        choices=choices,
+    )
+
+
+def mim_constants(pdk_root):
+    """Area capacitance (F/um2) and edge growth (um) of cap_mim_m3_1 from the kit's nominal parameters."""
+    path = Path(pdk_root) / KIT_MIM
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot be read ({error.strerror})") from error
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([0-9.eE+-]+)\+corner_factor", text, re.M)
+        if not match:
+            raise SizingError(f"{path}: no {name}")
+        values[name] = float(match.group(1))
+    return values["sw_cap_mim_ca"] * 1e12, values["sw_cap_mim_dw"] * 1e6
+
+
+def mim_side(capacitance, area, growth):
+    """Side of a square MIM device (um, 0.01 um grid) nearest to a capacitance."""
+    exact = math.sqrt(capacitance / area) - growth
+    return round(exact, 2)
+
+
+def mim_value(side, area, growth):
+    return area * (side + growth) ** 2
+
+
+# bias
+
+def bias_scale(tables, spec, corners):
+    """Currents at each corner over their tt values, under a bias that holds the reference device's gm."""
+    device = spec.reference
+    vds = 0.6
+
+    def bias_at(corner, vgs):
+        return stages.operate(tables, corner, device, vgs, vds)
+
+    vgs_tt = tables.vgs_for(device.kind, "tt", device.l, device.w_finger, vds, 0.0, "gm_id", spec.reference_gm_id)
+    reference = bias_at("tt", vgs_tt)
+    scale = {}
+    for corner in corners:
+        vgs = stages._root(f"bias at {corner.name}", lambda value: bias_at(corner.name, value).gm - reference.gm, 0.05, 1.3)
+        scale[corner.name] = bias_at(corner.name, vgs).id / reference.id
+    return scale
+
+
+# one corner
+
+@dataclass
+class Operating:
+    corner: str
+    figures: dict
+    margins: dict
+    point: object
+
+
+def fingers_for(width, w_finger, multiple):
+    count = max(multiple, multiple * round(width / w_finger / multiple))
+    return int(count)
+
+
+def sized(tables, name, choice, l, current, vds, vsb):
+    """A device of the chosen L and finger width at its gm/ID target at tt."""
+    w_finger = choice["w"][0]
+    kind = KIND_OF[name]
+    vgs = tables.vgs_for(kind, "tt", l, w_finger, vds, vsb, "gm_id", choice["gm_id"])
+    id_w = tables.lookup(kind, "tt", l, w_finger, vgs, vds, vsb)["id_w"]
+    width = current / id_w * 1e6
+    return Device(kind, l, w_finger, fingers_for(width, w_finger, PATTERN[name]))
+
+
+KIND_OF = {name: kind for name, (kind, _) in STAGE1.items()}
+KIND_OF.update({"M9": "pfet_01v8_lvt", "M10": "pfet_01v8_lvt", "M17": "pfet_01v8_lvt", "M11": "nfet_01v8_lvt",
+                "M12": "nfet_01v8_lvt", "M13": "nfet_01v8_lvt", "M14": "nfet_01v8_lvt", "M15": "pfet_01v8_lvt",
+                "M16": "pfet_01v8_lvt"})
+
+
+def stage1_at(tables, corner, devices, tail, vo1=None):
+    """Stage 1 at rest: mirror stack, pair, and the output stack held at vo1 (the bench's vicm when None)."""
+    half = tail / 2
+    vdd = corner.vdd
+    stack, vl = stages.diode_stack(tables, corner.name, devices["M3a"], devices["M3b"], half, vdd)
+    node = (2 * vdd + vl) / 3
+    pair = stages.at_current(tables, corner.name, devices["M1"], half, node - vl, vdd - node)
+    source = stages.at_current(tables, corner.name, devices["M0"], tail, vdd - node)
+    vicm = node - pair.vgs
+    bench = stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vicm)
+    output = bench if vo1 is None else stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vo1)
+    self_term, cross = stages.diode_conductances(stack)
+    conductance = self_term - cross + pair.gds
+    top, bottom = stack.top, stack.bottom
+    capacitance = (top.cgg + top.cdd - 2 * top.cgd) + output.top.cgg + bottom.cgg + output.bottom.cgg + pair.cdd
+    return {
+        "stack": stack, "output": output, "pair": pair, "source": source, "vl": vl, "vicm": vicm,
+        "ratio": bench.top.id / half, "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack),
+        "mirror_pole": conductance / (2 * math.pi * capacitance),
+        "gm1": pair.gm * stages.output_transconductance(output) / conductance,
+    }
+
+
+def evaluate(tables, corner, devices, currents, cm1, cm2, cl, scale):
+    """Figures and check margins of the OTA at one corner, its currents scaled by the bias."""
+    name, vdd = corner.name, corner.vdd
+    tail, stage2, stage3 = (currents[key] * scale for key in ("tail", "stage2", "stage3"))
+    vocm = vdd / 2
+
+    # stages 3 and 2 set the stage-1 output CM that CMFB 1 must hold
+    m13 = stages.at_current(tables, name, devices["M13"], stage3, vocm)
+    m15 = stages.at_current(tables, name, devices["M15"], stage3, vdd - vocm)
+    vo2 = m13.vgs
+    node2 = (2 * vdd + vo2) / 3
+    m9 = stages.at_current(tables, name, devices["M9"], stage2 / 2, node2 - vo2, vdd - node2)
+    m17 = stages.at_current(tables, name, devices["M17"], stage2, vdd - node2)
+    m11 = stages.at_current(tables, name, devices["M11"], stage2 / 2, vo2)
+    vo1 = node2 - m9.vgs
+
+    first = stage1_at(tables, corner, devices, tail, vo1)
+    output = first["output"]
+    m7 = stages.at_current(tables, name, devices["M7"], output.top.id, vdd - vo1)
+
+    point = nmc.Point(
+        gm1=first["gm1"], gm2=m9.gm, gm3=m13.gm, cm1=cm1, cm2=cm2,
+        cl=cl + m13.cdd + m15.cdd,
+        r1=1 / (stages.output_conductance(output) + m7.gds),
+        r2=1 / (m9.gds + m11.gds),
+        r3=1 / (m13.gds + m15.gds),
+        c1=output.top.cdd + m7.cdd + m9.cgg,
+        c2=m9.cdd + m11.cdd + m13.cgg,
+        mirror=first["mirror_pole"],
+    )
+    full = nmc.full_response(point)
+    supply = tail + 2 * output.top.id + stage2 + 2 * stage3
+    sr2 = stage2 / cm2
+    figures = {
+        "gain_db": full.gain_db, "ugf": full.ugf, "pm": full.pm, "zeta": nmc.damping_full(point),
+        "idd": supply, "sr2": sr2, "mirror_pole": first["mirror_pole"], "latch": first["latch"],
+        "ratio": first["ratio"], "ratio_ota": first["ratio_ota"], "vicm": first["vicm"], "vo1": vo1, "vo2": vo2,
+        "vl": first["vl"], "gm1": first["gm1"], "gm2": m9.gm, "gm3": m13.gm,
+        "stage2_ua": stage2 * 1e6, "stage3_ua": stage3 * 1e6, "tail_ua": tail * 1e6, "output1_ua": output.top.id * 1e6,
+    }
+
+    # saturation at rest and at the ends of the output swing
+    margins = {
+        "M0": first["source"].margin, "M1": first["pair"].margin, "M5a": output.top.margin, "M7": m7.margin,
+        "M9": m9.margin, "M17": m17.margin, "M11": m11.margin, "M13": m13.margin, "M15": m15.margin,
+    }
+    low = vocm - SWING
+    if low > stages.LOWEST_VDS:
+        margins["M13 swing"] = stages.at_current(tables, name, devices["M13"], stage3, low).margin
+        margins["M15 swing"] = stages.at_current(tables, name, devices["M15"], stage3, low).margin
+    else:
+        margins["M13 swing"] = low
+        margins["M15 swing"] = low
+    return Operating(name, figures, margins, point)
+
+
+# closing gain, phase margin and current together
+
+@dataclass
+class Result:
+    devices: dict
+    currents: dict
+    cm1: float
+    cm2: float
+    ratio: float
+    pm_target: float
+    operating: list
+    checks: list
+    binding: dict
+    mirror_candidates: int
+
+
+def _worst(operating, figure, least=True):
+    """The corner with the least (or greatest) figure; the first corner on a tie."""
+    best = operating[0]
+    for item in operating[1:]:
+        value, held = item.figures[figure], best.figures[figure]
+        if (value < held) if least else (value > held):
+            best = item
+    return best
+
+
+def choose_mirror(tables, spec, limits, corners, scale, devices):
+    """The mirror and triode sizes that hold the latch gain and the ratio row with the fastest mirror pole."""
+    rows = limits.rows["stage1_ratio"]
+    low, high = rows["min"] + spec.ratio_margin, rows["max"] - spec.ratio_margin
+    best, best_pole, closest, tried = None, 0.0, None, 0
+    a, b = spec.choices["M3a"], spec.choices["M3b"]
+    for la in a["l"]:
+        for wa in a["w"]:
+            for fa in a["fingers"]:
+                for lb in b["l"]:
+                    for wb in b["w"]:
+                        for fb in b["fingers"]:
+                            tried += 1
+                            trial = dict(devices)
+                            trial["M3a"] = Device("nfet_01v8_lvt", la, wa, fa)
+                            trial["M3b"] = Device("nfet_01v8_lvt", lb, wb, fb)
+                            misses, pole = [], math.inf
+                            try:
+                                for corner in corners:
+                                    first = stage1_at(tables, corner, trial, spec.tail * scale[corner.name])
+                                    pole = min(pole, first["mirror_pole"])
+                                    if first["latch"] > spec.latch_gain:
+                                        misses.append((first["latch"] - spec.latch_gain, "latch gain", corner.name))
+                                    for value in (first["ratio"],):
+                                        if value < low or value > high:
+                                            misses.append((max(low - value, value - high), "stage1_ratio", corner.name))
+                            except (stages.StageError, ValueError) as error:
+                                misses.append((math.inf, str(error), corner.name))
+                            if misses:
+                                worst = max(misses)
+                                if closest is None or worst[0] < closest[0]:
+                                    closest = worst
+                                continue
+                            if pole > best_pole:
+                                best, best_pole = trial, pole
+    if best is None:
+        size, row, corner = closest
+        raise SpecError(f"no mirror size holds {row} at {corner} (least miss {size:.3g} over {tried} sizes)")
+    return best, tried
+
+
+def _plan(tables, spec, devices, tail, stage3, vo1, pm_target, ratio=None):
+    """Cm1, Cm2 and gm3/gm2 at tt from the full-response search, with C1, C2 and the stage gains from the tables."""
+    tt = Corner("tt", "tt", 27.0, 1.2)
+    first = stage1_at(tables, tt, devices, tail, vo1)
+    m13 = stages.at_current(tables, "tt", devices["M13"], stage3, 0.6)
+    m15 = stages.at_current(tables, "tt", devices["M15"], stage3, 0.6)
+    cl = spec.cl + m13.cdd + m15.cdd
+    c1 = first["output"].top.cdd
+    c2 = m13.cgg
+    gains = [40.0, 30.0, 20 * math.log10(m13.gm / (m13.gds + m15.gds))]
+    if "M9" in devices:
+        m9 = stages.at_current(tables, "tt", devices["M9"], devices["_stage2"] / 2, 0.4, 0.3)
+        m11 = stages.at_current(tables, "tt", devices["M11"], devices["_stage2"] / 2, m13.vgs)
+        c1 += m9.cgg
+        c2 += m9.cdd + m11.cdd
+        gains[1] = 20 * math.log10(m9.gm / (m9.gds + m11.gds))
+    return nmc.search(first["gm1"], m13.gm, cl, spec.zeta, pm_target, c1=c1, c2=c2, gains_db=tuple(gains),
+                      ratio=ratio, mirror=first["mirror_pole"])
+
+
+def _stage2_devices(tables, spec, devices, l9, l11, gm2):
+    choice9 = spec.choices["M9"]
+    stage2 = 2 * gm2 / choice9["gm_id"]
+    devices = dict(devices)
+    devices["_stage2"] = stage2
+    devices["M9"] = sized(tables, "M9", choice9, l9, stage2 / 2, NOMINAL_VDS + 0.1, NOMINAL_VSB)
+    devices["M17"] = sized(tables, "M17", spec.choices["M17"], spec.choices["M17"]["l"][0], stage2, NOMINAL_VDS, 0.0)
+    devices["M11"] = sized(tables, "M11", spec.choices["M11"], l11, stage2 / 2, 0.6, 0.0)
+    return devices, stage2
+
+
+def size(spec, limits, tables, pdk_root):
+    """Every device of stages 1 to 3, Cm1 and Cm2, closing gain, phase margin and current at every corner."""
+    corners = limits.corners
+    rows = limits.rows
+    pm_row = rows["phase_margin"]["min"]
+    gain_row = rows["dc_gain"]["min"]
+    current_row = rows["supply_current"]["max"] * 1e-3
+    area, growth = mim_constants(pdk_root)
+    scale = bias_scale(tables, spec, corners)
+    choices = spec.choices
+
+    devices = {
+        "M1": sized(tables, "M1", choices["M1"], choices["M1"]["l"][0], spec.tail / 2, NOMINAL_VDS, NOMINAL_VSB),
+        "M0": sized(tables, "M0", choices["M0"], choices["M0"]["l"][0], spec.tail, NOMINAL_VDS, 0.0),
+        "M7": sized(tables, "M7", choices["M7"], choices["M7"]["l"][0], spec.tail / 2, 0.6, 0.0),
+    }
+    devices, tried = choose_mirror(tables, spec, limits, corners, scale, devices)
+
+    attempts = []
+    for l13 in choices["M13"]["l"]:
+        for l15 in choices["M15"]["l"]:
+            for l9 in choices["M9"]["l"]:
+                for l11 in choices["M11"]["l"]:
+                    try:
+                        result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth)
+                    except (stages.StageError, nmc.NmcError, ValueError) as error:
+                        attempts.append((math.inf, f"lengths {l13}/{l15}/{l9}/{l11}: {error}", ""))
+                        continue
+                    if not result.binding["misses"]:
+                        result.mirror_candidates = tried
+                        return result
+                    attempts.append(result.binding["misses"][0])
+    size_, row, corner = min(attempts, key=lambda item: item[0])
+    raise SpecError(f"infeasible: {row} binds at {corner}" + (f" (short by {size_:.3g})" if math.isfinite(size_) else ""))
+
+
+def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth):
+    l13, l15, l9, l11 = lengths
+    rows = limits.rows
+    pm_floor = rows["phase_margin"]["min"] + spec.pm_margin
+    current_limit = rows["supply_current"]["max"] * 1e-3 - spec.current_margin
+    stage3 = spec.stage3
+    pm_target = spec.pm_start
+    ratio = None
+    for _ in range(CURRENT_ITERATIONS):
+        trial = dict(devices)
+        trial["M13"] = sized(tables, "M13", spec.choices["M13"], l13, stage3, 0.6, 0.0)
+        trial["M15"] = sized(tables, "M15", spec.choices["M15"], l15, stage3, 0.6, 0.0)
+        first_plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio)
+        trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, first_plan.gm2)
+        for _ in range(PM_ITERATIONS):
+            plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio)
+            ratio = plan.ratio
+            trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, plan.gm2)
+            side1, side2 = mim_side(plan.cm1, area, growth), mim_side(plan.cm2, area, growth)
+            cm1, cm2 = mim_value(side1, area, growth), mim_value(side2, area, growth)
+            currents = {"tail": spec.tail, "stage2": stage2, "stage3": stage3}
+            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec.cl, scale[corner.name]) for corner in corners]
+            least_pm = _worst(operating, "pm")
+            if least_pm.figures["pm"] >= pm_floor:
+                break
+            pm_target += pm_floor - least_pm.figures["pm"] + 0.2
+        most = _worst(operating, "idd", least=False)
+        supply = most.figures["idd"] + spec.bias_current * scale[most.corner]
+        if supply <= current_limit or stage3 < 1e-6:
+            break
+        stage3 *= 0.97 * current_limit / supply
+    devices_out = {name: device for name, device in trial.items() if not name.startswith("_")}
+    for name, twin in TWINS.items():
+        devices_out[name] = devices_out[twin]
+    return _judge(spec, limits, devices_out, currents, (side1, cm1), (side2, cm2), ratio, pm_target, operating, scale)
+
+
+@dataclass(frozen=True)
+class Check:
+    name: str
+    corner: str
+    margin: float
+    unit: str
+    limit: str
+
+
+def _judge(spec, limits, devices, currents, cm1, cm2, ratio, pm_target, operating, scale):
+    rows = limits.rows
+    tt = next(item for item in operating if item.corner == "tt")
+    ugf_plan = tt.figures["ugf"]
+    for item in operating:
+        item.figures["idd"] += spec.bias_current * scale[item.corner]
+        sr3 = (2 * item.figures["stage3_ua"] - item.figures["stage2_ua"]) * 1e-6 / spec.cl
+        item.figures["slew"] = min(item.figures["sr2"], sr3) * 1e-6
+        item.figures["bandwidth_ratio"] = item.figures["mirror_pole"] / ugf_plan
+
+    ratio_row = rows["stage1_ratio"]
+    checks = []
+    for item in operating:
+        figures = item.figures
+        for device, margin in item.margins.items():
+            checks.append(Check(f"saturation {device}", item.corner, margin, "V", "VDS - VDSsat at least 0"))
+        checks.append(Check("latch gain", item.corner, spec.latch_gain - figures["latch"], "", f"at most {spec.latch_gain:g}"))
+        for key in ("ratio", "ratio_ota"):
+            value = figures[key]
+            checks.append(Check(f"stage-1 {key.replace('_', ' ')}", item.corner,
+                                min(value - ratio_row["min"], ratio_row["max"] - value), "",
+                                f"{ratio_row['min']:g} to {ratio_row['max']:g}"))
+        checks.append(Check("stage-1 bandwidth", item.corner, figures["bandwidth_ratio"] - spec.bandwidth_ratio, "",
+                            f"at least {spec.bandwidth_ratio:g} times the planned unity-gain frequency"))
+
+    judged = {
+        "dc_gain": ("gain_db", True, spec.gain_db, "dB"),
+        "phase_margin": ("pm", True, rows["phase_margin"]["min"], "deg"),
+        "supply_current": ("idd", False, rows["supply_current"]["max"] * 1e-3, "A"),
+        "slew_rate": ("slew", True, rows["slew_rate"]["min"], "V/us"),
+    }
+    binding, misses = {}, []
+    for row, (figure, least, limit, unit) in judged.items():
+        worst = _worst(operating, figure, least)
+        value = worst.figures[figure]
+        margin = value - limit if least else limit - value
+        binding[row] = {"corner": worst.corner, "value": value, "limit": limit, "margin": margin, "unit": unit,
+                        "relative": margin / abs(limit)}
+        if margin < 0 and row != "slew_rate":
+            misses.append((-margin / abs(limit), row, worst.corner))
+    binding["binds"] = min((row for row in judged), key=lambda row: binding[row]["relative"])
+    binding["misses"] = sorted(misses, reverse=True)
+    return Result(devices, currents, cm1, cm2, ratio, pm_target, operating, checks, binding, 0)
+
+
+# the record and the report
+
+def record_of(result, spec_path, limits_path, tables_key):
+    devices = {}
+    for name in ORDER:
+        device = result.devices[name]
+        devices[name] = {"kind": device.kind, "w": round(device.w, 3), "l": device.l, "fingers": device.fingers}
+    tt = next(item for item in result.operating if item.corner == "tt")
+    (side1, cm1), (side2, cm2) = result.cm1, result.cm2
+    return {
+        "origin": f"written by `serac-miller size --spec {spec_path}` from {spec_path}, {limits_path} and the gm/ID tables "
+                  f"of key {tables_key}; rerun it to rewrite this file",
+        "bias": {
+            "tail_ua": round(result.currents["tail"] * 1e6, 3),
+            "stage2_tail_ua": round(result.currents["stage2"] * 1e6, 3),
+            "stage3_ua": round(result.currents["stage3"] * 1e6, 3),
+        },
+        "devices": devices,
+        "capacitors": {
+            "Cm1": {"kind": "cap_mim_m3_1", "w": side1, "l": side1},
+            "Cm2": {"kind": "cap_mim_m3_1", "w": side2, "l": side2},
+        },
+        "plan": {
+            "ugf_mhz": round(tt.figures["ugf"] * 1e-6, 3),
+            "pm_deg": round(tt.figures["pm"], 3),
+            "zeta": round(tt.figures["zeta"], 4),
+            "gain_db": round(tt.figures["gain_db"], 3),
+            "cm1_pf": round(cm1 * 1e12, 4),
+            "cm2_pf": round(cm2 * 1e12, 4),
+            "gm3_over_gm2": round(result.ratio, 4),
+            "pm_target_tt_deg": round(result.pm_target, 3),
+            "mirror_pole_mhz": round(tt.figures["mirror_pole"] * 1e-6, 3),
+            "binds": result.binding["binds"],
+        },
+    }

@@ -1,0 +1,179 @@
+"""Operating points and small-signal figures of the ota3 stages, from the gm/ID tables."""
+
+import math
+from dataclasses import dataclass
+
+from scipy import optimize
+
+SOLVE_ITERATIONS = 100
+LOWEST_VDS = 0.01
+HIGHEST_VSB = 0.39
+
+
+class StageError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    l: float
+    w_finger: float
+    fingers: int
+
+    @property
+    def w(self):
+        return self.w_finger * self.fingers
+
+    @property
+    def width_m(self):
+        return self.w * 1e-6
+
+    @property
+    def pmos(self):
+        return self.kind.startswith("pfet")
+
+
+@dataclass(frozen=True)
+class Bias:
+    """A device at one bias; voltages are magnitudes, so a pfet's vgs is its VSG."""
+
+    id: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cgd: float
+    cdd: float
+    vdsat: float
+    vth: float
+    flagged: bool
+
+    @property
+    def margin(self):
+        """VDS - VDSsat, positive in saturation."""
+        return self.vds - self.vdsat
+
+
+def operate(tables, corner, device, vgs, vds, vsb=0.0):
+    point = tables.lookup(device.kind, corner, device.l, device.w_finger, vgs, vds, vsb)
+    width = device.width_m
+    current = point["id_w"] * width
+    return Bias(
+        id=current,
+        vgs=vgs,
+        vds=vds,
+        vsb=vsb,
+        gm=point["gm_id"] * current,
+        gds=point["gds_id"] * current,
+        gmb=point["gmb_id"] * current,
+        cgg=point["cgg_w"] * width,
+        cgd=point["cgd_w"] * width,
+        cdd=point["cdd_w"] * width,
+        vdsat=point["vdsat"],
+        vth=point["vth"],
+        flagged=bool(point.get("flagged", False)),
+    )
+
+
+def at_current(tables, corner, device, current, vds, vsb=0.0):
+    """The device carrying a current at a given VDS and VSB."""
+    if current <= 0:
+        raise StageError(f"{device.kind}: current must be above 0, found {current:g} A")
+    vgs = tables.vgs_for(device.kind, corner, device.l, device.w_finger, vds, vsb, "id_w", current / device.width_m)
+    return operate(tables, corner, device, vgs, vds, vsb)
+
+
+def _root(name, function, low, high):
+    try:
+        low_value, high_value = function(low), function(high)
+    except ValueError as error:
+        raise StageError(f"{name}: {error}") from error
+    if low_value * high_value > 0:
+        raise StageError(f"{name}: no solution between {low:g} V and {high:g} V")
+    return optimize.brentq(function, low, high, xtol=1e-7, maxiter=SOLVE_ITERATIONS)
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Mxa over the triode Mxb, for the nonlinear mirror."""
+
+    top: Bias
+    bottom: Bias
+    node: float
+
+
+def diode_stack(tables, corner, top, bottom, current, vdd):
+    """M3a (diode) over M3b at rest, where the triode gate sits at the diode voltage of the other side, equal to its own.
+
+    Solved on the triode drain x: M3b sets V_L for its current at VDS = x, and M3a must carry the same current
+    from V_L - x.  Returns the stack and V_L.
+    """
+
+    def diode_voltage(x):
+        return tables.vgs_for(bottom.kind, corner, bottom.l, bottom.w_finger, x, 0.0, "id_w", current / bottom.width_m)
+
+    def error(x):
+        try:
+            vl = diode_voltage(x)
+        except ValueError:
+            return current
+        if vl - x <= 0:
+            return -current
+        return operate(tables, corner, top, vl - x, vl - x, x).id - current
+
+    x = _root(f"mirror at {corner}", error, LOWEST_VDS, min(0.4, vdd / 2))
+    vl = diode_voltage(x)
+    return Stack(
+        top=operate(tables, corner, top, vl - x, vl - x, x),
+        bottom=operate(tables, corner, bottom, vl, x),
+        node=x,
+    ), vl
+
+
+def output_stack(tables, corner, top, bottom, vl, vout):
+    """M5a over M5b with both gates at V_L and the drain held at vout."""
+
+    def error(x):
+        return operate(tables, corner, bottom, vl, x).id - operate(tables, corner, top, vl - x, vout - x, x).id
+
+    x = _root(f"mirror output at {corner}", error, LOWEST_VDS, min(vl - 0.05, vout - 0.05, HIGHEST_VSB))
+    return Stack(top=operate(tables, corner, top, vl - x, vout - x, x), bottom=operate(tables, corner, bottom, vl, x), node=x)
+
+
+def latch_gain(stack):
+    """Gain around the cross-coupled triode devices at rest, k squared.
+
+    A change of V_L moves the other side's triode drain by gm_b/gds_b, and the diode above, which carries a fixed
+    current, passes it on to V_R raised by the body effect of the diode.
+    """
+    top, bottom = stack.top, stack.bottom
+    k = bottom.gm / bottom.gds * (1 + top.gmb / (top.gm + top.gds))
+    return k * k
+
+
+def diode_conductances(stack):
+    """Conductance of the diode stack from the diode gate (Gs) and from the triode gate (Gc)."""
+    top, bottom = stack.top, stack.bottom
+    diode = top.gm + top.gds
+    through = diode + top.gmb
+    self_term = diode * bottom.gds / (bottom.gds + through)
+    cross = bottom.gm * through / (through + bottom.gds)
+    return self_term, cross
+
+
+def output_transconductance(stack):
+    """Current of the output stack per volt of V_L, both gates driven, drain held."""
+    top, bottom = stack.top, stack.bottom
+    through = top.gm + top.gmb + top.gds
+    return (bottom.gm * through + bottom.gds * top.gm) / (through + bottom.gds)
+
+
+def output_conductance(stack):
+    """Output conductance of Mxa degenerated by the triode device under it."""
+    top, bottom = stack.top, stack.bottom
+    resistance = 1 / top.gds + 1 / bottom.gds + (top.gm + top.gmb) / (top.gds * bottom.gds)
+    return 1 / resistance
