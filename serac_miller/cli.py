@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import netlist, nmc, si, sizing
+from . import gmid, netlist, ngspice, nmc, si, sizing
 from .layout import write
 
 SIZING = "designs/ota3/sizing.json"
@@ -152,6 +152,33 @@ def run_slew(args):
     show("slew_vus", nmc.slew_vus(step, rate, tau))
 
 
+def run_tables(args):
+    built = gmid.build(args.out, limits=args.limits, force=args.force)
+    print(f"key = {built.key}")
+    print(f"runs = {built.runs}")
+    print(f"reused = {'yes' if built.reused else 'no'}")
+    rows = gmid.flag_rows(built.flags)
+    print(f"flags = {len(rows)}")
+    for device, condition, where, what, size in rows:
+        print(f"flag = {device} {condition}: {what}, {size * 100:.1f} % ({where})")
+
+
+def run_gmid(args):
+    tables = gmid.Tables(args.tables)
+    values = tables.lookup(
+        args.device,
+        args.corner,
+        si.parse("l", args.l),
+        si.parse("w", args.w),
+        si.parse("vgs", args.vgs),
+        si.parse("vds", args.vds),
+        si.parse("vsb", args.vsb),
+    )
+    for name, unit_name in gmid.UNITS.items():
+        print(f"{name} = {si.engineering(values[name])} {unit_name}")
+    print(f"flagged = {'yes' if values['flagged'] else 'no'}")
+
+
 def value_options(command, fields, text):
     command.add_argument("--from", dest="source", metavar="FILE", help="a TOML file with the same fields")
     for field in fields:
@@ -207,6 +234,21 @@ def main(argv=None):
         },
     )
 
+    command = commands.add_parser("tables", help="build the gm/ID tables, or keep them when their key still matches")
+    command.add_argument("--out", default=gmid.TABLES)
+    command.add_argument("--limits", default=gmid.LIMITS, help="the corner table that gives the conditions")
+    command.add_argument("--force", action="store_true", help="rebuild even when the key matches")
+
+    command = commands.add_parser("gmid", help="every table quantity of one device at one bias, L in um, W in um")
+    command.add_argument("device", help="nfet_01v8_lvt or pfet_01v8_lvt")
+    command.add_argument("--l", required=True, help="length in um")
+    command.add_argument("--w", default="2", help="finger width in um, one of the table widths, default 2")
+    command.add_argument("--vgs", required=True, help="gate-source voltage magnitude in V")
+    command.add_argument("--vds", required=True, help="drain-source voltage magnitude in V")
+    command.add_argument("--vsb", default="0", help="source-body voltage magnitude in V, default 0")
+    command.add_argument("--corner", required=True, help="a corner of the limits file, or a condition such as ss_m40")
+    command.add_argument("--tables", default=gmid.TABLES)
+
     command = commands.add_parser("nmc-record", help="write the derivation record")
     command.add_argument("--out", default=RECORD)
 
@@ -230,11 +272,15 @@ def main(argv=None):
             run_search(args)
         elif args.command == "slew":
             run_slew(args)
+        elif args.command == "tables":
+            run_tables(args)
+        elif args.command == "gmid":
+            run_gmid(args)
         else:
             from . import nmc_record
 
             print(f"wrote {nmc_record.write(args.out)}")
-    except (sizing.SizingError, nmc.NmcError, si.ValueFormatError) as error:
+    except (sizing.SizingError, nmc.NmcError, si.ValueFormatError, gmid.TableError, ngspice.NgspiceError) as error:
         print(f"serac-miller: {error}", file=sys.stderr)
         return 2
     return 0
