@@ -63,6 +63,7 @@ CURRENT_FLOOR = 1e-3  # 1 nA/um in A/m
 GM_ID_RISE = 0.01
 EDGE_JUMP = 0.05
 PROBE = 0.99
+RUN_LIMIT = 64
 
 # the raw vectors read per instance
 SAVED = ("gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "cgg", "cgd", "cdd", "capbd", "cgso", "cgdo", "cgbo")
@@ -296,7 +297,7 @@ def read_sweep(kind, result, lengths):
     return data
 
 
-def terminal(data, lengths):
+def terminal(data, where):
     """Quantities at the terminals.
 
     ngspice reports gm, gds and gmbs at the internal source and drain, behind the kit's sheet
@@ -306,7 +307,7 @@ def terminal(data, lengths):
     """
     current = data["id"]
     if not np.all(np.isfinite(current)) or np.any(current <= 0):
-        raise TableError("a swept drain current is zero, negative or not finite")
+        raise TableError(f"{where}: a swept drain current is zero, negative or not finite")
     gate_drop = VGS[None, None, None, :, None] - np.abs(data["vgs"])
     drain_drop = VDS[None, None, None, None, :] - np.abs(data["vds"])
     source_resistance = np.empty(current.shape[:2])
@@ -318,7 +319,7 @@ def terminal(data, lengths):
             source_resistance[width_index, length_index] = np.median(gate_drop[width_index, length_index][strong] / level[strong])
             both_resistances[width_index, length_index] = np.median(drain_drop[width_index, length_index][strong] / level[strong])
     if np.any(source_resistance < 0) or np.any(both_resistances < 0):
-        raise TableError("the internal bias lies outside the terminal bias, so the series resistances cannot be found")
+        raise TableError(f"{where}: the internal bias lies outside the terminal bias, so the series resistances cannot be found")
     rs = source_resistance[:, :, None, None, None]
     rsd = both_resistances[:, :, None, None, None]
     divisor = 1 + (data["gm"] + data["gmbs"]) * rs + data["gds"] * rsd
@@ -339,7 +340,7 @@ def terminal(data, lengths):
     }
     for name, values in quantities.items():
         if not np.all(np.isfinite(values)):
-            raise TableError(f"{name}: the sweep gave values that are not finite")
+            raise TableError(f"{where}: {name} is not finite everywhere")
     return quantities
 
 
@@ -470,10 +471,12 @@ def build(folder=TABLES, limits=LIMITS, force=False, workers=None):
                 raise TableError(str(error)) from None
             jobs.append(ngspice.Job(text, condition.name, 1, (), ("rows",), f"gmid_{kind}.sp"))
             plan.append((kind, condition))
+    # a folder half rebuilt must never look current
+    (folder / INDEX).unlink(missing_ok=True)
     runs = folder / "runs"
     if runs.exists():
         shutil.rmtree(runs)
-    results = ngspice.run_all(jobs, runs, workers=workers, max_runs=len(jobs))
+    results = ngspice.run_all(jobs, runs, workers=workers, max_runs=RUN_LIMIT)
 
     flags, files = [], {}
     for (kind, condition), result in zip(plan, results):
@@ -481,7 +484,7 @@ def build(folder=TABLES, limits=LIMITS, force=False, workers=None):
         if result.figures.get("rows") != [float(count) for count in expected]:
             raise TableError(f"{result.deck} at {result.corner}: rows {result.figures.get('rows')}, expected {expected}")
         lengths = sweep_lengths(kind, grid)
-        quantities = terminal(read_sweep(kind, result, lengths), lengths)
+        quantities = terminal(read_sweep(kind, result, lengths), f"{result.deck} at {result.corner}")
         checks = monotony(quantities)
         pairs = grid["devices"][kind]["probes"]
         grid_count = len(DEVICES[kind].lengths)

@@ -144,11 +144,18 @@ def is_text(deck):
     return isinstance(deck, str) and "\n" in deck
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0))
+    return os.cpu_count() or 1
+
+
 def workers_wanted(workers):
     if workers is None:
         text = os.environ.get("SERAC_WORKERS")
         if text is None:
-            return os.cpu_count() or 1
+            return cores()
         try:
             workers = int(text)
         except ValueError:

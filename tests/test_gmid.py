@@ -51,6 +51,12 @@ def test_conditions_come_from_the_corner_table():
     assert corners["ss_m40_1v08"] == corners["ss_m40_1v32"] == "ss_m40"
 
 
+def test_corners_that_differ_only_in_supply_share_a_condition():
+    found, corners = gmid.conditions(CASES / "gmid_limits_tt.toml")
+    assert found == [gmid.Condition("tt", 27.0)]
+    assert corners == {"tt": "tt_27", "tt_1v32": "tt_27"}
+
+
 @pytest.mark.parametrize(
     "case, message",
     [

@@ -119,7 +119,7 @@ def test_worker_count_follows_the_environment(monkeypatch):
     monkeypatch.setenv("SERAC_WORKERS", "3")
     assert ngspice.workers_wanted(None) == 3
     monkeypatch.delenv("SERAC_WORKERS")
-    assert ngspice.workers_wanted(None) == os.cpu_count()
+    assert ngspice.workers_wanted(None) == len(os.sched_getaffinity(0))
     assert ngspice.workers_wanted(2) == 2
 
 
