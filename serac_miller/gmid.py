@@ -512,6 +512,7 @@ def build(folder=TABLES, limits=LIMITS, force=False, workers=None):
             raw.unlink()
 
     index = {
+        "written_by": "serac-miller tables (make tables); rebuilt by the same command",
         "key": key,
         "format": FORMAT,
         "grid": grid,
@@ -559,7 +560,10 @@ class Tables:
 
     def condition(self, corner):
         if isinstance(corner, (tuple, list)) and len(corner) == 2:
-            name = Condition(str(corner[0]), float(corner[1])).name
+            try:
+                name = Condition(str(corner[0]), float(corner[1])).name
+            except (TypeError, ValueError):
+                raise TableError(f"{corner!r}: expected a process and a temperature") from None
         elif isinstance(corner, str):
             name = self.index["corners"].get(corner, corner)
         else:

@@ -309,6 +309,8 @@ def test_corner_and_condition_name_give_the_same_table(tables):
         ((NFET, "tt", 0.5, 3.0, 0.7, 0.6), "W 3 um is not a table width \\(2, 4.5 um\\)"),
         (("xfet_01v8", "tt", 0.5, 2.0, 0.7, 0.6), "unknown device"),
         ((NFET, "nokit", 0.5, 2.0, 0.7, 0.6), "nokit: not a corner"),
+        ((NFET, ("tt", "warm"), 0.5, 2.0, 0.7, 0.6), "a process and a temperature"),
+        ((NFET, ("nokit", 27), 0.5, 2.0, 0.7, 0.6), "not a corner"),
     ],
 )
 def test_lookup_outside_the_grid_raises(tables, arguments, message):
