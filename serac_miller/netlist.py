@@ -27,17 +27,57 @@ LOAD1 = [
     ("M7", "o1p", "vcmfb1", "vdd", "vdd"),
     ("M8", "o1n", "vcmfb1", "vdd", "vdd"),
 ]
+STAGE2 = [
+    ("M17", "tail2", "vbp2", "vdd", "vdd"),
+    ("M9", "o2n", "o1p", "tail2", "vdd"),
+    ("M10", "o2p", "o1n", "tail2", "vdd"),
+    ("M11", "o2n", "vcmfb2", "vss", "vss"),
+    ("M12", "o2p", "vcmfb2", "vss", "vss"),
+]
+STAGE3 = [
+    ("M13", "outn", "o2p", "vss", "vss"),
+    ("M14", "outp", "o2n", "vss", "vss"),
+    ("M15", "outn", "vbp3", "vdd", "vdd"),
+    ("M16", "outp", "vbp3", "vdd", "vdd"),
+]
+
+# the latch bench drives the triode gates apart from the diode nodes
+MIRROR_OPEN = [
+    (name, drain, {"M3b": "g3b", "M4b": "g4b"}.get(name, gate), source, body)
+    for name, drain, gate, source, body in MIRROR
+]
+
+# instance, capacitor, top plate, bottom plate
+# The top plate goes on the high-impedance node, because the bottom plate carries the
+# plate's parasitic to the substrate and the low-impedance output can drive it.
+COMP = [
+    ("Cm1a", "Cm1", "o1p", "outn"),
+    ("Cm1b", "Cm1", "o1n", "outp"),
+    ("Cm2a", "Cm2", "o2p", "outn"),
+    ("Cm2b", "Cm2", "o2n", "outp"),
+]
 
 CELLS = {
     "ota3_pair": (["inp", "inn", "vl", "vr", "vbp", "vdd"], PAIR),
     "ota3_mirror": (["vl", "vr", "o1p", "o1n", "vss"], MIRROR),
     "ota3_load1": (["o1p", "o1n", "vcmfb1", "vdd"], LOAD1),
+    "ota3_stage2": (["o1p", "o1n", "o2p", "o2n", "vbp2", "vcmfb2", "vdd", "vss"], STAGE2),
+    "ota3_stage3": (["o2p", "o2n", "outp", "outn", "vbp3", "vdd", "vss"], STAGE3),
+    "ota3_mirror_open": (["vl", "vr", "g3b", "g4b", "o1p", "o1n", "vss"], MIRROR_OPEN),
 }
+COMP_PORTS = ["o1p", "o1n", "o2p", "o2n", "outp", "outn"]
+TEST_VIEWS = {"ota3_mirror_open": "benches/latch.sp"}
 STAGE1_PORTS = ["inp", "inn", "o1p", "o1n", "vl", "vr", "vbp", "vcmfb1", "vdd", "vss"]
 STAGE1_PARTS = [("x1", "ota3_pair"), ("x2", "ota3_mirror"), ("x3", "ota3_load1")]
+NAMES = [*CELLS, "ota3_stage1", "ota3_comp"]
 
 
-def _header(source):
+def _header(source, bench=None):
+    if bench:
+        return (
+            f"* written by `serac-miller netlist` from {source} as a test view for {bench}, "
+            "not a cell of the OTA; rerun it to rewrite this file\n"
+        )
     return f"* written by `serac-miller netlist` from {source}; rerun it to rewrite this file\n"
 
 
@@ -50,14 +90,23 @@ def _device(name, nets, device):
     )
 
 
+def _capacitor(instance, top, bottom, capacitor):
+    model = MODEL.format(kind=capacitor["kind"])
+    return f"X{instance} {top} {bottom} {model} w={capacitor['w']:g} l={capacitor['l']:g}\n"
+
+
 def cell_text(cell, record, source):
     devices = record["devices"]
-    lines = [_header(source)]
+    lines = [_header(source, TEST_VIEWS.get(cell))]
     if cell == "ota3_stage1":
         lines.append(f".subckt {cell} {' '.join(STAGE1_PORTS)}\n")
         for instance, part in STAGE1_PARTS:
             ports = CELLS[part][0]
             lines.append(f"{instance} {' '.join(ports)} {part}\n")
+    elif cell == "ota3_comp":
+        lines.append(f".subckt {cell} {' '.join(COMP_PORTS)}\n")
+        for instance, name, top, bottom in COMP:
+            lines.append(_capacitor(instance, top, bottom, record["capacitors"][name]))
     else:
         ports, rows = CELLS[cell]
         lines.append(f".subckt {cell} {' '.join(ports)}\n")
@@ -70,7 +119,7 @@ def cell_text(cell, record, source):
 def write_all(sizing_path, out_dir):
     """Checks the record first, then writes every cell; a bad record writes nothing."""
     record = sizing.load(sizing_path)
-    texts = {cell: cell_text(cell, record, Path(sizing_path).as_posix()) for cell in [*CELLS, "ota3_stage1"]}
+    texts = {cell: cell_text(cell, record, Path(sizing_path).as_posix()) for cell in NAMES}
     written = []
     for cell, text in texts.items():
         path = Path(out_dir) / f"{cell}.spice"

@@ -15,7 +15,8 @@ from serac_miller.layout import write
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "designs" / "ota3" / "sizing.json"
 CASES = Path(__file__).parent / "cases"
-CELLS = ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1")
+LAYOUTS = ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1")
+SCHEMATICS = (*LAYOUTS, "ota3_stage2", "ota3_stage3", "ota3_comp", "ota3_mirror_open")
 WRITERS = {"netlist": netlist.write_all, "layout": write.write_all}
 
 BAD = [
@@ -23,6 +24,9 @@ BAD = [
     "sizing_narrow_finger.json",
     "sizing_unmatched_mirror.json",
     "sizing_missing_tail.json",
+    "sizing_unmatched_output.json",
+    "sizing_missing_capacitor.json",
+    "sizing_large_capacitor.json",
     "sizing_truncated.json",
     "sizing_empty.json",
     None,
@@ -92,15 +96,145 @@ def test_good_record_writes_every_cell(tmp_path):
         result = run(command, "--sizing", str(GOOD), "--out", str(out))
         assert result.returncode == 0, result.stderr
 
-    expected = {f"{cell}.{suffix}" for cell in CELLS for suffix in ("spice", "gds")}
+    expected = {f"{cell}.spice" for cell in SCHEMATICS} | {f"{cell}.gds" for cell in LAYOUTS}
     assert {path.name for path in out.iterdir()} == expected
-    for cell in CELLS:
+    for cell in SCHEMATICS:
         first, *rest = (out / f"{cell}.spice").read_text().splitlines()
         assert first.startswith("* written by `serac-miller netlist`")
         assert rest[0].split()[:2] == [".subckt", cell]
+    for cell in LAYOUTS:
         layout = kdb.Layout()
         layout.read(str(out / f"{cell}.gds"))
         assert layout.top_cell().name == cell
+
+
+# netlist text
+
+STAGE2 = {
+    "XM17": ("tail2", "vbp2", "vdd", "vdd"),
+    "XM9": ("o2n", "o1p", "tail2", "vdd"),
+    "XM10": ("o2p", "o1n", "tail2", "vdd"),
+    "XM11": ("o2n", "vcmfb2", "vss", "vss"),
+    "XM12": ("o2p", "vcmfb2", "vss", "vss"),
+}
+STAGE3 = {
+    "XM13": ("outn", "o2p", "vss", "vss"),
+    "XM14": ("outp", "o2n", "vss", "vss"),
+    "XM15": ("outn", "vbp3", "vdd", "vdd"),
+    "XM16": ("outp", "vbp3", "vdd", "vdd"),
+}
+COMP = {
+    "XCm1a": ("Cm1", "o1p", "outn"),
+    "XCm1b": ("Cm1", "o1n", "outp"),
+    "XCm2a": ("Cm2", "o2p", "outn"),
+    "XCm2b": ("Cm2", "o2n", "outp"),
+}
+
+
+def parse(text):
+    """Cell name, ports and instances of a one-cell deck."""
+    title, head, *body, tail = text.splitlines()
+    assert title.startswith("* written by `serac-miller netlist` from designs/ota3/sizing.json")
+    keyword, name, *ports = head.split()
+    assert keyword == ".subckt"
+    assert tail == ".ends"
+    instances = {}
+    for line in body:
+        instance, *fields = line.split()
+        nets = [field for field in fields if "=" not in field]
+        params = dict(field.split("=", 1) for field in fields if "=" in field)
+        assert instance not in instances
+        instances[instance] = (nets[:-1], nets[-1], params)
+    return name, ports, instances
+
+
+@pytest.fixture(scope="module")
+def written():
+    source = "designs/ota3/sizing.json"
+    record = sizing.load(ROOT / source)
+    texts = {cell: netlist.cell_text(cell, record, source) for cell in SCHEMATICS}
+    return record, texts
+
+
+def assert_devices(instances, expected, record):
+    assert set(instances) == set(expected)
+    for instance, wiring in expected.items():
+        nets, model, params = instances[instance]
+        device = record["devices"][instance[1:]]
+        assert nets == list(wiring), instance
+        assert model == f"sky130_fd_pr__{device['kind']}"
+        assert nets[3] == ("vdd" if device["kind"].startswith("pfet") else "vss")
+        assert set(params) == {"w", "l", "nf"}
+        assert float(params["w"]) == device["w"]
+        assert float(params["l"]) == device["l"]
+        assert int(params["nf"]) == device["fingers"]
+
+
+def test_stage2_netlist(written):
+    record, texts = written
+    name, ports, instances = parse(texts["ota3_stage2"])
+    assert name == "ota3_stage2"
+    assert ports == ["o1p", "o1n", "o2p", "o2n", "vbp2", "vcmfb2", "vdd", "vss"]
+    assert_devices(instances, STAGE2, record)
+
+
+def test_stage3_netlist(written):
+    record, texts = written
+    name, ports, instances = parse(texts["ota3_stage3"])
+    assert name == "ota3_stage3"
+    assert ports == ["o2p", "o2n", "outp", "outn", "vbp3", "vdd", "vss"]
+    assert_devices(instances, STAGE3, record)
+
+
+def test_comp_netlist(written):
+    record, texts = written
+    name, ports, instances = parse(texts["ota3_comp"])
+    assert name == "ota3_comp"
+    assert ports == ["o1p", "o1n", "o2p", "o2n", "outp", "outn"]
+    assert set(instances) == set(COMP)
+    for instance, (capacitor, top, bottom) in COMP.items():
+        nets, model, params = instances[instance]
+        size = record["capacitors"][capacitor]
+        assert nets == [top, bottom], instance
+        assert model == "sky130_fd_pr__cap_mim_m3_1"
+        assert set(params) == {"w", "l"}
+        assert (float(params["w"]), float(params["l"])) == (size["w"], size["l"])
+
+
+def test_comp_takes_each_size_from_its_own_capacitor():
+    record = sizing.load(GOOD)
+    record["capacitors"]["Cm1"].update(w=11.5, l=12.25)
+    record["capacitors"]["Cm2"].update(w=27.0, l=26.125)
+    _, _, instances = parse(netlist.cell_text("ota3_comp", record, "designs/ota3/sizing.json"))
+    sizes = {instance: (params["w"], params["l"]) for instance, (_, _, params) in instances.items()}
+    assert sizes == {"XCm1a": ("11.5", "12.25"), "XCm1b": ("11.5", "12.25"), "XCm2a": ("27", "26.125"), "XCm2b": ("27", "26.125")}
+
+
+def test_mirror_open_differs_from_the_mirror_only_at_the_triode_gates(written):
+    record, texts = written
+    assert "test view for benches/latch.sp, not a cell of the OTA" in texts["ota3_mirror_open"].splitlines()[0]
+    name, ports, instances = parse(texts["ota3_mirror_open"])
+    _, _, mirror = parse(texts["ota3_mirror"])
+    assert name == "ota3_mirror_open"
+    assert ports == ["vl", "vr", "g3b", "g4b", "o1p", "o1n", "vss"]
+    assert set(instances) == set(mirror)
+    for instance, (nets, model, params) in instances.items():
+        expected = list(mirror[instance][0])
+        if instance == "XM3b":
+            assert expected[1] == "vr"
+            expected[1] = "g3b"
+        if instance == "XM4b":
+            assert expected[1] == "vl"
+            expected[1] = "g4b"
+        assert (nets, model, params) == (expected, *mirror[instance][1:]), instance
+
+
+def test_committed_cells_match_the_writer(written):
+    _, texts = written
+    committed = {path.stem for path in (ROOT / "cells").glob("*.spice")}
+    assert committed == set(SCHEMATICS)
+    for cell, text in texts.items():
+        assert (ROOT / "cells" / f"{cell}.spice").read_text() == text, cell
 
 
 # atomic writes
