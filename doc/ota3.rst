@@ -1,7 +1,7 @@
 ota3 design notes
 =================
 
-ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3, the Miller capacitors, both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
+ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3 and the Miller capacitors exist as schematics with provisional sizes and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
 
 Input stage
 -----------
@@ -142,6 +142,81 @@ From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release
      - sf_m40_1v08
 
 Over 20 mismatch samples at tt (the stretch rows, from ``signoff sim signoff/ota3.toml stage1 --corner tt`` on the extracted netlist), the ratio at zero input spreads from 0.935 to 1.061, because the stage's own offset (2.6 mV sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.985 to 1.013. The 2.6 mV sigma is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
+
+Stages 2 and 3
+--------------
+
+The stage-1 outputs drive the pMOS pair M9/M10 with its tail M17. M11/M12 load the pair and take their gates from CMFB 2. The stage-2 outputs drive the common-source devices M13/M14 against the pMOS loads M15/M16, whose gates sit on a fixed mirror. Each side of stage 3 inverts, and each stage-2 output drives the opposite output (o2p drives outn), so that outp - outn follows inp - inn. Cm1 is placed from each stage-1 output and Cm2 from each stage-2 output to the output of the other side, which closes both Miller loops around an inversion.
+
+.. list-table:: Nets of ``ota3_stage2``, ``ota3_stage3`` and ``ota3_comp``
+   :header-rows: 1
+
+   * - net
+     - meaning
+   * - o1p, o1n
+     - stage-1 outputs, gates of M9 and M10, top plates of Cm1
+   * - o2p, o2n
+     - stage-2 outputs (drains of M10 and M9), gates of M13 and M14, top plates of Cm2
+   * - outp, outn
+     - outputs (drains of M14 and M13), bottom plates of Cm1 and Cm2
+   * - vbp2
+     - gate of the stage-2 tail M17
+   * - vcmfb2
+     - gates of M11/M12, driven by CMFB 2
+   * - vbp3
+     - gates of the output loads M15/M16
+
+The top plate of every Miller capacitor is on the high-impedance node, because the bottom plate carries the plate's parasitic to the substrate and the output can drive it. Each capacitor of the record is drawn once per side with the same w and l. Its sides must lie between 1 um (capm.1 in the kit's KLayout and Magic rule decks) and 30 um (the largest side that the kit's Magic device generator offers for cap_mim_m3_1). The 30 um bound is tighter than the rule decks, of which only the older KLayout deck bounds a capm shape (capm.6, at 40 um across in both directions). The model file of cap_mim_m3_1 has no bins.
+
+The sizes below are provisional first values written by hand, and ``serac-miller size`` replaces them. The cells were run once through an operating point in ngspice with the kit's combined models at tt to show that the decks load. Nothing else was simulated.
+
+.. list-table:: Provisional sizes of stages 2 and 3
+   :header-rows: 1
+
+   * - device
+     - type
+     - W (um)
+     - L (um)
+     - fingers
+   * - M9, M10
+     - pfet_01v8_lvt
+     - 36
+     - 0.35
+     - 8
+   * - M17
+     - pfet_01v8_lvt
+     - 36
+     - 0.5
+     - 8
+   * - M11, M12
+     - nfet_01v8_lvt
+     - 18
+     - 0.5
+     - 4
+   * - M13, M14
+     - nfet_01v8_lvt
+     - 72
+     - 0.18
+     - 16
+   * - M15, M16
+     - pfet_01v8_lvt
+     - 144
+     - 0.5
+     - 32
+   * - Cm1
+     - cap_mim_m3_1
+     - 20
+     - 20
+     -
+   * - Cm2
+     - cap_mim_m3_1
+     - 22
+     - 22
+     -
+
+The record names the stage-2 tail current (``stage2_tail_ua``, 300 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
+
+``ota3_mirror_open`` is a test view of ``ota3_mirror`` for ``benches/latch.sp``. It takes the gates of M3b and M4b out as ports (g3b, g4b) in place of their ties to V_R and V_L, so that the positive feedback loop of the triode devices can be opened. It is not a cell of the OTA.
 
 Parts not yet built
 -------------------

@@ -60,8 +60,9 @@ CAPACITOR_KIND = "cap_mim_m3_1"
 # capm.1 of the SKY130 design rule manual, as coded in the kit's KLayout and Magic decks
 MIN_MIM_SIDE = 1.0
 
-# The kit's decks set no upper bound on one capm shape, so the limit is taken from the
-# lmax and wmax of the kit's Magic device generator for sky130_fd_pr__cap_mim_m3_1.
+# The upper bound is the lmax and wmax of the kit's Magic device generator for
+# sky130_fd_pr__cap_mim_m3_1. It is tighter than the rule decks, where only the older
+# KLayout deck bounds a capm shape (capm.6 flags one over 40 um across both ways).
 MAX_MIM_SIDE = 30.0
 
 BIAS = ("tail_ua", "stage2_tail_ua", "stage3_ua")
@@ -216,7 +217,7 @@ def _table(entries, names, fields, where):
             cells.append(f"{json.dumps(field)}: {text},")
         cells[-1] = cells[-1].rstrip(",")
         rows.append(cells)
-    # the last column is not padded
+    # pad every column but the last
     widths = [max(len(row[column]) for row in rows) for column in range(len(fields))]
     lines = []
     for row in rows:
@@ -244,5 +245,6 @@ def dump(record):
             plan = json.dumps(record["plan"], indent=2, allow_nan=False)
         except (TypeError, ValueError) as error:
             raise SizingError(f"plan: cannot be written as JSON ({error})") from error
-        parts.append(f'  "plan": {plan.replace(chr(10), chr(10) + "  ")}')
+        plan = plan.replace("\n", "\n  ")
+        parts.append(f'  "plan": {plan}')
     return "{\n" + ",\n".join(parts) + "\n}\n"
