@@ -13,7 +13,7 @@ xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=16
 
 * input: common mode vcm, differential vid
 vcm cm 0 0.3
-vid diff 0 0
+vid diff 0 0 ac 1
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
@@ -136,5 +136,18 @@ let offset_mv = offset_v * 1000
 let ratio_balanced = io1p_balanced / (itail_balanced / 2)
 echo "offset_mv = $&offset_mv"
 echo "ratio_balanced = $&ratio_balanced"
+
+* stage bandwidth
+* gm is the differential current delivered into vop and von over the differential input; the measure fails, and voids the run, when the magnitude stays within 3 dB up to 10 GHz
+ac dec 50 1k 10g
+let gm_stage = (i(vop) - i(von)) / v(diff)
+let gm_db = db(gm_stage)
+let gm_us = real(gm_stage[0]) * 1e6
+let gm_target = gm_db[0] - 3
+meas ac bw_hz when gm_db=$&gm_target fall=1
+let bw_mhz = bw_hz / 1e6
+echo "gm_us = $&gm_us"
+echo "bw_mhz = $&bw_mhz"
+* end of stage bandwidth
 .endc
 .end
