@@ -138,7 +138,7 @@ echo "offset_mv = $&offset_mv"
 echo "ratio_balanced = $&ratio_balanced"
 
 * stage bandwidth
-* gm is the differential current delivered into vop and von over the differential input; the measure fails, and voids the run, when the magnitude stays within 3 dB up to 10 GHz
+* the measure fails, and so voids the run, when gm stays within 3 dB of its 1 kHz value up to 10 GHz
 ac dec 50 1k 10g
 let gm_stage = (i(vop) - i(von)) / v(diff)
 let gm_db = db(gm_stage)

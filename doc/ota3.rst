@@ -114,6 +114,10 @@ Stage-1 testbench
      - vdsat minus VDS of each triode device at rest, positive in triode, from bench replicas driven by copies of the node voltages
    * - itail_ua, io1p_ua, io1n_ua, vl, vr
      - the quiescent point
+   * - gm_us
+     - differential current delivered into the output sources over the differential input, at rest and 1 kHz
+   * - bw_mhz, bw_hz
+     - frequency at which that transconductance is 3 dB below its 1 kHz value, from a sweep of 1 kHz to 10 GHz at 50 points a decade (the run fails when it does not fall that far)
 
 The bench arithmetic was checked by hand once against its own sweep table (extracted netlist, tt): io1p is 430.9 uA at vid = -0.3 V and 34.30 uA at rest, so boost is 12.56, and the tail is 69.09 uA, so ratio is 0.9927, as printed.
 
