@@ -3,7 +3,11 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
 from scipy import optimize
+from scipy.interpolate import RegularGridInterpolator
+
+from . import gmid
 
 SOLVE_ITERATIONS = 100
 LOWEST_VDS = 0.01
@@ -177,3 +181,72 @@ def output_conductance(stack):
     top, bottom = stack.top, stack.bottom
     resistance = 1 / top.gds + 1 / bottom.gds + (top.gm + top.gmb) / (top.gds * bottom.gds)
     return 1 / resistance
+
+
+class Interpolated:
+    """Fast lookups for the sizing loops: linear in VSB, VGS and VDS (ID/W in its logarithm), at table lengths only.
+
+    The command `serac-miller gmid` and the table checks use the monotone cubic lookups of gmid.Tables; these differ
+    from them by the curvature between grid points.
+    """
+
+    def __init__(self, tables):
+        self.tables = tables
+        self.made = {}
+
+    def _interpolants(self, kind, corner, l, w):
+        condition = self.tables.condition(corner)
+        key = (kind, condition, round(l, 6), round(w, 6))
+        if key in self.made:
+            return self.made[key]
+        width = self.tables.width_index(kind, w)
+        lengths = gmid.DEVICES[kind].lengths
+        matches = [index for index, length in enumerate(lengths) if abs(length - l) <= gmid.TOLERANCE]
+        if not matches:
+            raise gmid.TableError(f"{kind}: L {l:g} um is not a table length ({', '.join(f'{length:g}' for length in lengths)} um)")
+        arrays = self.tables.table(kind, condition)
+        axes = (gmid.VSB, gmid.VGS, gmid.VDS)
+        made = {}
+        for quantity in gmid.QUANTITIES:
+            if quantity == "ft":
+                continue
+            values = arrays[quantity][width, matches[0]].astype(float)
+            if quantity == "id_w":
+                values = np.log(values)
+            made[quantity] = RegularGridInterpolator(axes, values, bounds_error=True)
+        self.made[key] = made
+        return made
+
+    def lookup(self, kind, corner, l, w, vgs, vds, vsb=0.0):
+        made = self._interpolants(kind, corner, l, w)
+        try:
+            values = {quantity: float(function((vsb, vgs, vds))) for quantity, function in made.items()}
+        except ValueError:
+            raise gmid.TableError(
+                f"{kind} at {corner}: VGS {vgs:.4g} V, VDS {vds:.4g} V, VSB {vsb:.4g} V lies outside the table"
+            ) from None
+        values["id_w"] = math.exp(values["id_w"])
+        values["ft"] = values["gm_id"] * values["id_w"] / (2 * math.pi * values["cgg_w"])
+        return values
+
+    def vgs_for(self, kind, corner, l, w, vds, vsb, quantity, value):
+        made = self._interpolants(kind, corner, l, w)
+        points = np.column_stack([np.full(len(gmid.VGS), vsb), gmid.VGS, np.full(len(gmid.VGS), vds)])
+        try:
+            curve = made[quantity](points)
+        except ValueError:
+            raise gmid.TableError(f"{kind} at {corner}: VDS {vds:.4g} V or VSB {vsb:.4g} V lies outside the table") from None
+        except KeyError:
+            raise gmid.TableError(f"{quantity}: not a table quantity") from None
+        if quantity == "id_w":
+            target, axis = math.log(value), gmid.VGS
+        elif quantity == "gm_id":
+            start = int(np.argmax(curve))
+            curve, axis, target = curve[start:][::-1], gmid.VGS[start:][::-1], value
+        else:
+            raise gmid.TableError(f"{quantity}: VGS can be found for id_w or gm_id only")
+        if not np.all(np.diff(curve) > 0):
+            raise gmid.TableError(f"{kind} at {corner}: {quantity} is not monotone in VGS")
+        if not curve[0] <= target <= curve[-1]:
+            raise gmid.TableError(f"{kind} at {corner}: {quantity} {value:.4g} is not reached in the table")
+        return float(np.interp(target, curve, axis))
