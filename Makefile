@@ -14,7 +14,7 @@ all: netlist record layout check-layout
 setup: .venv/bin/python
 
 netlist:
-	$(PYTHON) -m serac_miller.cli netlist --sizing $(SIZING) --out cells
+	$(PYTHON) -m serac_miller.cli netlist --sizing $(SIZING) --out cells --benches benches
 
 record:
 	$(PYTHON) -m serac_miller.cli nmc-record --out doc/nmc_model.rst

@@ -8,8 +8,6 @@ vload vcmfb1 0 {vdd}
 
 * tail bias: a replica of M0 as a diode, on its own supply so that vsup carries only the tail current
 vbias bsup 0 {vdd}
-ibias vbp 0 80u
-xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=16
 
 * input: common mode vcm, differential vid
 vcm cm 0 0.3
@@ -25,16 +23,22 @@ eocm ocm 0 cm 0 1
 * triode replicas of M3b to M6b, copying gate and drain voltages without loading them
 eg3 g3 0 vr 0 1
 ed3 d3 0 xdut.x2.x3 0 1
-xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4
 eg4 g4 0 vl 0 1
 ed4 d4 0 xdut.x2.x4 0 1
-xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4
 eg5 g5 0 vl 0 1
 ed5 d5 0 xdut.x2.x5 0 1
-xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4
 eg6 g6 0 vr 0 1
 ed6 d6 0 xdut.x2.x6 0 1
-xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=4
+
+* the sized tail current ibias, and replicas of the sized devices: xbias (M0) and xr3b to xr6b (M3b to M6b)
+* begin replicas: written by `serac-miller netlist` from /work/main/designs/ota3/sizing.json; rerun it to rewrite these lines
+ibias vbp 0 80u
+xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=50
+xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
+xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
+xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
+xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
+* end replicas
 
 .control
 set noaskquit

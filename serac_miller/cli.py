@@ -179,6 +179,35 @@ def run_gmid(args):
     print(f"flagged = {'yes' if values['flagged'] else 'no'}")
 
 
+def run_size(args):
+    import os
+
+    from . import stages
+    from .files import write_atomic
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise sizing.SizingError("PDK_ROOT is not set; the MIM constants come from the kit")
+    spec = sizing.read_spec(args.spec)
+    limits = sizing.read_limits(args.limits, args.project)
+    tables = gmid.Tables(args.tables)
+    result = sizing.size(spec, limits, stages.Interpolated(tables), pdk_root)
+    command = f"serac-miller size --spec {args.spec}"
+    record = sizing.record_of(result, command, args.spec, args.limits, args.project, tables.index["key"])
+    text = sizing.dump(record)
+    report = sizing.report_text(result, record, spec, limits, command)
+    write_atomic(args.out, text)
+    write_atomic(args.report, report)
+    binding = result.binding
+    for row, *_ in sizing.JUDGED:
+        entry = binding[row]
+        print(f"{row} = {entry['value']:.4g} {entry['unit']} at {entry['corner']} (limit {entry['limit']:g}, target {entry['target']:g})")
+    print(f"binds = {binding['binds']}")
+    print(f"failed_checks = {sum(1 for check in result.checks if check.margin < 0)}")
+    print(f"wrote {args.out}")
+    print(f"wrote {args.report}")
+
+
 def value_options(command, fields, text):
     command.add_argument("--from", dest="source", metavar="FILE", help="a TOML file with the same fields")
     for field in fields:
@@ -192,6 +221,7 @@ def main(argv=None):
     command = commands.add_parser("netlist", help="write the cell schematics from the sizing record")
     command.add_argument("--sizing", default=SIZING)
     command.add_argument("--out", default="cells")
+    command.add_argument("--benches", default="benches", help="the folder of the benches whose replica lines follow the record")
 
     command = commands.add_parser("layout", help="draw every cell and write its GDS")
     command.add_argument("--sizing", default=SIZING)
@@ -249,6 +279,14 @@ def main(argv=None):
     command.add_argument("--corner", required=True, help="a corner of the limits file, or a condition such as ss_m40")
     command.add_argument("--tables", default=gmid.TABLES)
 
+    command = commands.add_parser("size", help="size stages 1 to 3 and the Miller capacitors from the specification")
+    command.add_argument("--spec", default="designs/ota3/spec.toml")
+    command.add_argument("--limits", default="signoff/ota3.limits.toml")
+    command.add_argument("--project", default="signoff/ota3.toml", help="the project's rows, for stage1_ratio")
+    command.add_argument("--tables", default=gmid.TABLES)
+    command.add_argument("--out", default=SIZING)
+    command.add_argument("--report", default="doc/ota3_sizing.rst")
+
     command = commands.add_parser("nmc-record", help="write the derivation record")
     command.add_argument("--out", default=RECORD)
 
@@ -257,7 +295,7 @@ def main(argv=None):
         args.stage_gain = args.stage_gain.split(",")
     try:
         if args.command == "netlist":
-            for path in netlist.write_all(args.sizing, args.out):
+            for path in netlist.write_all(args.sizing, args.out, args.benches):
                 print(f"wrote {path}")
         elif args.command == "layout":
             for path in write.write_all(args.sizing, args.out):
@@ -276,6 +314,8 @@ def main(argv=None):
             run_tables(args)
         elif args.command == "gmid":
             run_gmid(args)
+        elif args.command == "size":
+            run_size(args)
         else:
             from . import nmc_record
 

@@ -106,7 +106,11 @@ def cell_text(cell, record, source):
     elif cell == "ota3_comp":
         lines.append(f".subckt {cell} {' '.join(COMP_PORTS)}\n")
         for instance, name, top, bottom in COMP:
-            lines.append(_capacitor(instance, top, bottom, record["capacitors"][name]))
+            capacitor = record["capacitors"][name]
+            count = capacitor.get("count", 1)
+            # parallel devices are repeated instances, never m=
+            for index in range(count):
+                lines.append(_capacitor(instance if count == 1 else f"{instance}_{index + 1}", top, bottom, capacitor))
     else:
         ports, rows = CELLS[cell]
         lines.append(f".subckt {cell} {' '.join(ports)}\n")
@@ -116,13 +120,61 @@ def cell_text(cell, record, source):
     return "".join(lines)
 
 
-def write_all(sizing_path, out_dir):
-    """Checks the record first, then writes every cell; a bad record writes nothing."""
+# bench lines that follow the record: the ideal tail current and replicas of sized devices,
+# each a device name of the record with the nets of the replica
+BENCH_REPLICAS = {
+    "stage1.sp": [("ibias", "vbp", "0"), ("xbias", "M0", "vbp", "vbp", "bsup", "bsup"),
+                  ("xr3b", "M3b", "d3", "g3", "0", "0"), ("xr4b", "M4b", "d4", "g4", "0", "0"),
+                  ("xr5b", "M5b", "d5", "g5", "0", "0"), ("xr6b", "M6b", "d6", "g6", "0", "0")],
+    "latch.sp": [("ibias", "vbp", "0"), ("xbias", "M0", "vbp", "vbp", "bsup", "bsup")],
+}
+BEGIN = "* begin replicas"
+END = "* end replicas"
+
+
+def replica_lines(bench, record, source):
+    devices = record["devices"]
+    lines = [f"{BEGIN}: written by `serac-miller netlist` from {source}; rerun it to rewrite these lines\n"]
+    for instance, *rest in BENCH_REPLICAS[bench]:
+        if instance == "ibias":
+            plus, minus = rest
+            lines.append(f"ibias {plus} {minus} {record['bias']['tail_ua']:g}u\n")
+        else:
+            name, *nets = rest
+            device = devices[name]
+            lines.append(
+                f"{instance} {' '.join(nets)} {MODEL.format(kind=device['kind'])} "
+                f"w={device['w']:g} l={device['l']:g} nf={device['fingers']}\n"
+            )
+    lines.append(f"{END}\n")
+    return "".join(lines)
+
+
+def bench_text(bench, text, record, source):
+    """The bench with its replica block rewritten; the block must be there once."""
+    lines = text.splitlines(keepends=True)
+    begins = [index for index, line in enumerate(lines) if line.startswith(BEGIN)]
+    ends = [index for index, line in enumerate(lines) if line.startswith(END)]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise sizing.SizingError(f"{bench}: expected one '{BEGIN}' line and one '{END}' line after it")
+    return "".join(lines[: begins[0]]) + replica_lines(bench, record, source) + "".join(lines[ends[0] + 1:])
+
+
+def write_all(sizing_path, out_dir, bench_dir=None):
+    """Checks the record and the benches first, then writes every cell and bench block; a bad input writes nothing."""
     record = sizing.load(sizing_path)
-    texts = {cell: cell_text(cell, record, Path(sizing_path).as_posix()) for cell in NAMES}
+    source = Path(sizing_path).as_posix()
+    texts = {Path(out_dir) / f"{cell}.spice": cell_text(cell, record, source) for cell in NAMES}
+    if bench_dir is not None:
+        for bench in BENCH_REPLICAS:
+            path = Path(bench_dir) / bench
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+            texts[path] = bench_text(bench, text, record, source)
     written = []
-    for cell, text in texts.items():
-        path = Path(out_dir) / f"{cell}.spice"
+    for path, text in texts.items():
         write_atomic(path, text)
         written.append(path)
     return written

@@ -68,7 +68,9 @@ MAX_MIM_SIDE = 30.0
 BIAS = ("tail_ua", "stage2_tail_ua", "stage3_ua")
 KEYS = ("origin", "bias", "devices", "capacitors", "plan")
 DEVICE_FIELDS = ("kind", "w", "l", "fingers")
-CAPACITOR_FIELDS = ("kind", "w", "l")
+CAPACITOR_FIELDS = ("kind", "w", "l", "count")
+# devices in parallel on each side, each drawn once; a record without count has one
+MAX_MIM_COUNT = 8
 
 
 class SizingError(ValueError):
@@ -138,6 +140,9 @@ def _check_capacitors(capacitors):
                 raise SizingError(
                     f"capacitors.{name}.{field}: {side:g} um is over the {MAX_MIM_SIDE:g} um that one MIM device may have here"
                 )
+        count = capacitor.get("count", 1)
+        if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= MAX_MIM_COUNT:
+            raise SizingError(f"capacitors.{name}.count: expected an integer from 1 to {MAX_MIM_COUNT}, found {count!r}")
     for name in capacitors:
         if name not in CAPACITORS:
             raise SizingError(f"capacitors.{name}: not a capacitor of the record ({', '.join(CAPACITORS)})")
@@ -238,7 +243,8 @@ def dump(record):
     parts.append(f'  "bias": {{\n{bias}\n  }}')
     devices = _table(record["devices"], DEVICES, DEVICE_FIELDS, "devices")
     parts.append(f'  "devices": {{\n{devices}\n  }}')
-    capacitors = _table(record["capacitors"], CAPACITORS, CAPACITOR_FIELDS, "capacitors")
+    counted = {name: {"count": 1, **entry} for name, entry in record["capacitors"].items()}
+    capacitors = _table(counted, CAPACITORS, CAPACITOR_FIELDS, "capacitors")
     parts.append(f'  "capacitors": {{\n{capacitors}\n  }}')
     if "plan" in record:
         try:
@@ -252,6 +258,7 @@ def dump(record):
 
 # sizing from the specification
 
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -275,6 +282,8 @@ CURRENT_ITERATIONS = 12
 NOMINAL_VDS = 0.3
 NOMINAL_VSB = 0.2
 SWING = 0.5
+# the project row stage1_bandwidth: the stage-1 bandwidth at least this many times the planned unity-gain frequency
+STAGE1_BANDWIDTH_RATIO = 3
 
 
 class SpecError(SizingError):
@@ -303,6 +312,13 @@ def _positive(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise SpecError(f"{where}: expected a positive number, found {value!r}")
     return float(value)
+
+
+def _share(value, where):
+    value = _positive(value, where)
+    if value >= 1:
+        raise SpecError(f"{where}: a share of the headroom must be under 1, found {value:g}")
+    return value
 
 
 def _options(value, where):
@@ -366,6 +382,7 @@ class Spec:
     reference_gm_id: float
     tail: float
     stage3: float
+    m17_share: float
     choices: dict = field(default_factory=dict)
 
 
@@ -382,7 +399,7 @@ def read_spec(path):
     for stage in ("stage1", "stage2", "stage3"):
         section = _get(table, stage, where)
         for name, entry in section.items():
-            if name in ("tail_ua", "current_ua"):
+            if name in ("tail_ua", "current_ua", "m17_share"):
                 continue
             if name not in CHOSEN + MIRROR:
                 raise SpecError(f"{where}: {stage}.{name}: not a device that the tool sizes")
@@ -414,6 +431,7 @@ def read_spec(path):
         reference_gm_id=_positive(_get(reference, "gm_id", "bias.reference"), "bias.reference.gm_id"),
         tail=_positive(_get(table["stage1"], "tail_ua", "stage1"), "stage1.tail_ua") * 1e-6,
         stage3=_positive(_get(table["stage3"], "current_ua", "stage3"), "stage3.current_ua") * 1e-6,
+        m17_share=_share(_get(table["stage2"], "m17_share", "stage2"), "stage2.m17_share"),
         choices=choices,
     )
 
@@ -431,17 +449,26 @@ def mim_constants(pdk_root):
         if not match:
             raise SizingError(f"{path}: no {name}")
         values[name] = float(match.group(1))
-    return values["sw_cap_mim_ca"] * 1e12, values["sw_cap_mim_dw"] * 1e6
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
-def mim_side(capacitance, area, growth):
-    """Side of a square MIM device (um, 0.01 um grid) nearest to a capacitance."""
-    exact = math.sqrt(capacitance / area) - growth
+def mim_side(capacitance, area, growth, count=1):
+    """Side of each of count square MIM devices (um, 0.01 um grid) whose sum is nearest to a capacitance."""
+    exact = math.sqrt(capacitance / count / area) - growth
     return round(exact, 2)
 
 
-def mim_value(side, area, growth):
-    return area * (side + growth) ** 2
+def mim_split(capacitance, area, growth):
+    """The fewest square devices in parallel whose side stays within MAX_MIM_SIDE, and that side."""
+    for count in range(1, MAX_MIM_COUNT + 1):
+        side = mim_side(capacitance, area, growth, count)
+        if side <= MAX_MIM_SIDE:
+            return count, side
+    raise SpecError(f"a Miller capacitor of {capacitance * 1e12:.3g} pF needs more than {MAX_MIM_COUNT} MIM devices")
+
+
+def mim_value(side, area, growth, count=1):
+    return count * area * (side + growth) ** 2
 
 
 # bias
@@ -517,7 +544,7 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     }
 
 
-def evaluate(tables, corner, devices, currents, cm1, cm2, cl, scale):
+def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale):
     """Figures and check margins of the OTA at one corner, its currents scaled by the bias."""
     name, vdd = corner.name, corner.vdd
     tail, stage2, stage3 = (currents[key] * scale for key in ("tail", "stage2", "stage3"))
@@ -527,7 +554,7 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, cl, scale):
     m13 = stages.at_current(tables, name, devices["M13"], stage3, vocm)
     m15 = stages.at_current(tables, name, devices["M15"], stage3, vdd - vocm)
     vo2 = m13.vgs
-    node2 = (2 * vdd + vo2) / 3
+    node2 = vdd - spec.m17_share * (vdd - vo2)
     m9 = stages.at_current(tables, name, devices["M9"], stage2 / 2, node2 - vo2, vdd - node2)
     m17 = stages.at_current(tables, name, devices["M17"], stage2, vdd - node2)
     m11 = stages.at_current(tables, name, devices["M11"], stage2 / 2, vo2)
@@ -539,7 +566,7 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, cl, scale):
 
     point = nmc.Point(
         gm1=first["gm1"], gm2=m9.gm, gm3=m13.gm, cm1=cm1, cm2=cm2,
-        cl=cl + m13.cdd + m15.cdd,
+        cl=spec.cl + m13.cdd + m15.cdd,
         r1=1 / (stages.output_conductance(output) + m7.gds),
         r2=1 / (m9.gds + m11.gds),
         r3=1 / (m13.gds + m15.gds),
@@ -605,35 +632,35 @@ def choose_mirror(tables, spec, limits, corners, scale, devices):
     low, high = rows["min"] + spec.ratio_margin, rows["max"] - spec.ratio_margin
     best, best_pole, closest, tried = None, 0.0, None, 0
     a, b = spec.choices["M3a"], spec.choices["M3b"]
-    for la in a["l"]:
-        for wa in a["w"]:
-            for fa in a["fingers"]:
-                for lb in b["l"]:
-                    for wb in b["w"]:
-                        for fb in b["fingers"]:
-                            tried += 1
-                            trial = dict(devices)
-                            trial["M3a"] = Device("nfet_01v8_lvt", la, wa, fa)
-                            trial["M3b"] = Device("nfet_01v8_lvt", lb, wb, fb)
-                            misses, pole = [], math.inf
-                            try:
-                                for corner in corners:
-                                    first = stage1_at(tables, corner, trial, spec.tail * scale[corner.name])
-                                    pole = min(pole, first["mirror_pole"])
-                                    if first["latch"] > spec.latch_gain:
-                                        misses.append((first["latch"] - spec.latch_gain, "latch gain", corner.name))
-                                    for value in (first["ratio"],):
-                                        if value < low or value > high:
-                                            misses.append((max(low - value, value - high), "stage1_ratio", corner.name))
-                            except (stages.StageError, ValueError) as error:
-                                misses.append((math.inf, str(error), corner.name))
-                            if misses:
-                                worst = max(misses)
-                                if closest is None or worst[0] < closest[0]:
-                                    closest = worst
-                                continue
-                            if pole > best_pole:
-                                best, best_pole = trial, pole
+    order = list(corners)
+    for la, wa, fa, lb, wb, fb in itertools.product(a["l"], a["w"], a["fingers"], b["l"], b["w"], b["fingers"]):
+        tried += 1
+        trial = dict(devices)
+        trial["M3a"] = Device("nfet_01v8_lvt", la, wa, fa)
+        trial["M3b"] = Device("nfet_01v8_lvt", lb, wb, fb)
+        miss, pole = None, math.inf
+        # the corner that refused the last size is tried first; a size stops at its first miss
+        for corner in order:
+            try:
+                first = stage1_at(tables, corner, trial, spec.tail * scale[corner.name])
+            except (stages.StageError, ValueError) as error:
+                miss = (math.inf, str(error), corner.name)
+                break
+            pole = min(pole, first["mirror_pole"])
+            if first["latch"] > spec.latch_gain:
+                miss = (first["latch"] - spec.latch_gain, "the latch gain", corner.name)
+            elif not low <= first["ratio"] <= high:
+                miss = (max(low - first["ratio"], first["ratio"] - high), "stage1_ratio", corner.name)
+            if miss:
+                order.remove(corner)
+                order.insert(0, corner)
+                break
+        if miss:
+            if closest is None or miss[0] < closest[0]:
+                closest = miss
+            continue
+        if pole > best_pole:
+            best, best_pole = trial, pole
     if best is None:
         size, row, corner = closest
         raise SpecError(f"no mirror size holds {row} at {corner} (least miss {size:.3g} over {tried} sizes)")
@@ -674,10 +701,6 @@ def _stage2_devices(tables, spec, devices, l9, l11, gm2):
 def size(spec, limits, tables, pdk_root):
     """Every device of stages 1 to 3, Cm1 and Cm2, closing gain, phase margin and current at every corner."""
     corners = limits.corners
-    rows = limits.rows
-    pm_row = rows["phase_margin"]["min"]
-    gain_row = rows["dc_gain"]["min"]
-    current_row = rows["supply_current"]["max"] * 1e-3
     area, growth = mim_constants(pdk_root)
     scale = bias_scale(tables, spec, corners)
     choices = spec.choices
@@ -697,14 +720,16 @@ def size(spec, limits, tables, pdk_root):
                     try:
                         result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth)
                     except (stages.StageError, nmc.NmcError, ValueError) as error:
-                        attempts.append((math.inf, f"lengths {l13}/{l15}/{l9}/{l11}: {error}", ""))
+                        attempts.append((math.inf, f"lengths {l13}/{l15}/{l9}/{l11} um of M13/M15/M9/M11: {error}", ""))
                         continue
                     if not result.binding["misses"]:
                         result.mirror_candidates = tried
                         return result
                     attempts.append(result.binding["misses"][0])
-    size_, row, corner = min(attempts, key=lambda item: item[0])
-    raise SpecError(f"infeasible: {row} binds at {corner}" + (f" (short by {size_:.3g})" if math.isfinite(size_) else ""))
+    short, row, corner = min(attempts, key=lambda item: item[0])
+    if not math.isfinite(short):
+        raise SpecError(f"infeasible: no length choice could be evaluated; the first: {row}")
+    raise SpecError(f"infeasible: {row} binds at {corner}, {100 * short:.3g} % short of its target at the best length choice")
 
 
 def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth):
@@ -725,10 +750,10 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
             plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio)
             ratio = plan.ratio
             trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, plan.gm2)
-            side1, side2 = mim_side(plan.cm1, area, growth), mim_side(plan.cm2, area, growth)
-            cm1, cm2 = mim_value(side1, area, growth), mim_value(side2, area, growth)
+            (count1, side1), (count2, side2) = mim_split(plan.cm1, area, growth), mim_split(plan.cm2, area, growth)
+            cm1, cm2 = mim_value(side1, area, growth, count1), mim_value(side2, area, growth, count2)
             currents = {"tail": spec.tail, "stage2": stage2, "stage3": stage3}
-            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec.cl, scale[corner.name]) for corner in corners]
+            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name]) for corner in corners]
             least_pm = _worst(operating, "pm")
             if least_pm.figures["pm"] >= pm_floor:
                 break
@@ -741,7 +766,7 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
     devices_out = {name: device for name, device in trial.items() if not name.startswith("_")}
     for name, twin in TWINS.items():
         devices_out[name] = devices_out[twin]
-    return _judge(spec, limits, devices_out, currents, (side1, cm1), (side2, cm2), ratio, pm_target, operating, scale)
+    return _judge(spec, limits, devices_out, currents, (side1, count1, cm1), (side2, count2, cm2), ratio, pm_target, operating, scale)
 
 
 @dataclass(frozen=True)
@@ -753,63 +778,84 @@ class Check:
     limit: str
 
 
-def _judge(spec, limits, devices, currents, cm1, cm2, ratio, pm_target, operating, scale):
-    rows = limits.rows
-    tt = next(item for item in operating if item.corner == "tt")
-    ugf_plan = tt.figures["ugf"]
-    for item in operating:
-        item.figures["idd"] += spec.bias_current * scale[item.corner]
-        sr3 = (2 * item.figures["stage3_ua"] - item.figures["stage2_ua"]) * 1e-6 / spec.cl
-        item.figures["slew"] = min(item.figures["sr2"], sr3) * 1e-6
-        item.figures["bandwidth_ratio"] = item.figures["mirror_pole"] / ugf_plan
-
-    ratio_row = rows["stage1_ratio"]
+def checks_of(spec, limits, operating):
+    """Every window, swing, latch, ratio and bandwidth check at every corner, with its margin (negative when it fails)."""
+    ratio_row = limits.rows["stage1_ratio"]
     checks = []
     for item in operating:
         figures = item.figures
         for device, margin in item.margins.items():
-            checks.append(Check(f"saturation {device}", item.corner, margin, "V", "VDS - VDSsat at least 0"))
-        checks.append(Check("latch gain", item.corner, spec.latch_gain - figures["latch"], "", f"at most {spec.latch_gain:g}"))
-        for key in ("ratio", "ratio_ota"):
+            kind = "swing" if device.endswith("swing") else "saturation"
+            checks.append(Check(f"{kind} {device.split()[0]}", item.corner, margin, "V",
+                                "VDS - VDSsat at least 0" + (f" at vocm +/- {SWING:g} V" if kind == "swing" else " at rest")))
+        checks.append(Check("latch gain", item.corner, spec.latch_gain - figures["latch"], "",
+                            f"at most {spec.latch_gain:g}"))
+        for key, where in (("ratio", "outputs at vicm, as the stage-1 bench"), ("ratio_ota", "outputs at the stage-1 output CM")):
             value = figures[key]
             checks.append(Check(f"stage-1 {key.replace('_', ' ')}", item.corner,
                                 min(value - ratio_row["min"], ratio_row["max"] - value), "",
-                                f"{ratio_row['min']:g} to {ratio_row['max']:g}"))
+                                f"{ratio_row['min']:g} to {ratio_row['max']:g}, {where}"))
         checks.append(Check("stage-1 bandwidth", item.corner, figures["bandwidth_ratio"] - spec.bandwidth_ratio, "",
-                            f"at least {spec.bandwidth_ratio:g} times the planned unity-gain frequency"))
+                            f"mirror pole at least {spec.bandwidth_ratio:g} times the planned unity-gain frequency"))
+    return checks
 
-    judged = {
-        "dc_gain": ("gain_db", True, spec.gain_db, "dB"),
-        "phase_margin": ("pm", True, rows["phase_margin"]["min"], "deg"),
-        "supply_current": ("idd", False, rows["supply_current"]["max"] * 1e-3, "A"),
-        "slew_rate": ("slew", True, rows["slew_rate"]["min"], "V/us"),
+
+# row, figure, least (a min row), unit
+JUDGED = (
+    ("dc_gain", "gain_db", True, "dB"),
+    ("phase_margin", "pm", True, "deg"),
+    ("supply_current", "idd", False, "mA"),
+    ("slew_rate", "slew", True, "V/us"),
+)
+
+
+def _judge(spec, limits, devices, currents, cm1, cm2, ratio, pm_target, operating, scale):
+    """Rows at their worst corners against the limits, and against the design's targets for closing."""
+    rows = limits.rows
+    tt = next(item for item in operating if item.corner == "tt")
+    ugf_plan = tt.figures["ugf"]
+    for item in operating:
+        item.figures["idd"] = (item.figures["idd"] + spec.bias_current * scale[item.corner]) * 1e3
+        sr3 = (2 * item.figures["stage3_ua"] - item.figures["stage2_ua"]) * 1e-6 / spec.cl
+        item.figures["slew"] = min(item.figures["sr2"], sr3) * 1e-6
+        item.figures["bandwidth_ratio"] = item.figures["mirror_pole"] / ugf_plan
+    targets = {
+        "dc_gain": spec.gain_db,
+        "phase_margin": rows["phase_margin"]["min"] + spec.pm_margin,
+        "supply_current": rows["supply_current"]["max"] - spec.current_margin * 1e3,
+        "slew_rate": rows["slew_rate"]["min"],
     }
     binding, misses = {}, []
-    for row, (figure, least, limit, unit) in judged.items():
+    for row, figure, least, unit in JUDGED:
         worst = _worst(operating, figure, least)
         value = worst.figures[figure]
+        limit = rows[row]["min" if least else "max"]
+        target = targets[row]
         margin = value - limit if least else limit - value
-        binding[row] = {"corner": worst.corner, "value": value, "limit": limit, "margin": margin, "unit": unit,
-                        "relative": margin / abs(limit)}
-        if margin < 0 and row != "slew_rate":
-            misses.append((-margin / abs(limit), row, worst.corner))
-    binding["binds"] = min((row for row in judged), key=lambda row: binding[row]["relative"])
+        short = target - value if least else value - target
+        binding[row] = {"corner": worst.corner, "value": value, "limit": limit, "target": target, "margin": margin,
+                        "unit": unit, "relative": margin / abs(limit)}
+        # slew waits for the S/H bench: predicted and printed, not closed here
+        if short > 0 and row != "slew_rate":
+            misses.append((short / abs(target), row, worst.corner))
+    binding["binds"] = min((row for row, *_ in JUDGED if row != "slew_rate"), key=lambda row: binding[row]["relative"])
     binding["misses"] = sorted(misses, reverse=True)
+    checks = checks_of(spec, limits, operating)
     return Result(devices, currents, cm1, cm2, ratio, pm_target, operating, checks, binding, 0)
 
 
 # the record and the report
 
-def record_of(result, spec_path, limits_path, tables_key):
+def record_of(result, command, spec_path, limits_path, project_path, tables_key):
     devices = {}
     for name in ORDER:
         device = result.devices[name]
         devices[name] = {"kind": device.kind, "w": round(device.w, 3), "l": device.l, "fingers": device.fingers}
     tt = next(item for item in result.operating if item.corner == "tt")
-    (side1, cm1), (side2, cm2) = result.cm1, result.cm2
+    (side1, count1, cm1), (side2, count2, cm2) = result.cm1, result.cm2
     return {
-        "origin": f"written by `serac-miller size --spec {spec_path}` from {spec_path}, {limits_path} and the gm/ID tables "
-                  f"of key {tables_key}; rerun it to rewrite this file",
+        "origin": f"written by `{command}` from {spec_path}, {limits_path}, {project_path} and the gm/ID tables "
+                  f"of key {tables_key[:12]}; rerun it to rewrite this file",
         "bias": {
             "tail_ua": round(result.currents["tail"] * 1e6, 3),
             "stage2_tail_ua": round(result.currents["stage2"] * 1e6, 3),
@@ -817,8 +863,8 @@ def record_of(result, spec_path, limits_path, tables_key):
         },
         "devices": devices,
         "capacitors": {
-            "Cm1": {"kind": "cap_mim_m3_1", "w": side1, "l": side1},
-            "Cm2": {"kind": "cap_mim_m3_1", "w": side2, "l": side2},
+            "Cm1": {"kind": CAPACITOR_KIND, "w": side1, "l": side1, "count": count1},
+            "Cm2": {"kind": CAPACITOR_KIND, "w": side2, "l": side2, "count": count2},
         },
         "plan": {
             "ugf_mhz": round(tt.figures["ugf"] * 1e-6, 3),
@@ -827,9 +873,133 @@ def record_of(result, spec_path, limits_path, tables_key):
             "gain_db": round(tt.figures["gain_db"], 3),
             "cm1_pf": round(cm1 * 1e12, 4),
             "cm2_pf": round(cm2 * 1e12, 4),
+            "gm1_us": round(tt.figures["gm1"] * 1e6, 2),
+            "gm2_us": round(tt.figures["gm2"] * 1e6, 2),
+            "gm3_us": round(tt.figures["gm3"] * 1e6, 2),
             "gm3_over_gm2": round(result.ratio, 4),
             "pm_target_tt_deg": round(result.pm_target, 3),
             "mirror_pole_mhz": round(tt.figures["mirror_pole"] * 1e-6, 3),
+            "stage1_bandwidth_min_mhz": round(STAGE1_BANDWIDTH_RATIO * tt.figures["ugf"] * 1e-6, 3),
             "binds": result.binding["binds"],
         },
     }
+
+
+REPORT_COLUMNS = (
+    ("corner", None), ("gain dB", "gain_db"), ("ugf MHz", "ugf"), ("pm deg", "pm"), ("zeta", "zeta"),
+    ("slew V/us", "slew"), ("idd mA", "idd"),
+)
+CHECK_COLUMNS = (
+    ("saturation mV", "saturation"), ("swing mV", "swing"), ("latch", "latch gain"),
+    ("ratio", "stage-1 ratio"), ("ratio OTA", "stage-1 ratio ota"), ("bandwidth", "stage-1 bandwidth"),
+)
+ROW_OF = {"gain_db": "dc_gain", "pm": "phase_margin", "idd": "supply_current", "slew": "slew_rate"}
+
+
+def _figure(key, value):
+    if key == "ugf":
+        return f"{value * 1e-6:.1f}"
+    if key == "zeta":
+        return f"{value:.3f}"
+    if key == "idd":
+        return f"{value:.3f}"
+    return f"{value:.1f}"
+
+
+def _least(checks, corner, prefix):
+    """The check of a kind with the least margin at a corner: margin and the device or name that holds it."""
+    found = [check for check in checks if check.corner == corner and
+             (check.name.startswith(prefix + " ") if prefix in ("saturation", "swing") else check.name == prefix)]
+    return min(found, key=lambda check: check.margin)
+
+
+def _rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def report_text(result, record, spec, limits, command):
+    """The per-corner table of predicted figures and least check margins, and every failed check."""
+    binding = result.binding
+    lines = [
+        ".. generated by `" + command + "` (serac_miller/sizing.py, report_text) with designs/ota3/sizing.json;",
+        "   rerun the command to rewrite it",
+        "",
+        "ota3 sizing report",
+        "==================",
+        "",
+        "Predicted by the sizing tool from the gm/ID tables at the 21 corners of the specification, with the",
+        "bias current scaled at each corner so that the reference device of the bias cell keeps its gm (constant-gm",
+        "bias). Nothing here is simulated on the netlists; the benches judge the rows.",
+        "",
+        "Rows at their worst corners",
+        "---------------------------",
+        "",
+    ]
+    header = ["row", "worst corner", "predicted", "limit", "target of the tool", "unit"]
+    rows = []
+    for row, figure, least, unit in JUDGED:
+        entry = binding[row]
+        mark = " (binds)" if row == binding["binds"] else ""
+        rows.append([row + mark, entry["corner"], f"{entry['value']:.3g}", f"{'min' if least else 'max'} {entry['limit']:g}",
+                     f"{entry['target']:g}", unit])
+    lines += [_rst_table(header, rows), "",
+              "slew_rate is the smaller of the stage-2 and stage-3 slew rates, I17/Cm2 and (2 I15 - I17)/CL; the row",
+              "is judged by the S/H bench, and the tool does not close it.", ""]
+    lines += ["Per corner", "----------", "",
+              "Saturation and swing give the least VDS - VDSsat of the devices checked and the device; the swing",
+              f"check holds M13 and M15 at vocm - {SWING:g} V. Latch is the loop gain of the triode pair at rest,",
+              "ratio the stage-1 quiescent ratio with the outputs at vicm (as the stage-1 bench) and at the stage-1",
+              "output CM (as in the OTA), and bandwidth the mirror pole over the planned unity-gain frequency.",
+              f"A star marks the worst corner of each row.", ""]
+    header = [name for name, _ in REPORT_COLUMNS] + [name for name, _ in CHECK_COLUMNS]
+    rows = []
+    for item in result.operating:
+        cells = [item.corner]
+        for _, key in REPORT_COLUMNS[1:]:
+            text = _figure(key, item.figures[key])
+            row = ROW_OF.get(key)
+            if row and binding[row]["corner"] == item.corner:
+                text += "*"
+            cells.append(text)
+        for name, prefix in CHECK_COLUMNS:
+            check = _least(result.checks, item.corner, prefix)
+            if prefix in ("saturation", "swing"):
+                device = next(c.name.split()[1] for c in [check])
+                cells.append(f"{check.margin * 1e3:.0f} {device}")
+            elif prefix == "latch gain":
+                cells.append(f"{item.figures['latch']:.3f}")
+            elif prefix == "stage-1 ratio":
+                cells.append(f"{item.figures['ratio']:.3f}")
+            elif prefix == "stage-1 ratio ota":
+                cells.append(f"{item.figures['ratio_ota']:.3f}")
+            else:
+                cells.append(f"{item.figures['bandwidth_ratio']:.2f}")
+        rows.append(cells)
+    lines += [_rst_table(header, rows), ""]
+    failed = [check for check in result.checks if check.margin < 0]
+    lines += ["Failed checks", "-------------", ""]
+    if failed:
+        lines += ["Each check that fails, by device or name, corner and margin (VDS - VDSsat in mV for saturation",
+                  "and swing).", ""]
+        rows = []
+        for check in failed:
+            margin = f"{check.margin * 1e3:.0f} mV" if check.unit == "V" else f"{check.margin:.3g}"
+            rows.append([check.name, check.corner, margin, check.limit])
+        lines += [_rst_table(["check", "corner", "margin", "limit"], rows), ""]
+    else:
+        lines += ["None.", ""]
+    plan = record["plan"]
+    lines += ["Plan at tt", "----------", "",
+              f"gm1 {plan['gm1_us']:g} uS, gm2 {plan['gm2_us']:g} uS, gm3 {plan['gm3_us']:g} uS, Cm1 {plan['cm1_pf']:g} pF, "
+              f"Cm2 {plan['cm2_pf']:g} pF;",
+              f"unity-gain frequency {plan['ugf_mhz']:g} MHz, phase margin {plan['pm_deg']:g} deg, damping {plan['zeta']:g}, "
+              f"mirror pole {plan['mirror_pole_mhz']:g} MHz.",
+              f"The project row stage1_bandwidth asks at least {plan['stage1_bandwidth_min_mhz']:g} MHz of the stage-1 bench,",
+              f"{STAGE1_BANDWIDTH_RATIO} times the planned unity-gain frequency.",
+              f"The mirror came from {result.mirror_candidates} candidate sizes.", ""]
+    return "\n".join(lines)

@@ -1,5 +1,6 @@
 """Operating points and small-signal figures of the ota3 stages, from the gm/ID tables."""
 
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -183,6 +184,33 @@ def output_conductance(stack):
     return 1 / resistance
 
 
+class _Trilinear:
+    """Linear interpolation on a regular grid of three axes, each point a row of quantities; outside raises ValueError."""
+
+    def __init__(self, axes, values):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        self.lists = [list(axis) for axis in self.axes]
+        self.values = values
+        self.grid = RegularGridInterpolator(self.axes, values, bounds_error=True)
+
+    def _cell(self, axis, value):
+        points = self.lists[axis]
+        if not points[0] - 1e-12 <= value <= points[-1] + 1e-12:
+            raise ValueError(f"{value} outside {points[0]} to {points[-1]}")
+        index = min(max(bisect.bisect_right(points, value) - 1, 0), len(points) - 2)
+        return index, (value - points[index]) / (points[index + 1] - points[index])
+
+    def __call__(self, point):
+        point = np.asarray(point, dtype=float)
+        if point.ndim > 1:
+            return self.grid(point)
+        (i, a), (j, b), (k, c) = (self._cell(axis, float(value)) for axis, value in enumerate(point))
+        cube = self.values[i:i + 2, j:j + 2, k:k + 2]
+        plane = cube[0] * (1 - a) + cube[1] * a
+        line = plane[0] * (1 - b) + plane[1] * b
+        return line[0] * (1 - c) + line[1] * c
+
+
 class Interpolated:
     """Fast lookups for the sizing loops: linear in VSB, VGS and VDS (ID/W in its logarithm), at table lengths only.
 
@@ -206,38 +234,37 @@ class Interpolated:
             raise gmid.TableError(f"{kind}: L {l:g} um is not a table length ({', '.join(f'{length:g}' for length in lengths)} um)")
         arrays = self.tables.table(kind, condition)
         axes = (gmid.VSB, gmid.VGS, gmid.VDS)
-        made = {}
-        for quantity in gmid.QUANTITIES:
-            if quantity == "ft":
-                continue
+        quantities = [quantity for quantity in gmid.QUANTITIES if quantity != "ft"]
+        stacked = []
+        for quantity in quantities:
             values = arrays[quantity][width, matches[0]].astype(float)
-            if quantity == "id_w":
-                values = np.log(values)
-            made[quantity] = RegularGridInterpolator(axes, values, bounds_error=True)
+            stacked.append(np.log(values) if quantity == "id_w" else values)
+        made = (quantities, _Trilinear(axes, np.stack(stacked, axis=-1)))
         self.made[key] = made
         return made
 
     def lookup(self, kind, corner, l, w, vgs, vds, vsb=0.0):
-        made = self._interpolants(kind, corner, l, w)
+        quantities, function = self._interpolants(kind, corner, l, w)
         try:
-            values = {quantity: float(function((vsb, vgs, vds))) for quantity, function in made.items()}
+            row = function((vsb, vgs, vds))
         except ValueError:
             raise gmid.TableError(
                 f"{kind} at {corner}: VGS {vgs:.4g} V, VDS {vds:.4g} V, VSB {vsb:.4g} V lies outside the table"
             ) from None
+        values = {quantity: float(value) for quantity, value in zip(quantities, row)}
         values["id_w"] = math.exp(values["id_w"])
         values["ft"] = values["gm_id"] * values["id_w"] / (2 * math.pi * values["cgg_w"])
         return values
 
     def vgs_for(self, kind, corner, l, w, vds, vsb, quantity, value):
-        made = self._interpolants(kind, corner, l, w)
+        quantities, function = self._interpolants(kind, corner, l, w)
+        if quantity not in quantities:
+            raise gmid.TableError(f"{quantity}: not a table quantity")
         points = np.column_stack([np.full(len(gmid.VGS), vsb), gmid.VGS, np.full(len(gmid.VGS), vds)])
         try:
-            curve = made[quantity](points)
+            curve = function(points)[:, quantities.index(quantity)]
         except ValueError:
             raise gmid.TableError(f"{kind} at {corner}: VDS {vds:.4g} V or VSB {vsb:.4g} V lies outside the table") from None
-        except KeyError:
-            raise gmid.TableError(f"{quantity}: not a table quantity") from None
         if quantity == "id_w":
             target, axis = math.log(value), gmid.VGS
         elif quantity == "gm_id":

@@ -191,8 +191,13 @@ def test_comp_netlist(written):
     name, ports, instances = parse(texts["ota3_comp"])
     assert name == "ota3_comp"
     assert ports == ["o1p", "o1n", "o2p", "o2n", "outp", "outn"]
-    assert set(instances) == set(COMP)
+    expected = {}
     for instance, (capacitor, top, bottom) in COMP.items():
+        count = record["capacitors"][capacitor].get("count", 1)
+        for index in range(count):
+            expected[instance if count == 1 else f"{instance}_{index + 1}"] = (capacitor, top, bottom)
+    assert set(instances) == set(expected)
+    for instance, (capacitor, top, bottom) in expected.items():
         nets, model, params = instances[instance]
         size = record["capacitors"][capacitor]
         assert nets == [top, bottom], instance
@@ -201,9 +206,19 @@ def test_comp_netlist(written):
         assert (float(params["w"]), float(params["l"])) == (size["w"], size["l"])
 
 
+def test_comp_repeats_parallel_capacitors_without_m():
+    record = sizing.load(GOOD)
+    record["capacitors"]["Cm1"].update(w=22.5, l=22.5, count=3)
+    text = netlist.cell_text("ota3_comp", record, "designs/ota3/sizing.json")
+    assert " m=" not in text
+    _, _, instances = parse(text)
+    assert sorted(instances) == ["XCm1a_1", "XCm1a_2", "XCm1a_3", "XCm1b_1", "XCm1b_2", "XCm1b_3", "XCm2a", "XCm2b"]
+    assert {instances[name][0][1] for name in instances if name.startswith("XCm1a")} == {"outn"}
+
+
 def test_comp_takes_each_size_from_its_own_capacitor():
     record = sizing.load(GOOD)
-    record["capacitors"]["Cm1"].update(w=11.5, l=12.25)
+    record["capacitors"]["Cm1"].update(w=11.5, l=12.25, count=1)
     record["capacitors"]["Cm2"].update(w=27.0, l=26.125)
     _, _, instances = parse(netlist.cell_text("ota3_comp", record, "designs/ota3/sizing.json"))
     sizes = {instance: (params["w"], params["l"]) for instance, (_, _, params) in instances.items()}

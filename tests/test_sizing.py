@@ -6,7 +6,8 @@ import pytest
 from serac_miller import sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-GOOD = ROOT / "designs" / "ota3" / "sizing.json"
+GOOD = ROOT / "tests" / "cases" / "sizing_record.json"
+LIVE = ROOT / "designs" / "ota3" / "sizing.json"
 CASES = Path(__file__).parent / "cases"
 
 BAD_FIELDS = {
@@ -253,7 +254,7 @@ def test_dump_rounds_sizes_to_1_nm():
     record["capacitors"]["Cm1"]["w"] = 20.0004
     text = sizing.dump(record)
     assert '"M9":  {"kind": "pfet_01v8_lvt", "w": 36.0,  "l": 0.35, "fingers": 8},' in text
-    assert '"Cm1": {"kind": "cap_mim_m3_1", "w": 20.0, "l": 20.0},' in text
+    assert '"Cm1": {"kind": "cap_mim_m3_1", "w": 20.0, "l": 20.0, "count": 1},' in text
     assert text == GOOD.read_text()
 
 
