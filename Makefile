@@ -2,7 +2,7 @@ PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 SIZING = designs/ota3/sizing.json
 CELLS = ota3_pair ota3_mirror ota3_load1 ota3_stage1
 
-.PHONY: all setup netlist record layout check-layout tables signoff test clean
+.PHONY: all setup netlist record layout check-layout tables size signoff test clean
 
 all: netlist record layout check-layout
 
@@ -24,6 +24,9 @@ layout:
 
 tables: setup
 	$(PYTHON) -m serac_miller.cli tables --out build/tables
+
+size: tables
+	$(PYTHON) -m serac_miller.cli size --spec designs/ota3/spec.toml
 
 check-layout: layout
 	$(PYTHON) -m serac_miller.cli check-layout $(CELLS:%=build/gds/%.gds)

@@ -522,7 +522,11 @@ KIND_OF.update({"M9": "pfet_01v8_lvt", "M10": "pfet_01v8_lvt", "M17": "pfet_01v8
 
 
 def stage1_at(tables, corner, devices, tail, vo1=None):
-    """Stage 1 at rest: mirror stack, pair, and the output stack held at vo1 (the bench's vicm when None)."""
+    """Stage 1 at rest: mirror stack, pair, and the output stack held at vo1 (the bench's vicm when None).
+
+    ratio is the stage-1 bench's figure, which counts the leakage of the loads M7 and M8 (gates at vdd) in both the
+    output and the tail current.
+    """
     half = tail / 2
     vdd = corner.vdd
     stack, vl = stages.diode_stack(tables, corner.name, devices["M3a"], devices["M3b"], half, vdd)
@@ -532,16 +536,19 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     vicm = node - pair.vgs
     bench = stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vicm)
     output = bench if vo1 is None else stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vo1)
+    leak = stages.operate(tables, corner.name, devices["M7"], 0.0, vdd - vicm).id if "M7" in devices else 0.0
     self_term, cross = stages.diode_conductances(stack)
     conductance = self_term - cross + pair.gds
     top, bottom = stack.top, stack.bottom
     capacitance = (top.cgg + top.cdd - 2 * top.cgd) + output.top.cgg + bottom.cgg + output.bottom.cgg + pair.cdd
-    return {
-        "stack": stack, "output": output, "pair": pair, "source": source, "vl": vl, "vicm": vicm,
-        "ratio": bench.top.id / half, "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack),
+    quiescent = bench.top.id - leak
+    figures = {
+        "stack": stack, "output": output, "pair": pair, "source": source, "vl": vl, "vicm": vicm, "leak": leak,
+        "ratio": quiescent / (half + leak), "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack),
         "mirror_pole": conductance / (2 * math.pi * capacitance),
         "gm1": pair.gm * stages.output_transconductance(output) / conductance,
     }
+    return figures
 
 
 def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale):
