@@ -69,7 +69,7 @@ The cross-coupled triode devices form a positive feedback loop. With M3a carryin
 
 .. math:: k^2, \qquad k = \frac{V_{DS,b}}{V_{GS,b} - V_T - V_{DS,b}}
 
-and the stage latches to one side when k reaches 1. A weak triode device raises VDS and lowers the overdrive of the triode gate at once, so the margin vanishes fastest at -40 C, where VT is highest. The first choice, M3b at 15/0.5 under M3a at 30/1, latched at the cold corners when the stage-1 testbench was run on the schematic at all 21 corners (quiescent ratios of 6.7 and 0.51 on the two sides at ss_m40_1v08). At 30/0.5 the triode devices sit at 23 to 33 mV with a vdsat of 0.08 to 0.16 V, so k lies between 0.23 (ff_125_1v32) and 0.51 (fs_m40_1v08), as estimated from the triode figures of the extracted runs.
+and the stage latches to one side when k reaches 1. A weak triode device raises VDS and lowers the overdrive of the triode gate at once, so the margin vanishes fastest at -40 C, where VT is highest. The first choice, M3b at 15/0.5 under M3a at 30/1, latched at the cold corners when the stage-1 testbench was run on the schematic at all 21 corners (quiescent ratios of 6.7 and 0.51 on the two sides at ss_m40_1v08). The loop gain of the sizes in the current sizing record (M3b to M6b at 18/0.25 under M3a to M6a at 8/1.5) was measured with ``benches/latch.sp`` on the schematic netlists written from that record, at all 21 corners. The bench breaks the loop at the gate of M3b, biases the tail from its 80 uA replica of M0 and reports the whole loop gain. This is 0.0103 at tt and lies between 0.0021 (ff_125_1v08) and 0.039 (fs_m40_1v08), with 0.014 to 0.039 at -40 C and 0.0021 to 0.0065 at 125 C, so the stage is far from latching at every corner. The sizing tool's figure, k squared from the gm/ID tables at the record's tail current of 80 uA, is 0.0165 at tt and lies between 0.68 and 7.0 times the measured gain over the corners. It leaves out the output conductance of M1/M2 and the coupling of the two sides through the tail node, which lower the loop gain most at 125 C. ``tests/test_latch_compare.py`` holds the tool's figure at tt to within 10 % of the bench's and failed in that run.
 
 The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which at sf_m40_1v08 is only 0.24 V. The current of M5a then falls by the output conductance of the stack over that difference. A long M3a to M6a (L = 3 um, W/L = 12) keeps this under 3.5 % at every corner, at the cost of boost (the worst corner fell from 14.8 at L = 1 um to 7.1). Longer devices with a higher W/L lowered the diode voltage and moved the cold corners back towards the latch.
 
