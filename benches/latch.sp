@@ -11,7 +11,7 @@ vload vcmfb1 0 {vdd}
 * tail bias: a replica of M0 as a diode, on its own supply so that vsup carries only the tail current
 vbias bsup 0 {vdd}
 * the sized tail current ibias and a replica of the sized M0, xbias
-* begin replicas: written by `serac-miller netlist` from /work/main/designs/ota3/sizing.json; rerun it to rewrite these lines
+* begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
 ibias vbp 0 80u
 xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=50
 * end replicas

@@ -31,7 +31,7 @@ eg6 g6 0 vr 0 1
 ed6 d6 0 xdut.x2.x6 0 1
 
 * the sized tail current ibias, and replicas of the sized devices: xbias (M0) and xr3b to xr6b (M3b to M6b)
-* begin replicas: written by `serac-miller netlist` from /work/main/designs/ota3/sizing.json; rerun it to rewrite these lines
+* begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
 ibias vbp 0 80u
 xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=50
 xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4

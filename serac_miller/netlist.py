@@ -160,10 +160,18 @@ def bench_text(bench, text, record, source):
     return "".join(lines[: begins[0]]) + replica_lines(bench, record, source) + "".join(lines[ends[0] + 1:])
 
 
+def _shown(path):
+    """The record's path as the header prints it: relative to the working folder when it lies below it."""
+    try:
+        return Path(path).resolve().relative_to(Path.cwd().resolve()).as_posix()
+    except ValueError:
+        return Path(path).as_posix()
+
+
 def write_all(sizing_path, out_dir, bench_dir=None):
     """Checks the record and the benches first, then writes every cell and bench block; a bad input writes nothing."""
     record = sizing.load(sizing_path)
-    source = Path(sizing_path).as_posix()
+    source = _shown(sizing_path)
     texts = {Path(out_dir) / f"{cell}.spice": cell_text(cell, record, source) for cell in NAMES}
     if bench_dir is not None:
         for bench in BENCH_REPLICAS:
