@@ -34,10 +34,10 @@ ed6 d6 0 xdut.x2.x6 0 1
 * begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
 ibias vbp 0 80u
 xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=50
-xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
-xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
-xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
-xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=18 l=0.25 nf=4
+xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
 * end replicas
 
 .control

@@ -277,8 +277,12 @@ ORDER = ["M0", "M1", "M2", "M3a", "M4a", "M5a", "M6a", "M3b", "M4b", "M5b", "M6b
          "M9", "M10", "M17", "M11", "M12", "M13", "M14", "M15", "M16"]
 CHOSEN = ("M0", "M1", "M7", "M9", "M17", "M11", "M13", "M15")
 MIRROR = ("M3a", "M3b")
-PM_ITERATIONS = 12
+PM_ITERATIONS = 20
 CURRENT_ITERATIONS = 12
+TAIL_ITERATIONS = 20
+PM_OVERSHOOT = 0.2
+PM_STEP_MAX = 10.0
+TAIL_TOLERANCE = 1e-5
 NOMINAL_VDS = 0.3
 NOMINAL_VSB = 0.2
 SWING = 0.5
@@ -359,9 +363,12 @@ def read_limits(limits_path, project_path):
             if "name" in entry:
                 rows[entry["name"]] = {key: entry[key] for key in ("min", "max", "unit", "figure") if key in entry}
     for name, bound in (("dc_gain", "min"), ("phase_margin", "min"), ("supply_current", "max"), ("slew_rate", "min"),
-                        ("stage1_ratio", "min"), ("stage1_ratio", "max")):
+                        ("stage1_ratio", "min"), ("stage1_ratio", "max"), ("stage1_boost", "min")):
         if bound not in rows.get(name, {}):
             raise SpecError(f"{name}: no {bound} limit in {limits_path} or {project_path}")
+        value = rows[name][bound]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpecError(f"{name}: {bound} limit {value!r} in {limits_path} or {project_path} is not a number")
     return Limits(tuple(corners), rows)
 
 
@@ -376,6 +383,7 @@ class Spec:
     latch_gain: float
     bandwidth_ratio: float
     ratio_margin: float
+    boost_margin: float
     current_margin: float
     bias_current: float
     reference: Device
@@ -424,6 +432,7 @@ def read_spec(path):
         latch_gain=_positive(_get(targets, "latch_gain", "targets"), "targets.latch_gain"),
         bandwidth_ratio=_positive(_get(targets, "bandwidth_ratio", "targets"), "targets.bandwidth_ratio"),
         ratio_margin=_positive(_get(targets, "ratio_margin", "targets"), "targets.ratio_margin"),
+        boost_margin=_positive(_get(targets, "boost_margin", "targets"), "targets.boost_margin"),
         current_margin=_positive(_get(budget, "margin_ma", "budget"), "budget.margin_ma") * 1e-3,
         bias_current=_positive(_get(budget, "bias_ma", "budget"), "budget.bias_ma") * 1e-3,
         reference=Device(_get(reference, "kind", "bias.reference"), _positive(_get(reference, "l", "bias.reference"), "bias.reference.l"),
@@ -525,14 +534,28 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     """Stage 1 at rest: mirror stack, pair, and the output stack held at vo1 (the bench's vicm when None).
 
     ratio is the stage-1 bench's figure, which counts the leakage of the loads M7 and M8 (gates at vdd) in both the
-    output and the tail current.
+    output and the tail current. boost estimates the bench's boost from below: under a large input the diode side's
+    V_L can rise to about the tail node at rest, so the output stack is taken with both gates there, its drain at vicm.
     """
-    half = tail / 2
     vdd = corner.vdd
+    # M0 mirrors a diode replica at the bias current, and carries less where its own VSD is smaller
+    gate = stages.diode(tables, corner.name, devices["M0"], tail, vdd).vgs
+    current = tail
+    for _ in range(TAIL_ITERATIONS):
+        half = current / 2
+        stack, vl = stages.diode_stack(tables, corner.name, devices["M3a"], devices["M3b"], half, vdd)
+        node = (2 * vdd + vl) / 3
+        source = stages.operate(tables, corner.name, devices["M0"], gate, vdd - node)
+        settled = abs(source.id - current) <= TAIL_TOLERANCE * current
+        current = source.id
+        if settled:
+            break
+    else:
+        raise stages.StageError(f"tail current at {corner.name}: not settled in {TAIL_ITERATIONS} steps")
+    half = current / 2
     stack, vl = stages.diode_stack(tables, corner.name, devices["M3a"], devices["M3b"], half, vdd)
     node = (2 * vdd + vl) / 3
     pair = stages.at_current(tables, corner.name, devices["M1"], half, node - vl, vdd - node)
-    source = stages.at_current(tables, corner.name, devices["M0"], tail, vdd - node)
     vicm = node - pair.vgs
     bench = stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vicm)
     output = bench if vo1 is None else stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], vl, vo1)
@@ -542,9 +565,11 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     top, bottom = stack.top, stack.bottom
     capacitance = (top.cgg + top.cdd - 2 * top.cgd) + output.top.cgg + bottom.cgg + output.bottom.cgg + pair.cdd
     quiescent = bench.top.id - leak
+    raised = stages.output_stack(tables, corner.name, devices["M3a"], devices["M3b"], node, vicm)
     figures = {
         "stack": stack, "output": output, "pair": pair, "source": source, "vl": vl, "vicm": vicm, "leak": leak,
-        "ratio": quiescent / (half + leak), "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack),
+        "tail": current,
+        "ratio": quiescent / (half + leak), "boost": raised.top.id / bench.top.id, "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack, pair, source),
         "mirror_pole": conductance / (2 * math.pi * capacitance),
         "gm1": pair.gm * stages.output_transconductance(output) / conductance,
     }
@@ -587,7 +612,7 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale):
     figures = {
         "gain_db": full.gain_db, "ugf": full.ugf, "pm": full.pm, "zeta": nmc.damping_full(point),
         "idd": supply, "sr2": sr2, "mirror_pole": first["mirror_pole"], "latch": first["latch"],
-        "ratio": first["ratio"], "ratio_ota": first["ratio_ota"], "vicm": first["vicm"], "vo1": vo1, "vo2": vo2,
+        "ratio": first["ratio"], "boost": first["boost"], "ratio_ota": first["ratio_ota"], "vicm": first["vicm"], "vo1": vo1, "vo2": vo2,
         "vl": first["vl"], "gm1": first["gm1"], "gm2": m9.gm, "gm3": m13.gm,
         "stage2_ua": stage2 * 1e6, "stage3_ua": stage3 * 1e6, "tail_ua": tail * 1e6, "output1_ua": output.top.id * 1e6,
     }
@@ -634,9 +659,10 @@ def _worst(operating, figure, least=True):
 
 
 def choose_mirror(tables, spec, limits, corners, scale, devices):
-    """The mirror and triode sizes that hold the latch gain and the ratio row with the fastest mirror pole."""
+    """The mirror and triode sizes that hold the latch gain, the ratio row and the boost row with the fastest mirror pole."""
     rows = limits.rows["stage1_ratio"]
     low, high = rows["min"] + spec.ratio_margin, rows["max"] - spec.ratio_margin
+    boost = limits.rows["stage1_boost"]["min"] * (1 + spec.boost_margin)
     best, best_pole, closest, tried = None, 0.0, None, 0
     a, b = spec.choices["M3a"], spec.choices["M3b"]
     order = list(corners)
@@ -658,6 +684,8 @@ def choose_mirror(tables, spec, limits, corners, scale, devices):
                 miss = (first["latch"] - spec.latch_gain, "the latch gain", corner.name)
             elif not low <= first["ratio"] <= high:
                 miss = (max(low - first["ratio"], first["ratio"] - high), "stage1_ratio", corner.name)
+            elif first["boost"] < boost:
+                miss = ((boost - first["boost"]) / boost, "stage1_boost", corner.name)
             if miss:
                 order.remove(corner)
                 order.insert(0, corner)
@@ -747,6 +775,7 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
     stage3 = spec.stage3
     pm_target = spec.pm_start
     ratio = None
+    tried = []
     for _ in range(CURRENT_ITERATIONS):
         trial = dict(devices)
         trial["M13"] = sized(tables, "M13", spec.choices["M13"], l13, stage3, 0.6, 0.0)
@@ -761,10 +790,16 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
             cm1, cm2 = mim_value(side1, area, growth, count1), mim_value(side2, area, growth, count2)
             currents = {"tail": spec.tail, "stage2": stage2, "stage3": stage3}
             operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name]) for corner in corners]
-            least_pm = _worst(operating, "pm")
-            if least_pm.figures["pm"] >= pm_floor:
+            least = _worst(operating, "pm").figures["pm"]
+            if least >= pm_floor:
                 break
-            pm_target += pm_floor - least_pm.figures["pm"] + 0.2
+            # secant on the least margin against the target at tt; the first step goes half the shortfall
+            if tried and least != tried[-1][1]:
+                slope = (least - tried[-1][1]) / (pm_target - tried[-1][0])
+            else:
+                slope = 2.0
+            tried.append((pm_target, least))
+            pm_target += min(max((pm_floor + PM_OVERSHOOT - least) / max(slope, 0.1), PM_OVERSHOOT), PM_STEP_MAX)
         most = _worst(operating, "idd", least=False)
         supply = most.figures["idd"] + spec.bias_current * scale[most.corner]
         if supply <= current_limit or stage3 < 1e-6:
@@ -802,6 +837,9 @@ def checks_of(spec, limits, operating):
             checks.append(Check(f"stage-1 {key.replace('_', ' ')}", item.corner,
                                 min(value - ratio_row["min"], ratio_row["max"] - value), "",
                                 f"{ratio_row['min']:g} to {ratio_row['max']:g}, {where}"))
+        boost = limits.rows["stage1_boost"]["min"]
+        checks.append(Check("stage-1 boost", item.corner, figures["boost"] - boost, "",
+                            f"estimate at least {boost:g}, gates of the output stack raised to the tail node"))
         checks.append(Check("stage-1 bandwidth", item.corner, figures["bandwidth_ratio"] - spec.bandwidth_ratio, "",
                             f"mirror pole at least {spec.bandwidth_ratio:g} times the planned unity-gain frequency"))
     return checks
@@ -898,7 +936,8 @@ REPORT_COLUMNS = (
 )
 CHECK_COLUMNS = (
     ("saturation mV", "saturation"), ("swing mV", "swing"), ("latch", "latch gain"),
-    ("ratio", "stage-1 ratio"), ("ratio OTA", "stage-1 ratio ota"), ("bandwidth", "stage-1 bandwidth"),
+    ("ratio", "stage-1 ratio"), ("ratio OTA", "stage-1 ratio ota"), ("boost", "stage-1 boost"),
+    ("bandwidth", "stage-1 bandwidth"),
 )
 ROW_OF = {"gain_db": "dc_gain", "pm": "phase_margin", "idd": "supply_current", "slew": "slew_rate"}
 
@@ -961,7 +1000,9 @@ def report_text(result, record, spec, limits, command):
               "Saturation and swing give the least VDS - VDSsat of the devices checked and the device; the swing",
               f"check holds M13 and M15 at vocm - {SWING:g} V. Latch is the loop gain of the triode pair at rest,",
               "ratio the stage-1 quiescent ratio with the outputs at vicm (as the stage-1 bench) and at the stage-1",
-              "output CM (as in the OTA), and bandwidth the mirror pole over the planned unity-gain frequency.",
+              "output CM (as in the OTA), boost the estimate of the stage-1 bench's boost (the output stack with its",
+              "gates raised from V_L to the tail node at rest), and bandwidth the mirror pole over the planned",
+              "unity-gain frequency.",
               f"A star marks the worst corner of each row.", ""]
     header = [name for name, _ in REPORT_COLUMNS] + [name for name, _ in CHECK_COLUMNS]
     rows = []
@@ -984,6 +1025,8 @@ def report_text(result, record, spec, limits, command):
                 cells.append(f"{item.figures['ratio']:.3f}")
             elif prefix == "stage-1 ratio ota":
                 cells.append(f"{item.figures['ratio_ota']:.3f}")
+            elif prefix == "stage-1 boost":
+                cells.append(f"{item.figures['boost']:.2f}")
             else:
                 cells.append(f"{item.figures['bandwidth_ratio']:.2f}")
         rows.append(cells)

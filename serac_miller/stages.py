@@ -6,7 +6,6 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy import optimize
-from scipy.interpolate import RegularGridInterpolator
 
 from . import gmid
 
@@ -92,6 +91,16 @@ def at_current(tables, corner, device, current, vds, vsb=0.0):
     return operate(tables, corner, device, vgs, vds, vsb)
 
 
+def diode(tables, corner, device, current, vdd):
+    """The device as a diode (VDS = VGS) carrying a current, as the replica that biases a mirror."""
+
+    def error(vgs):
+        return operate(tables, corner, device, vgs, vgs).id - current
+
+    vgs = _root(f"{device.kind} diode at {corner}", error, LOWEST_VDS, vdd)
+    return operate(tables, corner, device, vgs, vgs)
+
+
 def _root(name, function, low, high):
     try:
         low_value, high_value = function(low), function(high)
@@ -149,15 +158,27 @@ def output_stack(tables, corner, top, bottom, vl, vout):
     return Stack(top=operate(tables, corner, top, vl - x, vout - x, x), bottom=operate(tables, corner, bottom, vl, x), node=x)
 
 
-def latch_gain(stack):
-    """Gain around the cross-coupled triode devices at rest, k squared.
+def latch_gain(stack, pair, source):
+    """Gain around the cross-coupled triode devices at rest, broken at the M3b gate, as the latch bench measures it.
 
-    A change of V_L moves the other side's triode drain by gm_b/gds_b, and the diode above, which carries a fixed
-    current, passes it on to V_R raised by the body effect of the diode.
+    Five nodes at low frequency: V_L, V_R, the two triode drains and the tail. The pair's output conductance and its
+    body effect (bodies at vdd) couple each side to the tail node, which M0's output conductance holds; the diodes
+    carry the body effect of their raised sources. The returned V_R over the driven gate is the whole loop gain.
     """
     top, bottom = stack.top, stack.bottom
-    k = bottom.gm / bottom.gds * (1 + top.gmb / (top.gm + top.gds))
-    return k * k
+    ga, gb = top.gm + top.gds, top.gm + top.gds + top.gmb
+    pair_source = pair.gm + pair.gmb + pair.gds
+    # unknowns vl, x3, vr, x4, vt; rows are currents leaving each node; the M3b gate carries 1 V
+    matrix = np.array([
+        [ga + pair.gds, -gb, 0.0, 0.0, -pair_source],
+        [-ga, gb + bottom.gds, 0.0, 0.0, 0.0],
+        [0.0, 0.0, ga + pair.gds, -gb, -pair_source],
+        [bottom.gm, 0.0, -ga, gb + bottom.gds, 0.0],
+        [-pair.gds, 0.0, -pair.gds, 0.0, 2 * pair_source + source.gds],
+    ])
+    drive = np.array([0.0, -bottom.gm, 0.0, 0.0, 0.0])
+    vl, x3, vr, x4, vt = np.linalg.solve(matrix, drive)
+    return float(vr)
 
 
 def diode_conductances(stack):
@@ -185,13 +206,19 @@ def output_conductance(stack):
 
 
 class _Trilinear:
-    """Linear interpolation on a regular grid of three axes, each point a row of quantities; outside raises ValueError."""
+    """Linear interpolation on a regular grid of VSB, VGS and VDS, each point a row of quantities; outside raises ValueError.
 
-    def __init__(self, axes, values):
+    Column `log` holds ln(ID/W), linear in VSB and VGS (exponential in weak inversion); along VDS the current itself
+    is linear, as it is in triode, and the `per_current` columns (gm/ID, gds/ID, gmb/ID) are taken as gm, gds and gmb
+    per width there, which the ratios are not at the lowest VDS.
+    """
+
+    def __init__(self, axes, values, log, per_current):
         self.axes = [np.asarray(axis, dtype=float) for axis in axes]
         self.lists = [list(axis) for axis in self.axes]
         self.values = values
-        self.grid = RegularGridInterpolator(self.axes, values, bounds_error=True)
+        self.log = log
+        self.per_current = list(per_current)
 
     def _cell(self, axis, value):
         points = self.lists[axis]
@@ -200,19 +227,33 @@ class _Trilinear:
         index = min(max(bisect.bisect_right(points, value) - 1, 0), len(points) - 2)
         return index, (value - points[index]) / (points[index + 1] - points[index])
 
+    def _along_vds(self, low, high, c):
+        """Rows at the two VDS grid points (last axis before the quantities) mixed at fraction c."""
+        out = low * (1 - c) + high * c
+        current_low, current_high = np.exp(low[..., self.log]), np.exp(high[..., self.log])
+        current = current_low * (1 - c) + current_high * c
+        out[..., self.log] = np.log(current)
+        for column in self.per_current:
+            out[..., column] = (low[..., column] * current_low * (1 - c) + high[..., column] * current_high * c) / current
+        return out
+
     def __call__(self, point):
-        point = np.asarray(point, dtype=float)
-        if point.ndim > 1:
-            return self.grid(point)
         (i, a), (j, b), (k, c) = (self._cell(axis, float(value)) for axis, value in enumerate(point))
         cube = self.values[i:i + 2, j:j + 2, k:k + 2]
         plane = cube[0] * (1 - a) + cube[1] * a
         line = plane[0] * (1 - b) + plane[1] * b
-        return line[0] * (1 - c) + line[1] * c
+        return self._along_vds(line[0], line[1], c)
+
+    def curve(self, vsb, vds):
+        """Rows at every VGS grid point for one VSB and VDS."""
+        (i, a), (k, c) = self._cell(0, float(vsb)), self._cell(2, float(vds))
+        block = self.values[i:i + 2, :, k:k + 2]
+        plane = block[0] * (1 - a) + block[1] * a
+        return self._along_vds(plane[:, 0], plane[:, 1], c)
 
 
 class Interpolated:
-    """Fast lookups for the sizing loops: linear in VSB, VGS and VDS (ID/W in its logarithm), at table lengths only.
+    """Fast lookups for the sizing loops: linear in VSB, VGS and VDS (ID/W in its logarithm but for VDS), at table lengths only.
 
     The command `serac-miller gmid` and the table checks use the monotone cubic lookups of gmid.Tables; these differ
     from them by the curvature between grid points.
@@ -239,7 +280,8 @@ class Interpolated:
         for quantity in quantities:
             values = arrays[quantity][width, matches[0]].astype(float)
             stacked.append(np.log(values) if quantity == "id_w" else values)
-        made = (quantities, _Trilinear(axes, np.stack(stacked, axis=-1)))
+        per_current = [quantities.index(name) for name in ("gm_id", "gds_id", "gmb_id")]
+        made = (quantities, _Trilinear(axes, np.stack(stacked, axis=-1), quantities.index("id_w"), per_current))
         self.made[key] = made
         return made
 
@@ -260,9 +302,8 @@ class Interpolated:
         quantities, function = self._interpolants(kind, corner, l, w)
         if quantity not in quantities:
             raise gmid.TableError(f"{quantity}: not a table quantity")
-        points = np.column_stack([np.full(len(gmid.VGS), vsb), gmid.VGS, np.full(len(gmid.VGS), vds)])
         try:
-            curve = function(points)[:, quantities.index(quantity)]
+            curve = function.curve(vsb, vds)[:, quantities.index(quantity)]
         except ValueError:
             raise gmid.TableError(f"{kind} at {corner}: VDS {vds:.4g} V or VSB {vsb:.4g} V lies outside the table") from None
         if quantity == "id_w":

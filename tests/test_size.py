@@ -177,7 +177,8 @@ def test_worst_takes_the_first_corner_on_a_tie(least):
 
 def quiet(spec, margins=None, **figures):
     """An operating point that passes every check, with the changes given."""
-    values = {"latch": spec.latch_gain - 0.1, "ratio": 1.0, "ratio_ota": 1.0, "bandwidth_ratio": spec.bandwidth_ratio + 1}
+    values = {"latch": spec.latch_gain - 0.1, "ratio": 1.0, "ratio_ota": 1.0, "boost": 10.0,
+              "bandwidth_ratio": spec.bandwidth_ratio + 1}
     values.update(figures)
     return item("ss_125_1v08", {"M1": 0.1, "M13 swing": 0.1, **(margins or {})}, **values)
 
@@ -226,6 +227,14 @@ def test_stage1_ratio_window(spec, limits, figure, name, bound, step, passes):
 
 
 @pytest.mark.parametrize("step", [-0.001, 0.001])
+def test_stage1_boost_fails_below_the_row(spec, limits, step):
+    value = limits.rows["stage1_boost"]["min"] + step
+    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, boost=value)]), "stage-1 boost")
+    assert check.margin == pytest.approx(step)
+    assert (check.margin >= 0) == (step > 0)
+
+
+@pytest.mark.parametrize("step", [-0.001, 0.001])
 def test_stage1_bandwidth_fails_below_its_ratio(spec, limits, step):
     value = spec.bandwidth_ratio + step
     check = check_named(sizing.checks_of(spec, limits, [quiet(spec, bandwidth_ratio=value)]), "stage-1 bandwidth")
@@ -241,7 +250,7 @@ def judged(spec, limits, **changes):
         figures = {
             "ugf": 40e6, "gain_db": 80.0, "pm": 70.0, "idd": 2.0e-3 - spec.bias_current, "sr2": 200e6,
             "stage2_ua": 150.0, "stage3_ua": 600.0, "mirror_pole": 200e6,
-            "latch": 0.3, "ratio": 1.0, "ratio_ota": 1.0,
+            "latch": 0.3, "ratio": 1.0, "ratio_ota": 1.0, "boost": 10.0,
         }
         if corner != "tt":
             figures.update(changes)

@@ -8,9 +8,10 @@ phase_margin_deg = 60.0
 margin_deg = 2.0
 zeta = 0.7
 gain_db = 68.0
-latch_gain = 0.6
+latch_gain = 0.2
 bandwidth_ratio = 3.0
 ratio_margin = 0.01
+boost_margin = 0.02
 
 [budget]
 bias_ma = 0.3
@@ -24,9 +25,9 @@ reference = {kind = "nfet_01v8_lvt", l = 0.5, w = 4.5, gm_id = 15.0}
 tail_ua = 80.0
 M1 = {l = 0.35, w = 4.5, gm_id = 15.0}
 M0 = {l = 0.5, w = 4.5, gm_id = 14.0}
-M7 = {l = 1.5, w = 4.5, gm_id = 14.0}
-M3a = {l = [0.5, 0.75, 1.0, 1.5], w = [2.0], fingers = [4, 8]}
-M3b = {l = [0.25, 0.35, 0.5], w = [2.0, 4.5], fingers = [4, 8, 12]}
+M7 = {l = 2.0, w = 4.5, gm_id = 10.0}
+M3a = {l = [1.5], w = [2.0], fingers = [12]}
+M3b = {l = [0.5], w = [4.5], fingers = [12]}
 
 [stage2]
 m17_share = 0.999
