@@ -24,12 +24,12 @@ First review
      - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
      - blocks sign-off at the 1.08 V corners, or a false pass
      - vocm = VDD/2 in every bench, output devices checked at both ends of the swing, held error printed against the sampled input.
-     - not built yet: the sh bench; the second review made the held error binding (C3)
+     - in part: ``serac-miller size`` checks M13 and M15 at vocm - 0.5 V at every corner from the gm/ID tables and lists each miss by device, corner and margin in ``doc/ota3_sizing.rst`` (both miss at every 1.08 V corner and at several 1.2 V and 1.32 V ones); the check's limit cases are in ``tests/test_size.py``. Not built yet: the sh bench; the second review made the held error binding (C3)
    * - R3
      - No fixed input CM or stage-1 output CM serves all corners, because VSG of the pMOS pair runs from 0.05 V to 0.63 V over the table.
      - blocks sign-off
      - vicm and the CMFB 1 reference come from replicas in the bias cell, and the loop bench level-shifts its feedback to vicm.
-     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners; the bias cell and its replicas are not built yet
+     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners, and ``serac-miller size`` checks VDS - VDSsat of M0, M1, M9 and M17 at the CM that each corner gives (stage-1 output CM from M17's share of VDD minus the stage-2 output) and lists each miss in ``doc/ota3_sizing.rst``; limit cases in ``tests/test_size.py``. The bias cell and its replicas are not built yet
    * - R4
      - nfet switches cannot pass mid-rail nodes at the cold 1.08 V corners (3 to 50 MOhm), so CMFB and the Cm2 bank stop working, which a held-clock loop bench hides.
      - blocks sign-off and the trim
@@ -59,17 +59,17 @@ First review
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off
      - the sizing tool closes gain, PM and current jointly and reports the binding row.
-     - not built yet: the sizing tool and the loop and op benches
+     - in part: ``serac-miller size`` closes DC gain at its worst corner, phase margin at every corner and supply current at every corner from the gm/ID tables, marks the binding row in ``doc/ota3_sizing.rst`` (phase margin, 57.2 deg at fs_m40_1v32) and refuses an infeasible specification with the row and corner named (``tests/test_size.py``). The loop and op benches that judge the rows come with the next issue
    * - R10
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out
      - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
-     - ``.ci/run`` with the sizing core and only the stage-1 bench: 111 s on 8 cores and 229 s under ``taskset -c 0,1``
+     - gm/ID tables over 73 MB are built by ``make tables`` in 43 s on 8 cores and cached in ``build/tables``; ``.ci/run`` with the tables, the sizing, the stage-1 bench and the latch comparison: see README for the time of the last run
    * - R11
      - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
      - wrong result if assumed
      - no device speed is inferred from a corner's name.
-     - the stage-1 bench at all 21 corners; its vicm search uses node voltages only
+     - the stage-1 bench at all 21 corners; its vicm search uses node voltages only. The gm/ID tables are swept at each of the eleven device conditions by its process section, and the sizing reads the section of each corner (``tests/test_gmid.py`` re-simulates one point of each device's table as a plain device)
 
 Second review
 -------------

@@ -77,6 +77,8 @@ Lookup
 
 ``gmid.Tables(folder).lookup(kind, corner, l, w, vgs, vds, vsb)`` returns every quantity at one point and ``flagged``. Along VGS and VDS the tables are interpolated with a monotone cubic (PCHIP), id_w on a logarithmic scale, and along VSB linearly. ft is computed from the interpolated gm_id, id_w and cgg_w. An L on the grid is used as it is. An L between two grid lengths is interpolated only when both grid lengths and the asked L fall in the same model bin, the capacitances linearly in L and the other quantities linearly in 1/L. A point outside the grid, a width other than the two table widths and an L across a bin edge raise ``TableError``. Nothing is clamped.
 
+The sizing loops use ``stages.Interpolated``, a faster lookup at grid lengths only: linear in VSB and VGS with id_w on a logarithmic scale, and linear in VDS with the current and gm, gds and gmb per width (not their ratios to the current) on a linear scale. In the first VDS bins, where the triode devices of the mirror sit at 10 to 20 mV, gm/ID and gds/ID change by a factor of two across a bin, and interpolating the ratios gave gds 6 % high and ID/W 6 % low at nfet L 0.35 um, VGS 0.6 V, VDS 15 mV (against an ngspice run of the same device). ``tests/test_gmid.py`` holds the sizing lookup within 2 % of a plain device at two such points.
+
 ``vgs_for(kind, corner, l, w, vds, vsb, quantity, value)`` gives the VGS at which id_w or gm_id reaches a value. gm_id is searched above its peak only. The value must be crossed exactly once on the searched part of the curve.
 
 ``serac-miller gmid nfet_01v8_lvt --l 0.5 --vgs 0.7 --vds 0.6 --corner ss_m40_1v08`` prints every quantity as ``name = value unit`` (``--w``, ``--vsb`` and ``--tables`` are optional).

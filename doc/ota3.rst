@@ -1,7 +1,7 @@
 ota3 design notes
 =================
 
-ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3 and the Miller capacitors exist as schematics with provisional sizes and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
+ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3 and the Miller capacitors exist as schematics sized by ``serac-miller size`` and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
 
 Input stage
 -----------
@@ -26,7 +26,7 @@ The pMOS pair M1/M2 with its tail M0 drives the nonlinear current mirror of Sect
    * - vdd, vss
      - supply; vdd is also the body of every pMOS and vss of every nMOS
 
-.. list-table:: Devices (``designs/ota3/sizing.json``, W is the total width)
+.. list-table:: Devices (``designs/ota3/sizing.json``, written by ``serac-miller size``; W is the total width)
    :header-rows: 1
 
    * - device
@@ -36,31 +36,31 @@ The pMOS pair M1/M2 with its tail M0 drives the nonlinear current mirror of Sect
      - fingers
    * - M0
      - pfet_01v8_lvt
-     - 120
-     - 1.0
-     - 16
+     - 225
+     - 0.5
+     - 50
    * - M1, M2
      - pfet_01v8_lvt
-     - 60
+     - 126
      - 0.35
-     - 8
+     - 28
    * - M3a to M6a
      - nfet_01v8_lvt
-     - 36
-     - 3.0
-     - 4
+     - 24
+     - 1.5
+     - 12
    * - M3b to M6b
      - nfet_01v8_lvt
-     - 30
+     - 54
      - 0.5
-     - 4
+     - 12
    * - M7, M8
      - pfet_01v8_lvt
-     - 40
-     - 1.0
-     - 4
+     - 126
+     - 2.0
+     - 28
 
-The sizes are hand-written first sizes. The tail is biased by an 80 uA replica of M0, which gives 62 to 76 uA and so about 31 to 38 uA per side over the corners (extracted netlists, ``signoff run signoff/ota3.toml``).
+The sizing report ``doc/ota3_sizing.rst`` traces each size to its gm/ID target and table length. The tail is biased by an 80 uA replica of M0. M0 has only a third of VDD - V_L, so it carries 45.7 uA (sf_m40_1v08) to 98.2 uA (fs_125_1v32), about 23 to 49 uA per side (stage-1 bench on the schematic, ``signoff sim signoff/ota3.toml stage1 --schematic`` at each of the 21 corners). The sizing tool models the tail the same way, as a copy of its diode replica at M0's own VSD.
 
 Sizing the triode devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -69,9 +69,13 @@ The cross-coupled triode devices form a positive feedback loop. With M3a carryin
 
 .. math:: k^2, \qquad k = \frac{V_{DS,b}}{V_{GS,b} - V_T - V_{DS,b}}
 
-and the stage latches to one side when k reaches 1. A weak triode device raises VDS and lowers the overdrive of the triode gate at once, so the margin vanishes fastest at -40 C, where VT is highest. The first choice, M3b at 15/0.5 under M3a at 30/1, latched at the cold corners when the stage-1 testbench was run on the schematic at all 21 corners (quiescent ratios of 6.7 and 0.51 on the two sides at ss_m40_1v08). The loop gain of the sizes in the current sizing record (M3b to M6b at 18/0.25 under M3a to M6a at 8/1.5) was measured with ``benches/latch.sp`` on the schematic netlists written from that record, at all 21 corners. The bench breaks the loop at the gate of M3b, biases the tail from its 80 uA replica of M0 and reports the whole loop gain. This is 0.0103 at tt and lies between 0.0021 (ff_125_1v08) and 0.039 (fs_m40_1v08), with 0.014 to 0.039 at -40 C and 0.0021 to 0.0065 at 125 C, so the stage is far from latching at every corner. The sizing tool's figure, k squared from the gm/ID tables at the record's tail current of 80 uA, is 0.0165 at tt and lies between 0.68 and 7.0 times the measured gain over the corners. It leaves out the output conductance of M1/M2 and the coupling of the two sides through the tail node, which lower the loop gain most at 125 C. ``tests/test_latch_compare.py`` holds the tool's figure at tt to within 10 % of the bench's and failed in that run.
+and the stage latches to one side when k reaches 1. A weak triode device raises VDS and lowers the overdrive of the triode gate at once, so the margin vanishes fastest at -40 C, where VT is highest. The first choice, M3b at 15/0.5 under M3a at 30/1, latched at the cold corners when the stage-1 testbench was run on the schematic at all 21 corners (quiescent ratios of 6.7 and 0.51 on the two sides at ss_m40_1v08).
 
-The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which at sf_m40_1v08 is only 0.24 V. The current of M5a then falls by the output conductance of the stack over that difference. A long M3a to M6a (L = 3 um, W/L = 12) keeps this under 3.5 % at every corner, at the cost of boost (the worst corner fell from 14.8 at L = 1 um to 7.1). Longer devices with a higher W/L lowered the diode voltage and moved the cold corners back towards the latch.
+k squared alone leaves out the output conductance of M1/M2 and the coupling of the two sides through the tail node, where M0 is a poor current source. ``serac_miller.stages.latch_gain`` solves the loop on five nodes (V_L, V_R, both triode drains and the tail) with the pair's output conductance and body effect and M0's output conductance, from the gm/ID tables at the tail current that M0 really carries. The triode devices sit at 10 to 20 mV, in the first bins of the tables, where gm/ID and gds/ID change by a factor of two across a bin; the lookups therefore take the current and its conductances per width as linear in VDS there.
+
+``benches/latch.sp`` breaks the loop at the gate of M3b, biases the tail from its 80 uA replica of M0 and reports the whole loop gain. On the schematic netlists of the current record (M3b to M6b at 54/0.5 under M3a to M6a at 24/1.5) it measured 0.0321 at tt, between 0.0213 (ff_125_1v08) and 0.0509 (fs_m40_1v08), so the stage is far from latching at every corner. The tool's figure was 0.964 (fs_125_1v08) to 1.037 (sf_m40_1v32) times the measured gain at the 21 corners, 0.0322 at tt (both from one run of the bench through ``serac_miller.ngspice`` at each corner). ``tests/test_latch_compare.py`` holds the tool's figure at tt to within 10 % of the bench's. The sizing holds the latch gain under 0.2 at every corner, because the latch raises gm1 and lowers the mirror pole most at the cold corners, which set the phase margin.
+
+The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which the stage-1 bench holds at vicm, 0.31 V at sf_m40_1v08. The current of M5a then falls by the output conductance of the stack over that difference, so a short M3a to M6a misses the ratio row at the cold 1.08 V corners. The boost needs the opposite: at the hot 1.08 V corners V_L can rise only to about the tail node, so the mirror needs a low V_L, which is a high W/L. The sizing holds both with an estimate of the boost (the output stack with both gates raised from V_L to the tail node at rest). That estimate stood below the stage-1 bench at fs_125_1v08 for each of nine mirror sizes that were run on both, by 1.07 to 1.33 times. Of the sizes that hold both rows, it takes the one with the fastest mirror pole.
 
 Layout
 ~~~~~~
@@ -119,7 +123,7 @@ Stage-1 testbench
    * - bw_mhz, bw_hz
      - frequency at which that transconductance is 3 dB below its 1 kHz value, from a sweep of 1 kHz to 10 GHz at 50 points a decade (the run fails when it does not fall that far)
 
-The bench arithmetic was checked by hand once against its own sweep table (extracted netlist, tt): io1p is 430.9 uA at vid = -0.3 V and 34.30 uA at rest, so boost is 12.56, and the tail is 69.09 uA, so ratio is 0.9927, as printed.
+The bench arithmetic was checked by hand once against its own sweep table (extracted netlist of the earlier hand-written sizes, tt): io1p is 430.9 uA at vid = -0.3 V and 34.30 uA at rest, so boost is 12.56, and the tail is 69.09 uA, so ratio is 0.9927, as printed.
 
 Results
 ~~~~~~~
@@ -136,16 +140,23 @@ From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release
      - worst corner
    * - stage1_boost
      - at least 5
-     - 7.14
-     - 21.1
+     - 6.66
+     - 34.7
      - fs_125_1v08
    * - stage1_ratio
      - 0.95 to 1.05
-     - 0.967
-     - 1.009
+     - 0.959
+     - 1.022
      - sf_m40_1v08
+   * - stage1_bandwidth
+     - at least 72.7 MHz
+     - 43.7 MHz
+     - 62.3 MHz
+     - ss_m40_1v08
 
-Over 20 mismatch samples at tt (the stretch rows, from ``signoff sim signoff/ota3.toml stage1 --corner tt`` on the extracted netlist), the ratio at zero input spreads from 0.935 to 1.061, because the stage's own offset (2.6 mV sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.985 to 1.013. The 2.6 mV sigma is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
+stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic gives 57 to 77 MHz at the same corners, so extraction lowers it by about a quarter. The mirror pole of a size that holds the boost and ratio rows lies near 60 to 100 MHz in the tool, and the sizing therefore plans a unity-gain frequency of only 24.2 MHz with Cm1 at 4.05 pF.
+
+Over 20 mismatch samples at tt (the stretch rows, same run), the ratio at zero input spreads from 0.949 to 1.067, because the stage's own offset (9.2 mV at 3 sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.990 to 1.025. The offset is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
 
 Stages 2 and 3
 --------------
@@ -170,11 +181,11 @@ The stage-1 outputs drive the pMOS pair M9/M10 with its tail M17. M11/M12 load t
    * - vbp3
      - gates of the output loads M15/M16
 
-The top plate of every Miller capacitor is on the high-impedance node, because the bottom plate carries the plate's parasitic to the substrate and the output can drive it. Each capacitor of the record is drawn once per side with the same w and l. Its sides must lie between 1 um (capm.1 in the kit's KLayout and Magic rule decks) and 30 um (the largest side that the kit's Magic device generator offers for cap_mim_m3_1). The 30 um bound is tighter than the rule decks, of which only the older KLayout deck bounds a capm shape (capm.6, at 40 um across in both directions). The model file of cap_mim_m3_1 has no bins.
+The top plate of every Miller capacitor is on the high-impedance node, because the bottom plate carries the plate's parasitic to the substrate and the output can drive it. Each capacitor of the record is drawn once per side, or ``count`` times in parallel, with the same w and l. Its sides must lie between 1 um (capm.1 in the kit's KLayout and Magic rule decks) and 30 um (the largest side that the kit's Magic device generator offers for cap_mim_m3_1). The 30 um bound is tighter than the rule decks, of which only the older KLayout deck bounds a capm shape (capm.6, at 40 um across in both directions). The model file of cap_mim_m3_1 has no bins.
 
-The sizes below are provisional first values written by hand, and ``serac-miller size`` replaces them. The cells were run once through an operating point in ngspice with the kit's combined models at tt to show that the decks load. Nothing else was simulated.
+The sizes below are those of the sizing record, written by ``serac-miller size``; the report ``doc/ota3_sizing.rst`` gives their predicted figures at each corner. Stages 2 and 3 have not been simulated with these sizes; their op and loop benches come with the next issue.
 
-.. list-table:: Provisional sizes of stages 2 and 3
+.. list-table:: Sizes of stages 2 and 3
    :header-rows: 1
 
    * - device
@@ -184,41 +195,41 @@ The sizes below are provisional first values written by hand, and ``serac-miller
      - fingers
    * - M9, M10
      - pfet_01v8_lvt
+     - 162
+     - 0.5
      - 36
-     - 0.35
-     - 8
    * - M17
      - pfet_01v8_lvt
-     - 36
+     - 891
      - 0.5
-     - 8
+     - 198
    * - M11, M12
      - nfet_01v8_lvt
      - 18
-     - 0.5
+     - 1.0
      - 4
    * - M13, M14
      - nfet_01v8_lvt
-     - 72
-     - 0.18
-     - 16
+     - 90
+     - 0.25
+     - 20
    * - M15, M16
      - pfet_01v8_lvt
-     - 144
-     - 0.5
-     - 32
+     - 612
+     - 0.75
+     - 136
    * - Cm1
-     - cap_mim_m3_1
-     - 20
-     - 20
+     - cap_mim_m3_1, three in parallel per side
+     - 25.83
+     - 25.83
      -
    * - Cm2
      - cap_mim_m3_1
-     - 22
-     - 22
+     - 18.09
+     - 18.09
      -
 
-The record names the stage-2 tail current (``stage2_tail_ua``, 300 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
+The record names the stage-2 tail current (``stage2_tail_ua``, 137.0 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. A Miller capacitor larger than one 30 um MIM device is split into ``count`` equal devices in parallel, which the netlist writer repeats as separate instances. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
 
 ``ota3_mirror_open`` is a test view of ``ota3_mirror`` for ``benches/latch.sp``. It takes the gates of M3b and M4b out as ports (g3b, g4b) in place of their ties to V_R and V_L, so that the positive feedback loop of the triode devices can be opened. It is not a cell of the OTA.
 

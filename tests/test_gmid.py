@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from serac_miller import cli, gmid, ngspice
+from serac_miller import cli, gmid, ngspice, stages
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -223,21 +223,24 @@ POINTS = [
 CHECKED = ("gm_id", "id_w", "gds_id", "cgg_w")
 
 
-@pytest.fixture(scope="module")
-def simulated(tmp_path_factory):
+# the sizing's fast lookups at a triode point of the mirror (VDS between the first two grid points)
+TRIODE_POINTS = [(NFET, "tt", 0.35, 4.5, 0.6, 0.015, 0.0), (NFET, "tt", 0.5, 4.5, 0.59, 0.013, 0.0)]
+
+
+def simulate(points, folder):
     """Each point as one plain device in its own deck, small-signal values from an AC run."""
     found, corners = gmid.conditions(LIMITS)
     by_name = {condition.name: condition for condition in found}
     jobs = []
-    for kind, corner, l, w, vgs, vds, vsb in POINTS:
+    for kind, corner, l, w, vgs, vds, vsb in points:
         condition = by_name[corners[corner]]
         text = (CASES / f"gmid_{kind[:4]}_point.sp").read_text()
         text = re.sub(r"^\.param .*$", f".param l={l} w={w} vgs={vgs} vds={vds} vsb={vsb}", text, count=1, flags=re.M)
         header = ngspice.header(condition.process, condition.temp)
         jobs.append(ngspice.Job(text, corner, files=(("corner.spice", header),), expect=("id", "gm", "gds", "cgg"), name=f"{kind}.sp"))
-    results = ngspice.run_all(jobs, tmp_path_factory.mktemp("points"), workers=2)
+    results = ngspice.run_all(jobs, folder, workers=2)
     values = []
-    for (kind, corner, l, w, vgs, vds, vsb), result in zip(POINTS, results):
+    for (kind, corner, l, w, vgs, vds, vsb), result in zip(points, results):
         figures = {name: abs(result.figures[name][0]) for name in ("id", "gm", "gds", "cgg")}
         values.append(
             {
@@ -248,6 +251,23 @@ def simulated(tmp_path_factory):
             }
         )
     return values
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    return simulate(POINTS, tmp_path_factory.mktemp("points"))
+
+
+@pytest.fixture(scope="module")
+def simulated_triode(tmp_path_factory):
+    return simulate(TRIODE_POINTS, tmp_path_factory.mktemp("triode"))
+
+
+@pytest.mark.parametrize("number", range(len(TRIODE_POINTS)), ids=[f"L{point[2]}-vgs{point[4]}-vds{point[5]}" for point in TRIODE_POINTS])
+def test_sizing_lookup_agrees_with_a_plain_device_in_triode(tables, simulated_triode, number):
+    kind, corner, l, w, vgs, vds, vsb = TRIODE_POINTS[number]
+    looked_up = stages.Interpolated(tables).lookup(kind, corner, l, w, vgs, vds, vsb)
+    assert gmid.compare(looked_up, simulated_triode[number], ("gm_id", "id_w", "gds_id")) == []
 
 
 @pytest.mark.parametrize("number", range(len(POINTS)), ids=[f"{point[0]}-L{point[2]}-vgs{point[4]}-vds{point[5]}" for point in POINTS])

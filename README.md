@@ -1,6 +1,6 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction) and the sizing core: the symbolic three-pole model, its compensation formulas and the phase margin of its full response.
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction) the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3 and the Miller capacitors exist as schematics only.
 
 ## Sizing core
 
@@ -19,6 +19,12 @@ Values take SPICE suffixes (`m` is milli, `meg` is mega), and `--c1`, `--c2` and
 
 The phase margin is 180 deg plus the loop-gain phase unwrapped from below the dominant pole, taken at the worst unity crossing. It is negative when the phase reaches -180 deg while the magnitude is still above 1, and a loop whose phase does not start near 0 deg is refused as a sign error. The search holds the damping of the two non-dominant poles of the unfactored denominator.
 
+## Sizing
+
+`make tables` sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at the eleven device conditions of the corner table and writes about 73 MB of gm/ID tables into `build/tables/`, which is not committed (grid and checks in `doc/gmid_tables.rst`). The build is cached on the model files and the sweep grid; from empty it took 38 s under `taskset -c 0,1`, two cores of this machine. `serac-miller gmid nfet_01v8_lvt --l 0.5 --vgs 0.7 --vds 0.6 --corner ss_m40_1v08` prints one looked-up point.
+
+`make size` (`serac-miller size --spec designs/ota3/spec.toml`) reads the design's targets and device choices from `designs/ota3/spec.toml` and the specification's limits from `signoff/ota3.limits.toml` and `signoff/ota3.toml`. It writes every W, L and finger count of stages 1 to 3 and Cm1 and Cm2 into `designs/ota3/sizing.json` and a per-corner report into `doc/ota3_sizing.rst`, both generated, and prints the rows at their worst corners and the binding row. A rerun writes the same files byte for byte. An infeasible specification is refused with the binding row and corner named, and nothing is written. The predictions are the tool's: the benches judge the rows.
+
 ## Commands
 
 Both commands do their own set-up on a fresh machine (a virtual environment in `.venv` with numpy, scipy, sympy, klayout and pytest from PyPI).
@@ -28,7 +34,7 @@ Both commands do their own set-up on a fresh machine (a virtual environment in `
 | `make signoff` | writes every schematic and layout from `designs/ota3/sizing.json` and the model record, runs the ring and layer check, then `signoff run signoff/ota3.toml` |
 | `make test` | the project's pytest tests |
 
-`bash .ci/run` does both from a clean state and prints `signoff/pending`. Smaller targets are `make netlist`, `make record`, `make layout` and `make check-layout`. A bench can be run by hand with `signoff sim signoff/ota3.toml stage1 --corner tt` (add `--schematic` for the schematic netlist).
+`bash .ci/run` does both from a clean state and prints `signoff/pending`. Smaller targets are `make tables`, `make size`, `make netlist`, `make record`, `make layout` and `make check-layout`. A bench can be run by hand with `signoff sim signoff/ota3.toml stage1 --corner tt` (add `--schematic` for the schematic netlist).
 
 ## Tools
 
@@ -38,13 +44,14 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 
 | path | holds |
 |---|---|
-| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, batch ngspice runner, sizing record, netlist writer, command line |
+| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer, command line |
 | `serac_miller/layout/` | layers and rules, primitives, placement, router, blocks, GDS writer, ring and layer check |
-| `designs/ota3/sizing.json` | device sizes (hand-written first sizes of the input stage) |
+| `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
+| `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
 | `benches/` | ngspice testbenches |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
-| `doc/` | design notes of the input stage, NMC model record (generated), design review table |
+| `doc/` | design notes of ota3, NMC model record and sizing report (both generated), gm/ID tables, design review table |
 
 GDS goes to `build/gds/` and is never committed.
