@@ -75,7 +75,7 @@ k squared alone leaves out the output conductance of M1/M2 and the coupling of t
 
 ``benches/latch.sp`` breaks the loop at the gate of M3b, biases the tail from its 80 uA replica of M0 and reports the whole loop gain. On the schematic netlists of the current record (M3b to M6b at 54/0.5 under M3a to M6a at 24/1.5) it measured 0.0321 at tt, between 0.0213 (ff_125_1v08) and 0.0509 (fs_m40_1v08), so the stage is far from latching at every corner. The tool's figure was 0.964 (fs_125_1v08) to 1.037 (sf_m40_1v32) times the measured gain at the 21 corners, 0.0322 at tt (both from one run of the bench through ``serac_miller.ngspice`` at each corner). ``tests/test_latch_compare.py`` holds the tool's figure at tt to within 10 % of the bench's. The sizing holds the latch gain under 0.2 at every corner, because the latch raises gm1 and lowers the mirror pole most at the cold corners, which set the phase margin.
 
-The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which the stage-1 bench holds at vicm, 0.31 V at sf_m40_1v08. The current of M5a then falls by the output conductance of the stack over that difference, so a short M3a to M6a misses the ratio row at the cold 1.08 V corners. The boost needs the opposite: at the hot 1.08 V corners V_L can rise only to about the tail node, so the mirror needs a low V_L, which is a high W/L. The sizing holds both with an estimate of the boost (the output stack with both gates raised from V_L to the tail node at rest). That estimate stood below the stage-1 bench at fs_125_1v08 for each of nine mirror sizes that were run on both, by 1.07 to 1.33 times. Of the sizes that hold both rows, it takes the one with the fastest mirror pole.
+The quiescent ratio is limited by the drain voltage of the output device. M3a has its drain at V_L (about 0.6 V) and M5a at the stage-1 output CM, which the stage-1 bench holds at vicm, 0.31 V at sf_m40_1v08. The current of M5a then falls by the output conductance of the stack over that difference, so a short M3a to M6a misses the ratio row at the cold 1.08 V corners. The boost needs the opposite: at the hot 1.08 V corners V_L can rise only to about the tail node, so the mirror needs a low V_L, which is a high W/L. The sizing holds both with an estimate of the boost (the output stack with both gates raised from V_L to the tail node at rest). The stage-1 bench on the schematic read 1.09 to 1.36 times that estimate at fs_125_1v08 for each of ten mirror sizes that were run on both, among them the record's (7.16 against 5.41 at the sizing's scaled tail current, 6.26 at the bench's 80 uA); ``tests/test_boost_compare.py`` holds the record's bench figure within 1 to 1.5 times the estimate. Of the sizes that hold both rows, it takes the one with the fastest mirror pole.
 
 Layout
 ~~~~~~
