@@ -116,6 +116,17 @@ def header(process, temp):
     return "\n".join(lines) + "\n"
 
 
+def bench_job(bench, corner, cells, expect, name):
+    """A project bench run as the sign-off tool runs it: its title, the corner's models, the cells and {vdd} set.
+
+    corner has process, temp, vdd and name; cells are the netlist files that the bench instantiates.
+    """
+    title, _, body = bench.partition("\n")
+    lines = [title, ".include corner.spice", *(f".include {Path(cell).name}" for cell in cells), f".param vdd={corner.vdd:g}"]
+    files = (("corner.spice", header(corner.process, corner.temp)), *cells)
+    return Job("\n".join(lines) + "\n" + body, corner.name, files=files, expect=tuple(expect), name=name)
+
+
 # batch runs
 
 @dataclass(frozen=True)

@@ -27,16 +27,8 @@ def corner(name):
     return {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}[name]
 
 
-def deck(at, bench=BENCH):
-    """The bench with what the sign-off tool supplies: models, temperature, supply and cells."""
-    title, _, body = bench.partition("\n")
-    lines = [title, ".include corner.spice", *(f".include {cell.name}" for cell in CELLS), f".param vdd={at.vdd:g}"]
-    return "\n".join(lines) + "\n" + body
-
-
 def bench_boost(folder, at, bench=BENCH):
-    job = ngspice.Job(deck(at, bench), at.name, files=(("corner.spice", ngspice.header(at.process, at.temp)), *CELLS),
-                      expect=("boost",), name="stage1.sp")
+    job = ngspice.bench_job(bench, at, CELLS, ("boost",), "stage1.sp")
     return min(ngspice.run_all([job], folder, workers=1)[0].figures["boost"])
 
 

@@ -28,18 +28,8 @@ def corner(name):
     return corners[name]
 
 
-def deck(at, bench=BENCH):
-    """The bench with what the sign-off tool supplies: models, temperature, supply and cells."""
-    title, _, body = bench.partition("\n")
-    lines = [title, ".include corner.spice"]
-    lines += [f".include {cell.name}" for cell in CELLS]
-    lines.append(f".param vdd={at.vdd:g}")
-    return "\n".join(lines) + "\n" + body
-
-
 def run_bench(folder, at, bench=BENCH):
-    header = ngspice.header(at.process, at.temp)
-    job = ngspice.Job(deck(at, bench), at.name, files=(("corner.spice", header), *CELLS), expect=FIGURES, name="latch.sp")
+    job = ngspice.bench_job(bench, at, CELLS, FIGURES, "latch.sp")
     return ngspice.run_all([job], folder, workers=1)[0].figures
 
 
