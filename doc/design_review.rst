@@ -64,7 +64,7 @@ First review
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out
      - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
-     - gm/ID tables over 73 MB are built by ``make tables`` in 43 s on 8 cores and cached in ``build/tables``; ``.ci/run`` with the tables, the sizing, the stage-1 bench and the latch comparison: see README for the time of the last run
+     - gm/ID tables over 73 MB are built by ``make tables`` in 38 s under ``taskset -c 0,1`` and cached in ``build/tables``; ``.ci/run`` on a clean clone with the tables, the sizing, the tests and the whole sign-off took 1260 s under ``taskset -c 0,1`` (two cores), most of it in the stage-1 rows of ``signoff run``
    * - R11
      - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
      - wrong result if assumed
