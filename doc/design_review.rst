@@ -103,3 +103,43 @@ Second review
      - false pass
      - a start-up bench that ramps vdd from 0 with empty capacitors and running clocks at every corner, with a binding row on supply current and both CM errors.
      - held by reading the plan; not built yet, row ``startup`` pending
+
+Third review
+------------
+
+The third review read the changes made after the second one. Its cases are held by reading the plan, because none of their parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 20
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - held_error as first defined cannot pass the Monte Carlo. The S/H resets its input nodes without storing the OTA's offset, so the held output carries (1 + Cp/Cs) times the offset, and at a feedback factor of 0.93 an OTA of exactly 66 dB holds with a 0.054 % error.
+     - blocks sign-off
+     - held_error_pct is the gain error from the two edges (half the difference of the positive and negative held outputs), which removes the offset. The 0.05 % limit stays, so the sizing needs about 68 dB of OTA gain.
+     - in part: ``designs/ota3/spec.toml`` sets the sizing's gain target to 68 dB, and the sizing report's least predicted gain is 70.7 dB (fs_125_1v08). The sh bench comes later (row ``held_error`` pending)
+   * - D2
+     - The CMFB 2 loop crosses near gm_cm/Cm2, about 2.5 times the differential unity-gain frequency with a full-strength inverting stage, where stage 3's pole, the right-half-plane zero and the diode node leave about 48 deg (33 deg at the smallest Cm2 code).
+     - blocks sign-off
+     - the CM path is attenuated so that the loop crosses below the differential unity-gain frequency, the sizing tool models the CM loop, and cm_pm_deg is judged at codes 000 and 111.
+     - not built yet: CMFB 2 and the loop bench (row ``cm_phase_margin`` pending)
+   * - D3
+     - No fixed-ratio pump meets both the device rating and the switch drive: a bank switch at 0.75 V (ss_m40_1v08) needs about 1.68 V of gate, so a ratio of at least 1.56 at 1.08 V and at most 1.36 at 1.32 V.
+     - blocks sign-off
+     - vpump is regulated by a clamp referenced in the bias cell (about 1.74 V), with a row on its window at every corner.
+     - not built yet: the Cm2 bank and its pump come with the trim (``project:trim:calibration``)
+   * - D4
+     - The start-up bench's length and budget disagree: empty CMFB capacitors lose only Cs/(Cs + Cc) of their error per period and the pump needs about 41 periods, so start-up takes 5 to 8 us, while a short run ends with a large CM error. started also ignored the pump and the device rating during the ramp.
+     - CI time-out or false fail, false pass
+     - the run's length is derived from these ratios at the worst corner and clocked at the shortest application phase; CI runs tt and the slowest corners, all 21 run outside CI with each release; started also requires vpump within 20 mV and no device past its rating.
+     - not built yet: the start-up bench (row ``startup`` pending)
+   * - D5
+     - With the signal CM at vicm and the input nodes reset to vicm, the flip-around moves the OTA input CM to about 0.52 V in the hold at sf_m40_1v08, which starves the tail.
+     - blocks sign-off at the cold corners
+     - the S/H signal CM is vocm and the OTA's input nodes are reset to vicm, so the input stays at vicm in the hold; the sh bench prints it.
+     - not built yet: the sh bench
