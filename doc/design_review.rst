@@ -59,7 +59,7 @@ First review
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off
      - the sizing tool closes gain, PM and current jointly and reports the binding row.
-     - in part: ``serac-miller size`` closes DC gain at its worst corner, phase margin at every corner and supply current at every corner from the gm/ID tables, marks the binding row in ``doc/ota3_sizing.rst`` (phase margin, 57.2 deg at fs_m40_1v32) and refuses an infeasible specification with the row and corner named (``tests/test_size.py``). The loop and op benches that judge the rows come with the next issue
+     - in part: ``serac-miller size`` closes DC gain at its worst corner, phase margin at every corner and supply current at every corner from the gm/ID tables, marks the binding row in ``doc/ota3_sizing.rst`` (supply current, 2.35 mA at ss_125_1v32) and refuses an infeasible specification with the row and corner named (``tests/test_size.py``). The loop and op benches that judge the rows come with the next issue
    * - R10
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out

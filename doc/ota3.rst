@@ -149,12 +149,12 @@ From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release
      - 1.022
      - sf_m40_1v08
    * - stage1_bandwidth
-     - at least 72.7 MHz
+     - at least 62.6 MHz
      - 43.7 MHz
      - 62.3 MHz
      - ss_m40_1v08
 
-stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic gives 57 to 77 MHz at the same corners, so extraction lowers it by about a quarter. The mirror pole of a size that holds the boost and ratio rows lies near 60 to 100 MHz in the tool, and the sizing therefore plans a unity-gain frequency of only 24.2 MHz with Cm1 at 4.05 pF.
+stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic gives 57 to 77 MHz at the same corners, so extraction lowers it by about a quarter. The mirror pole of a size that holds the boost and ratio rows lies near 60 to 100 MHz in the tool, and the sizing therefore plans a unity-gain frequency of only 20.9 MHz with Cm1 at 4.78 pF. The extracted figures above were taken against the earlier plan of 24.2 MHz; the stage-1 cells did not change with the new plan.
 
 Over 20 mismatch samples at tt (the stretch rows, same run), the ratio at zero input spreads from 0.949 to 1.067, because the stage's own offset (9.2 mV at 3 sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.990 to 1.025. The offset is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
 
@@ -220,16 +220,28 @@ The sizes below are those of the sizing record, written by ``serac-miller size``
      - 136
    * - Cm1
      - cap_mim_m3_1, three in parallel per side
-     - 25.83
-     - 25.83
+     - 28.07
+     - 28.07
      -
    * - Cm2
      - cap_mim_m3_1
-     - 18.09
-     - 18.09
+     - 18.17
+     - 18.17
      -
 
 The record names the stage-2 tail current (``stage2_tail_ua``, 137.0 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. A Miller capacitor larger than one 30 um MIM device is split into ``count`` equal devices in parallel, which the netlist writer repeats as separate instances. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
+
+Open-loop study
+~~~~~~~~~~~~~~~
+
+``study/loop_ideal.py`` runs stages 1 to 3 with the Miller capacitors and CL = 2 pF per side in open loop, with ideal bias (each of M0, M17 and M15 mirrored from a diode replica at the tool's scaled current) and ideal CM servos that are open above DC and hold the stage-1 output CM at the tool's value and the output CM at vocm. It is a design study, not a sign-off bench: the bias cell and both CMFB loops are not built. On the current record at 20 corners (the tt run is numerically broken in this set-up, with magnitudes near 1e12 at scattered frequencies, and gives no figure) it read:
+
+* DC gain within 0.7 dB of the tool, 71.3 dB at least (fs_125_1v08), except at fs_125_1v32, where the tool's stage-1 output CM of 0.986 V lies out of M7's reach, the servo drives the M7 gates to an unphysical voltage and the gain falls to 66.9 dB (tool 81.5 dB);
+* unity-gain frequency within 2 % of the tool;
+* phase margin 0.9 to 5.0 deg below the tool, 57.8 deg at least (fs_m40_1v32);
+* 1.02 to 2.18 mA from vdd for stages 1 to 3 alone.
+
+The phase margin that the tool reads high is why the sizing keeps 6 deg over the row.
 
 ``ota3_mirror_open`` is a test view of ``ota3_mirror`` for ``benches/latch.sp``. It takes the gates of M3b and M4b out as ports (g3b, g4b) in place of their ties to V_R and V_L, so that the positive feedback loop of the triode devices can be opened. It is not a cell of the OTA.
 
