@@ -1,5 +1,6 @@
 """SPICE schematics of the ota3 cells, written from the sizing record."""
 
+import re
 from pathlib import Path
 
 from . import sizing
@@ -95,7 +96,160 @@ def _capacitor(instance, top, bottom, capacitor):
     return f"X{instance} {top} {bottom} {model} w={capacitor['w']:g} l={capacitor['l']:g}\n"
 
 
+def _switches(prefix, size, pairs, vdd="vdd", vss="vss"):
+    """Transmission gates, each an nfet and a pfet between a and b, on when the clock is high."""
+    rows = []
+    for index, (a, b, clock) in enumerate(pairs, start=1):
+        rows.append((f"{prefix}{index}n", f"{size}n", a, clock, b, vss))
+        rows.append((f"{prefix}{index}p", f"{size}p", a, f"{clock}b", b, vdd))
+    return rows
+
+
+# instance, size in the record's support table, nets (mos: drain gate source body; capacitor: top bottom)
+CMFB1 = [
+    ("Cc1a", "Cc1", "cmfb1", "o1p"), ("Cc1b", "Cc1", "cmfb1", "o1n"),
+    ("Cs1a", "Cs1", "sbp", "sap"), ("Cs1b", "Cs1", "sbn", "san"),
+    *_switches("S1", "MS1", [("sap", "vref1", "phi1"), ("sbp", "vc1", "phi1"), ("san", "vref1", "phi1"),
+                             ("sbn", "vc1", "phi1"), ("sap", "o1p", "phi2"), ("sbp", "cmfb1", "phi2"),
+                             ("san", "o1n", "phi2"), ("sbn", "cmfb1", "phi2")]),
+]
+CMFB2 = [
+    ("Cc2a", "Cc2", "cmfb2", "outp"), ("Cc2b", "Cc2", "cmfb2", "outn"),
+    ("Cd2a", "Cd2", "cmfb2", "vdd"), ("Cd2b", "Cd2", "cmfb2", "vdd"),
+    ("Cs2a", "Cs2", "sbp", "sap"), ("Cs2b", "Cs2", "sbn", "san"),
+    *_switches("S2", "MS2", [("sap", "vocm", "phi1"), ("san", "vocm", "phi1"), ("sap", "outp", "phi2"),
+                             ("san", "outn", "phi2")]),
+    *_switches("S3", "MS3", [("sbp", "vc2", "phi1"), ("sbn", "vc2", "phi1"), ("sbp", "cmfb2", "phi2"),
+                             ("sbn", "cmfb2", "phi2")]),
+]
+CMINV = [
+    ("MI1", "MI1", "vgn", "cmfb2", "vdd", "vdd"),
+    ("MI2", "MI2", "vgn", "vgn", "vss", "vss"),
+]
+# the bias cell: constant-gm core with start-up, unit mirrors, gate replicas of M0, M17, M15, M7 and the CMFB 2
+# inverting stage, and replica servos for vicm and the CMFB 1 reference
+BIAS = [
+    ("MR", "BMR", "nref", "nref", "vss", "vss"),
+    ("MB", "BMB", "nc", "nref", "ns", "vss"),
+    ("RS", "BRS", "ns", "vss", "vss"),
+    ("MC", "BMC", "nb", "nh", "nc", "vss"),
+    ("RH", "BRH", "nh", "nref", "vss"),
+    ("PB", "BPB", "nb", "nb", "vdd", "vdd"),
+    ("PR", "BPR", "nh", "nb", "vdd", "vdd"),
+    ("S1", "BS1", "su", "vss", "vdd", "vdd"),
+    ("S2", "BS2", "su", "nref", "vss", "vss"),
+    ("S3", "BS3", "nb", "su", "vss", "vss"),
+    ("PN", "BPN", "vbn", "nb", "vdd", "vdd"),
+    ("MN", "BMN", "vbn", "vbn", "vss", "vss"),
+    ("PM", "BPM", "nm", "nb", "vdd", "vdd"),
+    ("NM", "BNM", "nm", "nm", "vss", "vss"),
+    ("N0", "BN0", "vbp", "nm", "vss", "vss"),
+    ("B0", "BB0", "vbp", "vbp", "vdd", "vdd"),
+    ("N2", "BN2", "vbp2", "nm", "vss", "vss"),
+    ("B2", "BB2", "vbp2", "vbp2", "vdd", "vdd"),
+    ("N3", "BN3", "vbp3", "nm", "vss", "vss"),
+    ("B3", "BB3", "vbp3", "vbp3", "vdd", "vdd"),
+    ("R0", "BR0", "t1", "vbp", "vdd", "vdd"),
+    ("R1", "BR1", "vl1", "vicm", "t1", "vdd"),
+    ("R3a", "BR3a", "vl1", "vl1", "x1", "vss"),
+    ("R3b", "BR3b", "x1", "vl1", "vss", "vss"),
+    ("D1a", "BD1a", "vdd", "d1", "vss"),
+    ("D1b", "BD1b", "d1", "e1", "vss"),
+    ("D1c", "BD1c", "e1", "vl1", "vss"),
+    ("A1t", "BA1t", "a1t", "nm", "vss", "vss"),
+    ("A1a", "BA1a", "a1x", "t1", "a1t", "vss"),
+    ("A1b", "BA1b", "a1y", "d1", "a1t", "vss"),
+    ("A1c", "BA1c", "a1x", "a1x", "vdd", "vdd"),
+    ("A1d", "BA1d", "a1y", "a1x", "vdd", "vdd"),
+    ("A1o", "BA1o", "vicm", "a1y", "vdd", "vdd"),
+    ("A1s", "BA1s", "vicm", "nm", "vss", "vss"),
+    ("A1r", "BA1r", "a1y", "a1z", "vss"),
+    ("A1c2", "BA1c2", "a1z", "vicm"),
+    ("Q13", "BQ13", "o2", "o2", "vss", "vss"),
+    ("Q13s", "BQ13s", "o2", "nb", "vdd", "vdd"),
+    ("D2a", "BD2a", "vdd", "d2", "vss"),
+    ("D2b", "BD2b", "d2", "e2", "vss"),
+    ("D2c", "BD2c", "e2", "f2", "vss"),
+    ("D2d", "BD2d", "f2", "o2", "vss"),
+    ("Q9", "BQ9", "x9", "vref1", "n2", "vdd"),
+    ("Q9k", "BQ9k", "x9", "nm", "vss", "vss"),
+    ("Q9p", "BQ9p", "n2", "x9", "vdd", "vdd"),
+    ("A2t", "BA2t", "a2t", "nm", "vss", "vss"),
+    ("A2a", "BA2a", "a2x", "n2", "a2t", "vss"),
+    ("A2b", "BA2b", "a2y", "d2", "a2t", "vss"),
+    ("A2c", "BA2c", "a2x", "a2x", "vdd", "vdd"),
+    ("A2d", "BA2d", "a2y", "a2x", "vdd", "vdd"),
+    ("A2o", "BA2o", "vref1", "a2y", "vdd", "vdd"),
+    ("A2s", "BA2s", "vref1", "nm", "vss", "vss"),
+    ("A2r", "BA2r", "a2y", "a2z", "vss"),
+    ("A2c2", "BA2c2", "a2z", "vref1"),
+    ("C5a", "BC5a", "vc1", "vl1", "c1x", "vss"),
+    ("C5b", "BC5b", "c1x", "vl1", "vss", "vss"),
+    ("C7", "BC7", "vc1", "vc1", "vdd", "vdd"),
+    ("C2", "BC2", "vc2", "vc2", "vdd", "vdd"),
+    ("NC2", "BNC2", "vc2", "nm", "vss", "vss"),
+]
+
+SUPPORT_CELLS = {
+    "ota3_bias": (["vbp", "vbp2", "vbp3", "vicm", "vref1", "vc1", "vc2", "vbn", "vdd", "vss"], BIAS),
+    "ota3_cmfb1": (["o1p", "o1n", "vref1", "vc1", "cmfb1", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"], CMFB1),
+    "ota3_cmfb2": (["outp", "outn", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"], CMFB2),
+    "ota3_cminv": (["cmfb2", "vgn", "vdd", "vss"], CMINV),
+}
+
+
+def _element(name, nets, entry):
+    element = sizing.SUPPORT_KINDS[entry["kind"]]
+    if element == "mos":
+        return _device(name, nets, entry)
+    model = MODEL.format(kind=entry["kind"])
+    if element == "capacitor":
+        top, bottom = nets
+        return f"X{name} {top} {bottom} {model} w={entry['w']:g} l={entry['l']:g}\n"
+    high, low, body = nets
+    width = f" w={entry['w']:g}" if "w" in entry else ""
+    return f"X{name} {high} {low} {body} {model}{width} l={entry['l']:g}\n"
+
+
+def support_text(cell, record, source):
+    """A cell of the bias or the CM loops, its devices named in the record's support table."""
+    ports, rows = SUPPORT_CELLS[cell]
+    support = record.get("support", {})
+    lines = [_header(source), f".subckt {cell} {' '.join(ports)}\n"]
+    for instance, name, *nets in rows:
+        if name not in support:
+            raise sizing.SizingError(f"support.{name}: missing, and {cell} needs it")
+        lines.append(_element(instance, nets, support[name]))
+    lines.append(".ends\n")
+    return "".join(lines)
+
+
+TOP_PORTS = ["inp", "inn", "outp", "outn", "vdd", "vss", "vocm", "vicm", "phi1", "phi1b", "phi2", "phi2b", "cmfb1", "cmfb2"]
+TOP_PARTS = [
+    ("xs1", "ota3_stage1", ["inp", "inn", "o1p", "o1n", "vl", "vr", "vbp", "cmfb1", "vdd", "vss"]),
+    ("xs2", "ota3_stage2", ["o1p", "o1n", "o2p", "o2n", "vbp2", "vgn", "vdd", "vss"]),
+    ("xs3", "ota3_stage3", ["o2p", "o2n", "outp", "outn", "vbp3", "vdd", "vss"]),
+    ("xc", "ota3_comp", ["o1p", "o1n", "o2p", "o2n", "outp", "outn"]),
+    ("xb", "ota3_bias", ["vbp", "vbp2", "vbp3", "vicm", "vref1", "vc1", "vc2", "vbn", "vdd", "vss"]),
+    ("xf1", "ota3_cmfb1", ["o1p", "o1n", "vref1", "vc1", "cmfb1", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]),
+    ("xf2", "ota3_cmfb2", ["outp", "outn", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]),
+    ("xi2", "ota3_cminv", ["cmfb2", "vgn", "vdd", "vss"]),
+]
+
+
+def top_text(record, source):
+    lines = [_header(source), f".subckt ota3 {' '.join(TOP_PORTS)}\n"]
+    for instance, cell, nets in TOP_PARTS:
+        lines.append(f"{instance} {' '.join(nets)} {cell}\n")
+    lines.append(".ends\n")
+    return "".join(lines)
+
+
 def cell_text(cell, record, source):
+    if cell in SUPPORT_CELLS:
+        return support_text(cell, record, source)
+    if cell == "ota3":
+        return top_text(record, source)
     devices = record["devices"]
     lines = [_header(source, TEST_VIEWS.get(cell))]
     if cell == "ota3_stage1":
@@ -160,6 +314,34 @@ def bench_text(bench, text, record, source):
     return "".join(lines[: begins[0]]) + replica_lines(bench, record, source) + "".join(lines[ends[0] + 1:])
 
 
+# the loop measurement of benches/loop_measure.sp, pasted into loop.sp once per loop, with its names changed
+MEASURE = "loop_measure.sp"
+MEASURED = {
+    "loop.sp": [("loop measure", {})],
+    "cmloop.sp": [
+        ("cm loop measure", {"vprobe": "vprobe_cm", "iprobe": "iprobe_cm", "loop_in": "cm_loop_in",
+                             "loop_out": "cm_loop_out", "gain_db": "cm_gain_db", "ugf_mhz": "cm_ugf_mhz",
+                             "pm_deg": "cm_pm_deg"}),
+    ],
+}
+
+
+def measure_text(bench, text, fragment):
+    """The bench with each measure block replaced by the fragment under its names; each block must be there once."""
+    for block, names in MEASURED[bench]:
+        begin, end = f"* begin {block}\n", f"* end {block}\n"
+        if text.count(begin) != 1 or text.count(end) != 1 or text.index(end) < text.index(begin):
+            raise sizing.SizingError(f"{bench}: expected one '{begin.strip()}' line and one '{end.strip()}' line after it")
+        body = fragment
+        for old, new in names.items():
+            body = re.sub(rf"\b{old}\b", new, body)
+        head, _, rest = text.partition(begin)
+        _, _, tail = rest.partition(end)
+        note = f"* written by `serac-miller netlist` from benches/{MEASURE}; rerun it to rewrite these lines\n"
+        text = head + begin + note + body + end + tail
+    return text
+
+
 def _shown(path):
     """The record's path as the header prints it: relative to the working folder when it lies below it."""
     try:
@@ -173,6 +355,8 @@ def write_all(sizing_path, out_dir, bench_dir=None):
     record = sizing.load(sizing_path)
     source = _shown(sizing_path)
     texts = {Path(out_dir) / f"{cell}.spice": cell_text(cell, record, source) for cell in NAMES}
+    if "support" in record:
+        texts.update({Path(out_dir) / f"{cell}.spice": cell_text(cell, record, source) for cell in [*SUPPORT_CELLS, "ota3"]})
     if bench_dir is not None:
         for bench in BENCH_REPLICAS:
             path = Path(bench_dir) / bench
@@ -181,6 +365,18 @@ def write_all(sizing_path, out_dir, bench_dir=None):
             except OSError as error:
                 raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
             texts[path] = bench_text(bench, text, record, source)
+    if bench_dir is not None:
+        try:
+            fragment = (Path(bench_dir) / MEASURE).read_text()
+        except OSError as error:
+            raise sizing.SizingError(f"{Path(bench_dir) / MEASURE}: cannot be read ({error.strerror})") from error
+        for bench in MEASURED:
+            path = Path(bench_dir) / bench
+            try:
+                text = path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+            texts[path] = measure_text(bench, text, fragment)
     written = []
     for path, text in texts.items():
         write_atomic(path, text)

@@ -66,7 +66,7 @@ MIN_MIM_SIDE = 1.0
 MAX_MIM_SIDE = 30.0
 
 BIAS = ("tail_ua", "stage2_tail_ua", "stage3_ua")
-KEYS = ("origin", "bias", "devices", "capacitors", "plan")
+KEYS = ("origin", "bias", "devices", "capacitors", "support", "plan")
 DEVICE_FIELDS = ("kind", "w", "l", "fingers")
 CAPACITOR_FIELDS = ("kind", "w", "l", "count")
 # devices in parallel on each side, each drawn once; a record without count has one
@@ -148,6 +148,54 @@ def _check_capacitors(capacitors):
             raise SizingError(f"capacitors.{name}: not a capacitor of the record ({', '.join(CAPACITORS)})")
 
 
+# devices of the bias cell and the CM loops, by name: kind decides the element
+SUPPORT_KINDS = {
+    "nfet_01v8_lvt": "mos", "pfet_01v8_lvt": "mos", "cap_mim_m3_1": "capacitor",
+    "res_high_po": "resistor",
+}
+MIN_POLY_RESISTOR_W = 0.35
+SUPPORT_FIELDS = {"mos": ("kind", "w", "l", "fingers"), "capacitor": ("kind", "w", "l"), "resistor": ("kind", "w", "l")}
+
+
+def check_support(support, where="support"):
+    """Raises SizingError naming the first bad entry of the support devices."""
+    if not isinstance(support, dict) or not support:
+        raise SizingError(f"{where}: expected a table of devices")
+    for name, entry in support.items():
+        at = f"{where}.{name}"
+        if not isinstance(entry, dict):
+            raise SizingError(f"{at}: expected an object")
+        kind = entry.get("kind")
+        if kind not in SUPPORT_KINDS:
+            raise SizingError(f"{at}.kind: expected one of {', '.join(SUPPORT_KINDS)}, found {kind!r}")
+        element = SUPPORT_KINDS[kind]
+        fields = SUPPORT_FIELDS[element]
+        for field in entry:
+            if field not in fields:
+                raise SizingError(f"{at}.{field}: not a field of a {element} ({', '.join(fields)})")
+        for field in fields[1:]:
+            if field not in entry:
+                raise SizingError(f"{at}.{field}: missing")
+            _number(f"{at}.{field}", entry[field])
+        if element == "mos":
+            fingers = entry["fingers"]
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise SizingError(f"{at}.fingers: expected a whole number of at least 1, found {fingers!r}")
+            if kind.startswith("pfet") and entry["l"] < MIN_PFET_L - 1e-9:
+                raise SizingError(f"{at}.l: {entry['l']:g} um is under the {MIN_PFET_L:g} um that every pfet has here")
+            if entry["l"] < MIN_L - 1e-9:
+                raise SizingError(f"{at}.l: {entry['l']:g} um is under the kit's {MIN_L:g} um")
+            if kind.startswith("nfet") and entry["w"] / fingers < MIN_NFET_FINGER_W - 1e-9:
+                raise SizingError(f"{at}.w: {entry['w'] / fingers:g} um per finger has no model bin (at least {MIN_NFET_FINGER_W:g} um)")
+        if element == "capacitor":
+            for field in ("w", "l"):
+                if not MIN_MIM_SIDE - 1e-9 <= entry[field] <= MAX_MIM_SIDE + 1e-9:
+                    raise SizingError(f"{at}.{field}: {entry[field]:g} um lies outside {MIN_MIM_SIDE:g} to {MAX_MIM_SIDE:g} um")
+        if element == "resistor" and (entry["l"] <= 0 or entry["w"] < MIN_POLY_RESISTOR_W - 1e-9):
+            raise SizingError(f"{at}: expected a length above 0 um and a width of at least {MIN_POLY_RESISTOR_W:g} um")
+    return support
+
+
 def check(record):
     """Raises SizingError naming the first bad field; returns the record."""
     if not isinstance(record, dict):
@@ -168,6 +216,8 @@ def check(record):
                 if devices[other][field] != first[field]:
                     raise SizingError(f"devices.{other}.{field}: must equal devices.{group[0]}.{field}, drawn in one pattern")
     _check_capacitors(record.get("capacitors"))
+    if "support" in record:
+        check_support(record["support"])
     bias = record.get("bias")
     if not isinstance(bias, dict) or "tail_ua" not in bias:
         raise SizingError("bias.tail_ua: missing")
@@ -246,6 +296,14 @@ def dump(record):
     counted = {name: {"count": 1, **entry} for name, entry in record["capacitors"].items()}
     capacitors = _table(counted, CAPACITORS, CAPACITOR_FIELDS, "capacitors")
     parts.append(f'  "capacitors": {{\n{capacitors}\n  }}')
+    if "support" in record:
+        lines = []
+        for name, entry in record["support"].items():
+            fields = SUPPORT_FIELDS[SUPPORT_KINDS[entry["kind"]]]
+            values = ", ".join(f"{json.dumps(field)}: {_size(entry[field]) if field in ('w', 'l') else json.dumps(entry[field])}"
+                               for field in fields)
+            lines.append(f"    {json.dumps(name)}: {{{values}}}")
+        parts.append('  "support": {\n' + ",\n".join(lines) + "\n  }")
     if "plan" in record:
         try:
             plan = json.dumps(record["plan"], indent=2, allow_nan=False)
@@ -392,6 +450,7 @@ class Spec:
     stage3: float
     m17_share: float
     choices: dict = field(default_factory=dict)
+    support: dict = field(default_factory=dict)
 
 
 def read_spec(path):
@@ -442,7 +501,20 @@ def read_spec(path):
         stage3=_positive(_get(table["stage3"], "current_ua", "stage3"), "stage3.current_ua") * 1e-6,
         m17_share=_share(_get(table["stage2"], "m17_share", "stage2"), "stage2.m17_share"),
         choices=choices,
+        support=_support(table, where),
     )
+
+
+def _support(table, where):
+    """The bias cell and CM loop devices as the spec gives them; a spec without them gives none."""
+    if "support" not in table:
+        return {}
+    try:
+        return check_support(table["support"], f"{where}: support")
+    except SpecError:
+        raise
+    except SizingError as error:
+        raise SpecError(str(error)) from error
 
 
 def mim_constants(pdk_root):
@@ -646,6 +718,7 @@ class Result:
     checks: list
     binding: dict
     mirror_candidates: int
+    support: dict = field(default_factory=dict)
 
 
 def _worst(operating, figure, least=True):
@@ -759,6 +832,7 @@ def size(spec, limits, tables, pdk_root):
                         continue
                     if not result.binding["misses"]:
                         result.mirror_candidates = tried
+                        result.support = spec.support
                         return result
                     attempts.append(result.binding["misses"][0])
     short, row, corner = min(attempts, key=lambda item: item[0])
@@ -911,6 +985,7 @@ def record_of(result, command, spec_path, limits_path, project_path, tables_key)
             "Cm1": {"kind": CAPACITOR_KIND, "w": side1, "l": side1, "count": count1},
             "Cm2": {"kind": CAPACITOR_KIND, "w": side2, "l": side2, "count": count2},
         },
+        **({"support": result.support} if result.support else {}),
         "plan": {
             "ugf_mhz": round(tt.figures["ugf"] * 1e-6, 3),
             "pm_deg": round(tt.figures["pm"], 3),

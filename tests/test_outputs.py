@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "designs" / "ota3" / "sizing.json"
 CASES = Path(__file__).parent / "cases"
 LAYOUTS = ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1")
-SCHEMATICS = (*LAYOUTS, "ota3_stage2", "ota3_stage3", "ota3_comp", "ota3_mirror_open")
+SCHEMATICS = (*LAYOUTS, "ota3_stage2", "ota3_stage3", "ota3_comp", "ota3_mirror_open", "ota3_bias", "ota3_cmfb1",
+              "ota3_cmfb2", "ota3_cminv", "ota3")
 WRITERS = {"netlist": netlist.write_all, "layout": write.write_all}
 
 BAD = [
