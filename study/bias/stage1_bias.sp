@@ -1,0 +1,168 @@
+stage-1 bench with ota3_bias: class AB input stage with the loads off, outputs held at the stage-1 output CM
+
+xdut inp inn o1p o1n vl vr vbp vcmfb1 vdd vss ota3_stage1
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vload vcmfb1 0 {vdd}
+
+* tail gate and input CM from the bias cell, on its own supply so that vsup carries only the tail current
+vbias bsup 0 {vdd}
+xb vbp vbp2 vbp3 vicm vref1 vc1 vbn bsup vss ota3_bias
+
+* input: common mode vcm, differential vid
+ecm cm cms vicm 0 1
+vcm cms 0 0
+vid diff 0 0 ac 1
+einp inp cm diff 0 0.5
+einn inn cm diff 0 -0.5
+
+* outputs held at the stage-1 output CM, which the second stage's pfet pair shares with the input
+vop o1p ocm 0
+von o1n ocm 0
+eocm ocm 0 cm 0 1
+
+* triode replicas of M3b to M6b, copying gate and drain voltages without loading them
+eg3 g3 0 vr 0 1
+ed3 d3 0 xdut.x2.x3 0 1
+eg4 g4 0 vl 0 1
+ed4 d4 0 xdut.x2.x4 0 1
+eg5 g5 0 vl 0 1
+ed5 d5 0 xdut.x2.x5 0 1
+eg6 g6 0 vr 0 1
+ed6 d6 0 xdut.x2.x6 0 1
+
+* replicas of the sized devices xr3b to xr6b (M3b to M6b)
+* begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
+xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+* end replicas
+
+.control
+set noaskquit
+
+* the bench's own rule, tail node at (2 vdd + V_L) / 3, found by shifting vicm; the rows then run at the cell's vicm
+set shift = 0
+op
+let cell_vicm = v(vicm)
+let cell_error = v(xdut.x1.tail) - (2 * v(vdd) + v(vl)) / 3
+set cell_vicm = "$&cell_vicm"
+set cell_error = "$&cell_error"
+repeat 12
+  let newshift = $shift - (v(xdut.x1.tail) - (2 * v(vdd) + v(vl)) / 3)
+  set shift = "$&newshift"
+  alter vcm dc = $shift
+  op
+end
+let rule_vicm = v(cm)
+let rule_error = v(xdut.x1.tail) - (2 * v(vdd) + v(vl)) / 3
+let rule_itail = -i(vsup) * 1e6
+echo "rule_vicm = $&rule_vicm"
+echo "rule_error = $&rule_error"
+echo "rule_itail_ua = $&rule_itail"
+alter vcm dc = 0
+op
+echo "vicm = $cell_vicm"
+echo "tail_node_error = $cell_error"
+let ibias_vdd = -i(vbias) * 1e6
+echo "bias_ua = $&ibias_vdd"
+
+* quiescent point
+let itail = -i(vsup) * 1e6
+let iop = -i(vop) * 1e6
+let ion = -i(von) * 1e6
+let vl_q = v(vl)
+let vr_q = v(vr)
+echo "itail_ua = $&itail"
+echo "io1p_ua = $&iop"
+echo "io1n_ua = $&ion"
+echo "vl = $&vl_q"
+echo "vr = $&vr_q"
+
+* triode state at rest: vdsat - vds, positive in triode
+let t3 = @m.xr3b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x3)
+let t4 = @m.xr4b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x4)
+let t5 = @m.xr5b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x5)
+let t6 = @m.xr6b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x6)
+let x3 = v(xdut.x2.x3)
+let x4 = v(xdut.x2.x4)
+let x5 = v(xdut.x2.x5)
+let x6 = v(xdut.x2.x6)
+let tail = v(xdut.x1.tail)
+echo "vx3 = $&x3"
+echo "vx4 = $&x4"
+echo "vx5 = $&x5"
+echo "vx6 = $&x6"
+echo "vtail = $&tail"
+echo "triode_m3b = $&t3"
+echo "triode_m4b = $&t4"
+echo "triode_m5b = $&t5"
+echo "triode_m6b = $&t6"
+
+* sweep down, then up, so that a latch shows as hysteresis; point 30 of 61 is vid = 0
+dc vid 0.3 -0.3 -0.01
+let down_p = -i(vop)[30] * 1e6
+let down_n = -i(von)[30] * 1e6
+set down_p = "$&down_p"
+set down_n = "$&down_n"
+
+dc vid -0.3 0.3 0.01
+let io1p = -i(vop) * 1e6
+let io1n = -i(von) * 1e6
+let itail = -i(vsup) * 1e6
+let vid = v(diff)
+echo "sweep: vid io1p_ua io1n_ua itail_ua vl vr"
+let k = 0
+while k < length(vid)
+  let a = vid[k]
+  let b = io1p[k]
+  let c = io1n[k]
+  let d = itail[k]
+  let e = v(vl)[k]
+  let f = v(vr)[k]
+  echo "sweep: $&a $&b $&c $&d $&e $&f"
+  let k = k + 3
+end
+
+let half = itail[30] / 2
+let boost_p = io1p[0] / io1p[30]
+let boost_n = io1n[60] / io1n[30]
+let ratio_p = io1p[30] / half
+let ratio_n = io1n[30] / half
+let ratio_p_down = $down_p / half
+let ratio_n_down = $down_n / half
+echo "boost = $&boost_p"
+echo "boost = $&boost_n"
+echo "ratio = $&ratio_p"
+echo "ratio = $&ratio_n"
+echo "ratio = $&ratio_p_down"
+echo "ratio = $&ratio_n_down"
+* balance point: the vid at which both sides carry equal current, which a closed loop would hold
+dc vid -0.02 0.02 0.0005
+let unbalance = i(von) - i(vop)
+let io1p = -i(vop) * 1e6
+let itail = -i(vsup) * 1e6
+meas dc offset_v find v(diff) when unbalance=0
+meas dc io1p_balanced find io1p when unbalance=0
+meas dc itail_balanced find itail when unbalance=0
+let offset_mv = offset_v * 1000
+let ratio_balanced = io1p_balanced / (itail_balanced / 2)
+echo "offset_mv = $&offset_mv"
+echo "ratio_balanced = $&ratio_balanced"
+
+* stage bandwidth
+* the measure fails, and so voids the run, when gm stays within 3 dB of its 1 kHz value up to 10 GHz
+ac dec 50 1k 10g
+let gm_stage = (i(vop) - i(von)) / v(diff)
+let gm_db = db(gm_stage)
+let gm_us = real(gm_stage[0]) * 1e6
+let gm_target = gm_db[0] - 3
+meas ac bw_hz when gm_db=$&gm_target fall=1
+let bw_mhz = bw_hz / 1e6
+echo "gm_us = $&gm_us"
+echo "bw_mhz = $&bw_mhz"
+* end of stage bandwidth
+.endc
+.end
