@@ -29,17 +29,17 @@ First review
      - No fixed input CM or stage-1 output CM serves all corners, because VSG of the pMOS pair runs from 0.05 V to 0.63 V over the table.
      - blocks sign-off
      - vicm and the CMFB 1 reference come from replicas in the bias cell, and the loop bench level-shifts its feedback to vicm.
-     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners, and ``serac-miller size`` checks VDS - VDSsat of M0, M1, M9 and M17 at the CM that each corner gives (stage-1 output CM from M17's share of VDD minus the stage-2 output) and lists each miss in ``doc/ota3_sizing.rst``; limit cases in ``tests/test_size.py``. The bias cell and its replicas are not built yet
+     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners, and ``serac-miller size`` checks VDS - VDSsat of M0, M1, M9 and M17 at the CM that each corner gives (stage-1 output CM from M17's share of VDD minus the stage-2 output) and lists each miss in ``doc/ota3_sizing.rst``; limit cases in ``tests/test_size.py``. ``ota3_bias`` generates vicm and the CMFB 1 reference from replica servos; ``study/bias/run_bias.py`` compared them with the tool at the 21 corners (vicm within 14 mV, vref1 within 42 mV), and ``study/bias/run_stage1.py`` held the stage-1 rows with the bias cell's vbp and vicm on the schematic. The loop bench shifts each feedback leg by vocm - vicm. The stage-1 sign-off bench still uses its own vicm search
    * - R4
      - nfet switches cannot pass mid-rail nodes at the cold 1.08 V corners (3 to 50 MOhm), so CMFB and the Cm2 bank stop working, which a held-clock loop bench hides.
      - blocks sign-off and the trim
      - transmission gates for the CMFB switches, bootstrapped switches for the Cm2 bank, Ron checked per switch and corner.
-     - not built yet (``project:trim:calibration``, ``ota3:spec:pm_code_step``)
+     - in part: the CMFB switches are transmission gates; ``study/cmfb/switch_ron.py`` gave their on-resistance at their own node voltages at the 21 corners (worst 300 kOhm at sf_m40_1v08, on the vocm side of CMFB 2). The sizing tool does not size the switches yet, and the Cm2 bank is not built (``project:trim:calibration``, ``ota3:spec:pm_code_step``)
    * - R5
      - With CMFB 2 on M15/M16, the stage-2 output CM is set only by the difference of two mirrored currents, so a 2 % mismatch moves I(M13) by about 1.4 times.
      - blocks sign-off
      - one CM loop for stages 2 and 3, acting on M11/M12, with M15/M16 on a fixed mirror.
-     - not built yet: the op bench over mismatch; the second review found this loop's sign wrong (C1)
+     - in part: CMFB 2 acts on M11/M12 through ``ota3_cminv`` and M15/M16 sit on vbp3 from the bias cell; ``benches/op.sp`` prints the M13 gate voltage and current. The op run at tt over 40 samples was not made, because the CM loops do not settle yet (``signoff/pending``)
    * - R6
      - LVS cannot see a removed p+ ring, because extraction joins all p-substrate into one net.
      - fault not caught
@@ -49,7 +49,7 @@ First review
      - With Cm1 quartered the loop is unstable, but 180 deg plus a wrapped phase reads about 330 deg, so the fault would pass.
      - fault not caught
      - pm_deg from the phase unwrapped from 1 Hz, a DC phase near 0 deg required, a failing margin when -180 deg comes first.
-     - the rule is in the tool's margin (``nmc.margin``), tested in ``tests/test_nmc.py``: the first plan's point with Cm1 quartered gives a negative margin, a loop of the wrong sign is refused, and a phase that passes -180 deg before crossover gives a negative margin. The loop bench's own unwrap and the Cm1 fault come with the loop bench (``project:fault:cm1_quarter``)
+     - the rule is in the tool's margin (``nmc.margin``), tested in ``tests/test_nmc.py``: the first plan's point with Cm1 quartered gives a negative margin, a loop of the wrong sign is refused, and a phase that passes -180 deg before crossover gives a negative margin. The loop bench's measurement (``benches/loop_measure.sp``) unwraps from 1 Hz and is tested in ``tests/test_loop_measure.py`` on a linear network, where a loop that passes -180 deg first gives a negative margin and a loop of the wrong sign fails. The fault ``tests/faults/cm1_quarter.patch`` draws Cm1 at a quarter of its value and fails ``phase_margin/schematic`` in ``signoff run`` (-2.1 to 5.5 deg over the 21 corners in a ``signoff sim`` run with the patch applied)
    * - R8
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
@@ -87,7 +87,7 @@ Second review
      - CMFB 2 has only capacitors and transmission gates between the outputs and the M11/M12 gates. A rise of the output CM raises those gates, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further: two inversions, so positive feedback.
      - blocks sign-off
      - an inverting CM stage between the capacitor network and the M11/M12 gates, in the current and headroom budgets, and a binding row on cm_pm_deg.
-     - held by sign analysis of the plan, not simulated because stages 2 and 3 are not drawn; row ``cm_phase_margin`` pending
+     - ``ota3_cminv`` gives the inversion. ``benches/cmloop.sp`` breaks the loop at its input and requires a loop phase near 0 deg at 1 Hz; at tt it fails that check, because the OTA with CMFB 2 open is unstable in common mode (``doc/ota3.rst``, Whole OTA at schematic level); row ``cm_phase_margin`` pending
    * - C2
      - The AC loop bench runs from a DC operating point, where the bootstrapped Cm2 switches hold no boost charge and stay off, so pm_deg is judged without the selected units.
      - blocks the trim acceptance
@@ -127,7 +127,7 @@ The third review read the changes made after the second one. Its cases are held 
      - The CMFB 2 loop crosses near gm_cm/Cm2, about 2.5 times the differential unity-gain frequency with a full-strength inverting stage, where stage 3's pole, the right-half-plane zero and the diode node leave about 48 deg (33 deg at the smallest Cm2 code).
      - blocks sign-off
      - the CM path is attenuated so that the loop crosses below the differential unity-gain frequency, the sizing tool models the CM loop, and cm_pm_deg is judged at codes 000 and 111.
-     - not built yet: CMFB 2 and the loop bench (row ``cm_phase_margin`` pending)
+     - in part: CMFB 2 carries a capacitive divider to vdd; its crossing could not be measured, because the cm loop bench fails at tt as under C1. The sizing tool does not model the CM loop yet, and the Cm2 codes wait for the bank (row ``cm_phase_margin`` pending)
    * - D3
      - No fixed-ratio pump meets both the device rating and the switch drive: a bank switch at 0.75 V (ss_m40_1v08) needs about 1.68 V of gate, so a ratio of at least 1.56 at 1.08 V and at most 1.36 at 1.32 V.
      - blocks sign-off

@@ -1,7 +1,7 @@
 ota3 design notes
 =================
 
-ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3 and the Miller capacitors exist as schematics sized by ``serac-miller size`` and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
+ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3, the Miller capacitors, the bias cell and both CMFB loops exist as schematics and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
 
 Input stage
 -----------
@@ -149,12 +149,12 @@ From ``signoff run signoff/ota3.toml`` on the extracted netlists of this release
      - 1.022
      - sf_m40_1v08
    * - stage1_bandwidth
-     - at least 62.6 MHz
+     - at least 57.7 MHz
      - 43.7 MHz
      - 62.3 MHz
      - ss_m40_1v08
 
-stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic gives 57 to 77 MHz at the same corners, so extraction lowers it by about a quarter. The mirror pole of a size that holds the boost and ratio rows lies near 60 to 100 MHz in the tool, and the sizing therefore plans a unity-gain frequency of only 20.9 MHz with Cm1 at 4.78 pF. The extracted figures above were taken against the earlier plan of 24.2 MHz; the stage-1 cells did not change with the new plan.
+stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic gives 57 to 77 MHz at the same corners, so extraction lowers it by about a quarter. The mirror pole of a size that holds the boost and ratio rows lies near 60 to 100 MHz in the tool, and the sizing therefore plans a unity-gain frequency of only 19.2 MHz with Cm1 at 5.21 pF. The extracted figures above were taken against the earlier plan of 24.2 MHz; the stage-1 cells did not change with the new plan.
 
 Over 20 mismatch samples at tt (the stretch rows, same run), the ratio at zero input spreads from 0.949 to 1.067, because the stage's own offset (9.2 mV at 3 sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.990 to 1.025. The offset is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
 
@@ -220,13 +220,13 @@ The sizes below are those of the sizing record, written by ``serac-miller size``
      - 136
    * - Cm1
      - cap_mim_m3_1, three in parallel per side
-     - 28.07
-     - 28.07
+     - 29.33
+     - 29.33
      -
    * - Cm2
      - cap_mim_m3_1
-     - 18.17
-     - 18.17
+     - 18.22
+     - 18.22
      -
 
 The record names the stage-2 tail current (``stage2_tail_ua``, 137.0 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. A Miller capacitor larger than one 30 um MIM device is split into ``count`` equal devices in parallel, which the netlist writer repeats as separate instances. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
@@ -234,24 +234,62 @@ The record names the stage-2 tail current (``stage2_tail_ua``, 137.0 uA) and the
 Open-loop study
 ~~~~~~~~~~~~~~~
 
-``study/loop_ideal.py`` runs stages 1 to 3 with the Miller capacitors and CL = 2 pF per side in open loop, with ideal bias (each of M0, M17 and M15 mirrored from a diode replica at the tool's scaled current) and ideal CM servos that are open above DC and hold the stage-1 output CM at the tool's value and the output CM at vocm. It is a design study, not a sign-off bench: the bias cell and both CMFB loops are not built. On the current record at 20 corners (the tt run is numerically broken in this set-up, with magnitudes near 1e12 at scattered frequencies, and gives no figure) it read:
+``study/loop_ideal.py`` runs stages 1 to 3 with the Miller capacitors and CL = 2 pF per side in open loop, with ideal bias (each of M0, M17 and M15 mirrored from a diode replica at the tool's scaled current) and ideal CM servos that are open above DC and hold the stage-1 output CM at the tool's value and the output CM at vocm. It is a design study made before the bias cell and the CMFB loops existed, not a sign-off bench. On the record of a 6 deg sizing margin (Cm1 4.78 pF), at 20 corners (the tt run is numerically broken in this set-up, with magnitudes near 1e12 at scattered frequencies, and gives no figure) it read:
 
 * DC gain within 0.7 dB of the tool, 71.3 dB at least (fs_125_1v08), except at fs_125_1v32, where the tool's stage-1 output CM of 0.986 V lies out of M7's reach, the servo drives the M7 gates to an unphysical voltage and the gain falls to 66.9 dB (tool 81.5 dB);
 * unity-gain frequency within 2 % of the tool;
 * phase margin 0.9 to 5.0 deg below the tool, 57.8 deg at least (fs_m40_1v32);
 * 1.02 to 2.18 mA from vdd for stages 1 to 3 alone.
 
-The phase margin that the tool reads high is why the sizing keeps 6 deg over the row.
+The phase margin that the tool reads high is why the sizing keeps a margin over the row (8 deg, see below).
 
 ``ota3_mirror_open`` is a test view of ``ota3_mirror`` for ``benches/latch.sp``. It takes the gates of M3b and M4b out as ports (g3b, g4b) in place of their ties to V_R and V_L, so that the positive feedback loop of the triode devices can be opened. It is not a cell of the OTA.
+
+Whole OTA at schematic level
+----------------------------
+
+The switched-capacitor network of CMFB 2 alone gives no inversion: a rise of the output CM raises the gates of M11/M12, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further. The inverting stage ``ota3_cminv`` sits between the network and the M11/M12 gates for that reason (second review, C1).
+
+The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias cell and both CMFB loops. The new cells are written by ``serac-miller netlist`` from the ``support`` table of the sizing record, which ``serac-miller size`` copies from the ``[support]`` table of ``designs/ota3/spec.toml``. Their sizes were chosen by hand in the studies under ``study/bias`` and ``study/cmfb``; the sizing tool does not size them yet. None of them is drawn, so signoff judges their rows on the schematic.
+
+.. list-table:: Cells added to the OTA
+   :header-rows: 1
+
+   * - cell
+     - content
+   * - ``ota3_bias``
+     - constant-gm core (nfet reference at 4.5/0.5, K = 4, res_high_po) with a start-up leg, unit mirrors, diode replicas that set vbp (M0), vbp2 (M17), vbp3 (M15/M16), vc1 (M7 at its nominal current) and vc2 (the CMFB 2 inverting stage at its nominal current), and two replica servos: vicm holds a quarter-scale half of stage 1 with its tail node at (2 VDD + V_L)/3, and vref1 is the stage-1 output CM that the sizing plans
+   * - ``ota3_cmfb1``
+     - Cc (30 x 30 um per side) from each stage-1 output to cmfb1, the gates of M7/M8, and Cs (15 x 15 um) refreshed between vref1 and vc1 in phi1, each switch a transmission gate
+   * - ``ota3_cmfb2``
+     - Cc and Cs (9 x 9 um) on the outputs against vocm and vc2, with 2 x (28 x 28 um) from cmfb2 to vdd attenuating the CM path (D2)
+   * - ``ota3_cminv``
+     - the inverting stage of CMFB 2 (C1): a pfet on cmfb2 into the nfet diode vgn, which M11/M12 copy at 4 to 1
+   * - ``ota3``
+     - the top cell, with the ports inp, inn, outp, outn, vdd, vss, vocm, vicm, phi1, phi1b, phi2, phi2b, cmfb1 and cmfb2
+
+.. list-table:: Benches of the whole OTA
+   :header-rows: 1
+
+   * - bench
+     - set-up and figures
+   * - ``benches/loop.sp``
+     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv, and psrr_db as the supply-to-outp gain at 1 kHz in closed loop
+   * - ``benches/cmloop.sp``
+     - ota3's subcells with the CMFB 2 loop broken between its network and the inverting stage, the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names
+   * - ``benches/op.sp``
+     - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
+
+The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
+
+From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
+
+The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two runs of the same deck by hand locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
 
 Parts not yet built
 -------------------
 
 These rules come from the second review of the plan and bind the parts when they are drawn.
-
-CMFB 2
-  The switched-capacitor network alone gives no inversion. A rise of the output CM raises the gates of M11/M12, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further, so the loop is positive feedback. An inverting CM stage is placed between the capacitor network and the M11/M12 gates, with its current and headroom counted in the budgets. The loop bench reports cm_pm_deg for this loop, and the project row ``cm_phase_margin`` holds it to the specification's 55 deg.
 
 Cm2 bank in AC testbenches
   A DC operating point holds no boost charge, so a bootstrapped switch is off in every AC analysis. The gates of the selected Cm2 units are driven continuously from a pumped rail that is brought out as a test net. AC testbenches set it to the voltage that the transient testbench measures at the same corner. The project row ``pm_code_step`` requires pm_deg to move with every Cm2 code step at tt and ss_m40_1v08.

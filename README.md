@@ -1,6 +1,6 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction) the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3 and the Miller capacitors exist as schematics only.
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop and op benches on the schematic, and its CM loops do not settle yet (`doc/ota3.rst`).
 
 ## Sizing core
 
@@ -49,7 +49,7 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 | `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches: stage1, latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op |
 | `study/` | design studies run by hand, outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos) |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
