@@ -250,7 +250,7 @@ Whole OTA at schematic level
 
 The switched-capacitor network of CMFB 2 alone gives no inversion: a rise of the output CM raises the gates of M11/M12, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further. The inverting stage ``ota3_cminv`` sits between the network and the M11/M12 gates for that reason (second review, C1).
 
-The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias cell and both CMFB loops. The new cells are written by ``serac-miller netlist`` from the ``support`` table of the sizing record, which ``serac-miller size`` copies from the ``[support]`` table of ``designs/ota3/spec.toml``. Their sizes were chosen by hand in the studies under ``study/bias`` and ``study/cmfb``; the sizing tool does not size them yet. None of them is drawn, so signoff judges their rows on the schematic.
+The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias cell and both CMFB loops. The new cells are written by ``serac-miller netlist`` from the ``support`` table of the sizing record, which ``serac-miller size`` copies from the ``[support]`` table of ``designs/ota3/spec.toml``. Their sizes come from the studies under ``study/bias`` and ``study/cmfb``; the sizing tool does not size them yet. None of them is drawn, so signoff judges their rows on the schematic.
 
 .. list-table:: Cells added to the OTA
    :header-rows: 1
@@ -284,7 +284,7 @@ The measurement lines are pasted into the loop benches by the netlist writer bet
 
 From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
 
-The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two runs of the same deck by hand locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
+The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
 
 Parts not yet built
 -------------------
