@@ -198,8 +198,15 @@ SUPPORT_CELLS = {
 }
 
 
+# terminals of each kind of support element
+TERMINALS = {"mos": 4, "capacitor": 2, "resistor": 3}
+
+
 def _element(name, nets, entry):
     element = sizing.SUPPORT_KINDS[entry["kind"]]
+    if len(nets) != TERMINALS[element]:
+        raise sizing.SizingError(f"X{name}: a {element} ({entry['kind']}) has {TERMINALS[element]} terminals, "
+                                 f"and the cell gives it {len(nets)}")
     if element == "mos":
         return _device(name, nets, entry)
     model = MODEL.format(kind=entry["kind"])
@@ -207,8 +214,7 @@ def _element(name, nets, entry):
         top, bottom = nets
         return f"X{name} {top} {bottom} {model} w={entry['w']:g} l={entry['l']:g}\n"
     high, low, body = nets
-    width = f" w={entry['w']:g}" if "w" in entry else ""
-    return f"X{name} {high} {low} {body} {model}{width} l={entry['l']:g}\n"
+    return f"X{name} {high} {low} {body} {model} w={entry['w']:g} l={entry['l']:g}\n"
 
 
 def support_text(cell, record, source):

@@ -511,8 +511,6 @@ def _support(table, where):
         return {}
     try:
         return check_support(table["support"], f"{where}: support")
-    except SpecError:
-        raise
     except SizingError as error:
         raise SpecError(str(error)) from error
 

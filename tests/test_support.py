@@ -115,3 +115,12 @@ def test_the_cm_copy_of_the_measurement_is_renamed():
 def test_a_bench_without_exactly_one_measure_block_is_refused(bench):
     with pytest.raises(sizing.SizingError, match="loop.sp: expected one"):
         netlist.measure_text("loop.sp", bench, FRAGMENT)
+
+
+@pytest.mark.parametrize("kind", [{"kind": "cap_mim_m3_1", "w": 5.0, "l": 5.0},
+                                  {"kind": "res_high_po", "w": 0.35, "l": 2.0}])
+def test_a_support_size_of_the_wrong_kind_for_its_place_is_refused(kind):
+    record = json.loads(json.dumps(RECORD))
+    record["support"]["MI1"] = kind
+    with pytest.raises(sizing.SizingError, match="XMI1: a .* has [23] terminals, and the cell gives it 4"):
+        netlist.cell_text("ota3_cminv", record, "x")
