@@ -158,6 +158,47 @@ stage1_bandwidth is missed and stands in ``signoff/pending``. The schematic give
 
 Over 20 mismatch samples at tt (the stretch rows, same run), the ratio at zero input spreads from 0.949 to 1.067, because the stage's own offset (9.2 mV at 3 sigma) meets the boosted transconductance. At the balanced input the ratio stays within 0.990 to 1.025. The offset is too large for the offset stretch row of the OTA (3 sigma within 5 mV), which the input pair and triode devices must be enlarged to meet.
 
+Stage 1 on the bias cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/stage1_bias.sp`` is the stage-1 testbench with the tail gate vbp, the input CM vicm and the output CM taken from ``ota3_bias``, instantiated in the bench on its own supply. The outputs are held at vref1, the CMFB 1 reference, because CMFB 1 holds them there in the OTA. The ideal elements left are testbench sources: the supplies, vcmfb1 at vdd, the differential input around vicm, the two output sources and the controlled sources that copy vicm, vref1 and the triode node voltages without loading them. Its measurement lines are those of ``benches/stage1.sp`` (``tests/test_bench.py`` holds them equal), and it also prints vicm, vref1, tail_node_error (the tail node against (2 VDD + V_L)/3) and bias_ua (the supply current of the bias cell).
+
+No row reads this bench. signoff simulates ``ota3_stage1`` extracted and ``ota3_bias`` on its schematic, but a row whose bench holds a cell with no layout fails after extraction ("ota3_bias has no layout yet") and is judged only as its ``/schematic`` item, and the locked pending list has no rows for stage1_boost, stage1_ratio or the mismatch rows. It is run by hand with ``signoff sim signoff/ota3.toml stage1_bias``. Every DC point of the bench needs gmin stepping because of the bias cell's servos, so an extracted corner takes 8 to 15 minutes against about one for ``benches/stage1.sp``.
+
+From ``signoff sim signoff/ota3.toml stage1_bias`` at the 21 corners (``ota3_stage1`` extracted, ``ota3_bias`` on its schematic), beside the sign-off bench on the same extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - stage1 bench
+     - stage1_bias bench
+   * - boost, least
+     - at least 5
+     - 6.66 (fs_125_1v08)
+     - 5.53 (fs_125_1v08)
+   * - ratio, least
+     - at least 0.95
+     - 0.959 (sf_m40_1v08)
+     - 0.949 (sf_m40_1v08)
+   * - ratio, greatest
+     - at most 1.05
+     - 1.022 (tt_125_1v32)
+     - 1.012 (tt_125_1v32)
+   * - bw_mhz, least
+     - at least 57.7 MHz
+     - 43.7 MHz (ss_m40_1v08)
+     - 33.6 MHz (sf_m40_1v08)
+   * - itail_ua
+     -
+     - 42.2 to 100.9 uA
+     - 30.1 to 134.4 uA
+
+The bias cell's vicm lies within 18 mV of the sign-off bench's own search at every corner, and its tail node sits 0.2 to 5.5 mV from (2 VDD + V_L)/3. The tail current follows the constant-gm bias, lower at -40 C and higher at 125 C than the 80 uA replica gives, so the bandwidth falls at the cold corners and rises at the hot ones. vref1 lies 51 to 114 mV below vicm, and the ratio row is missed at sf_m40_1v08 (0.9494, vref1 at 0.258 V) for that reason alone: the same extracted run with the outputs held at vicm in place of vref1 gave 0.961 there. On the schematic at sf_m40_1v08, raising the output CM by 10 mV raised the ratio by 0.002.
+
+vref1 cannot simply be raised. At the 1.08 V corners it already lies above the stage-1 output CM that the sizing plans (by 38 mV at sf_m40_1v08), and the sizing tool's VDS - VDSsat of M17 at the cell's vref1 is only 4 mV at ss_m40_1v08, 11 mV at fs_m40_1v08 and 20 mV at sf_m40_1v08, and negative at the hot 1.08 V corners. None of the 248 mirror sizes that the sizing offers holds the ratio at the planned output CM at 0.95 or more together with the boost and latch limits, except three whose mirror pole falls to 24 to 31 MHz (46 MHz for the record's size). The sizing report lists the same miss as its stage-1 ratio OTA check at sf_m40_1v08. Holding the row at the OTA's own common modes needs a new split of the 1.08 V headroom between the stage-1 mirror, M9 and M17.
+
 Stages 2 and 3
 --------------
 

@@ -1,0 +1,155 @@
+stage-1 bench on the bias cell: class AB input stage with the loads off, tail gate and input CM from ota3_bias, outputs held at vref1
+
+xdut inp inn o1p o1n vl vr vbp vcmfb1 vdd vss ota3_stage1
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+vload vcmfb1 0 {vdd}
+
+* tail gate, input CM and CMFB 1 reference from the bias cell, on its own supply so that vsup carries only the tail current
+vbias bsup 0 {vdd}
+xb vbp vbp2 vbp3 vicm vref1 vc1 vc2 vbn bsup vss ota3_bias
+
+* input: common mode at vicm, differential vid
+ecm cm 0 vicm 0 1
+vid diff 0 0 ac 1
+einp inp cm diff 0 0.5
+einn inn cm diff 0 -0.5
+
+* outputs held at vref1, where CMFB 1 holds them in the OTA
+vop o1p ocm 0
+von o1n ocm 0
+eocm ocm 0 vref1 0 1
+
+* triode replicas of M3b to M6b, copying gate and drain voltages without loading them
+eg3 g3 0 vr 0 1
+ed3 d3 0 xdut.x2.x3 0 1
+eg4 g4 0 vl 0 1
+ed4 d4 0 xdut.x2.x4 0 1
+eg5 g5 0 vl 0 1
+ed5 d5 0 xdut.x2.x5 0 1
+eg6 g6 0 vr 0 1
+ed6 d6 0 xdut.x2.x6 0 1
+
+* replicas of the sized devices xr3b to xr6b (M3b to M6b)
+* begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
+xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+* end replicas
+
+.control
+set noaskquit
+
+* ngspice solves every point of the sweeps below by gmin stepping, as plain Newton takes about 300 iterations
+* on the bias cell's servos, so an extracted corner takes 8 to 15 minutes instead of one
+op
+
+* bias point: the tail node against (2 vdd + V_L) / 3, which the vicm replica of the bias cell aims at
+let cm_q = v(vicm)
+let ref_q = v(vref1)
+let tail_error = v(xdut.x1.tail) - (2 * v(vdd) + v(vl)) / 3
+let bias_supply = -i(vbias) * 1e6
+echo "vicm = $&cm_q"
+echo "vref1 = $&ref_q"
+echo "tail_node_error = $&tail_error"
+echo "bias_ua = $&bias_supply"
+
+* quiescent point
+let itail = -i(vsup) * 1e6
+let iop = -i(vop) * 1e6
+let ion = -i(von) * 1e6
+let vl_q = v(vl)
+let vr_q = v(vr)
+echo "itail_ua = $&itail"
+echo "io1p_ua = $&iop"
+echo "io1n_ua = $&ion"
+echo "vl = $&vl_q"
+echo "vr = $&vr_q"
+
+* triode state at rest: vdsat - vds, positive in triode
+let t3 = @m.xr3b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x3)
+let t4 = @m.xr4b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x4)
+let t5 = @m.xr5b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x5)
+let t6 = @m.xr6b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x6)
+let x3 = v(xdut.x2.x3)
+let x4 = v(xdut.x2.x4)
+let x5 = v(xdut.x2.x5)
+let x6 = v(xdut.x2.x6)
+let tail = v(xdut.x1.tail)
+echo "vx3 = $&x3"
+echo "vx4 = $&x4"
+echo "vx5 = $&x5"
+echo "vx6 = $&x6"
+echo "vtail = $&tail"
+echo "triode_m3b = $&t3"
+echo "triode_m4b = $&t4"
+echo "triode_m5b = $&t5"
+echo "triode_m6b = $&t6"
+
+* sweep down, then up, so that a latch shows as hysteresis; point 30 of 61 is vid = 0
+dc vid 0.3 -0.3 -0.01
+let down_p = -i(vop)[30] * 1e6
+let down_n = -i(von)[30] * 1e6
+set down_p = "$&down_p"
+set down_n = "$&down_n"
+
+dc vid -0.3 0.3 0.01
+let io1p = -i(vop) * 1e6
+let io1n = -i(von) * 1e6
+let itail = -i(vsup) * 1e6
+let vid = v(diff)
+echo "sweep: vid io1p_ua io1n_ua itail_ua vl vr"
+let k = 0
+while k < length(vid)
+  let a = vid[k]
+  let b = io1p[k]
+  let c = io1n[k]
+  let d = itail[k]
+  let e = v(vl)[k]
+  let f = v(vr)[k]
+  echo "sweep: $&a $&b $&c $&d $&e $&f"
+  let k = k + 3
+end
+
+let half = itail[30] / 2
+let boost_p = io1p[0] / io1p[30]
+let boost_n = io1n[60] / io1n[30]
+let ratio_p = io1p[30] / half
+let ratio_n = io1n[30] / half
+let ratio_p_down = $down_p / half
+let ratio_n_down = $down_n / half
+echo "boost = $&boost_p"
+echo "boost = $&boost_n"
+echo "ratio = $&ratio_p"
+echo "ratio = $&ratio_n"
+echo "ratio = $&ratio_p_down"
+echo "ratio = $&ratio_n_down"
+* balance point: the vid at which both sides carry equal current, which a closed loop would hold
+dc vid -0.02 0.02 0.0005
+let unbalance = i(von) - i(vop)
+let io1p = -i(vop) * 1e6
+let itail = -i(vsup) * 1e6
+meas dc offset_v find v(diff) when unbalance=0
+meas dc io1p_balanced find io1p when unbalance=0
+meas dc itail_balanced find itail when unbalance=0
+let offset_mv = offset_v * 1000
+let ratio_balanced = io1p_balanced / (itail_balanced / 2)
+echo "offset_mv = $&offset_mv"
+echo "ratio_balanced = $&ratio_balanced"
+
+* stage bandwidth
+* the measure fails, and so voids the run, when gm stays within 3 dB of its 1 kHz value up to 10 GHz
+ac dec 50 1k 10g
+let gm_stage = (i(vop) - i(von)) / v(diff)
+let gm_db = db(gm_stage)
+let gm_us = real(gm_stage[0]) * 1e6
+let gm_target = gm_db[0] - 3
+meas ac bw_hz when gm_db=$&gm_target fall=1
+let bw_mhz = bw_hz / 1e6
+echo "gm_us = $&gm_us"
+echo "bw_mhz = $&bw_mhz"
+* end of stage bandwidth
+.endc
+.end
