@@ -1,25 +1,33 @@
-cm loop bench: the CMFB 2 loop of ota3, built from its subcells and broken at the inverting stage's input, clocks held in phi2
+cm loop bench: the common-mode loop of ota3 through CMFB 2, broken at the stage-2 outputs, clocks held in phi2
 
-* ota3's subcells, with the CMFB 2 network output (cm_loop_out) apart from the inverting stage input (cm_loop_in)
+* ota3's subcells, with the stage-2 outputs (d2p, d2n) apart from the stage-3 inputs (co2p, co2n)
 xcs1 cinp cinn co1p co1n cvl cvr cvbp ccmfb1 vdd vss ota3_stage1
-xcs2 co1p co1n co2p co2n cvbp2 cvgn vdd vss ota3_stage2
+xcs2 co1p co1n d2p d2n cvbp2 cvgn vdd vss ota3_stage2
 xcs3 co2p co2n coutp coutn cvbp3 vdd vss ota3_stage3
 xcc co1p co1n co2p co2n coutp coutn ota3_comp
 xcb cvbp cvbp2 cvbp3 cvicm cvref1 cvc1 cvc2 cvbn vdd vss ota3_bias
 xcf1 co1p co1n cvref1 cvc1 ccmfb1 phi1 phi1b phi2 phi2b vdd vss ota3_cmfb1
-xcf2 coutp coutn vocm cvc2 cm_loop_out phi1 phi1b phi2 phi2b vdd vss ota3_cmfb2
-xci2 cm_loop_in cvgn vdd vss ota3_cminv
+xcf2 coutp coutn co1p co1n vocm cvc2 ccmfb2 phi1 phi1b phi2 phi2b vdd vss ota3_cmfb2
+xci2 ccmfb2 cvgn vdd vss ota3_cminv
 ccl1 coutp 0 2p
 ccl2 coutn 0 2p
 bcservo1 cservo1 0 v = max(0, min(v(vdd), v(cvc1) + 1e3 * ((v(co1p) + v(co1n)) / 2 - v(cvref1))))
 lcservo1 cservo1 ccmfb1 1e20
 bcservo2 cservo2 0 v = max(0, min(v(vdd), v(cvc2) + 1e3 * ((v(coutp) + v(coutn)) / 2 - v(vocm))))
-lcservo2 cservo2 cm_loop_out 1e20
+lcservo2 cservo2 ccmfb2 1e20
 * the inputs follow the differential output only, so their cm stays at vicm as in the S/H
 bcinp cinp 0 v = v(cvicm) + (v(coutn) - v(coutp)) / 2
 bcinn cinn 0 v = v(cvicm) + (v(coutp) - v(coutn)) / 2
+
+* a tian probe in each leg, the n leg a copy of the p leg, so that only the common mode is driven
 vprobe_cm cm_loop_in cm_loop_out dc 0 ac 0
-iprobe_cm 0 cm_loop_out dc 0 ac 0
+iprobe_cm 0 cm_inject dc 0 ac 0
+vinject cm_inject cm_loop_out 0
+rd2p d2p cm_loop_out 1e-3
+rd2po co2p cm_loop_in 1e-3
+eprobe_n co2n cm_loop_out_n cm_loop_in cm_loop_out 1
+finject_n 0 cm_loop_out_n vinject 1
+rd2n d2n cm_loop_out_n 1e-3
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -28,6 +36,10 @@ vphi1 phi1 0 0
 vphi1b phi1b 0 {vdd}
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
+
+* cmfb2 is held only by capacitors here, and the default gmin from every junction on it would make
+* a high-pass near 2 Hz that the ac sweep reads as a phase lead at 1 Hz
+.option gmin=1e-15
 
 .control
 set noaskquit

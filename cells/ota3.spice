@@ -6,6 +6,6 @@ xs3 o2p o2n outp outn vbp3 vdd vss ota3_stage3
 xc o1p o1n o2p o2n outp outn ota3_comp
 xb vbp vbp2 vbp3 vicm vref1 vc1 vc2 vbn vdd vss ota3_bias
 xf1 o1p o1n vref1 vc1 cmfb1 phi1 phi1b phi2 phi2b vdd vss ota3_cmfb1
-xf2 outp outn vocm vc2 cmfb2 phi1 phi1b phi2 phi2b vdd vss ota3_cmfb2
+xf2 outp outn o1p o1n vocm vc2 cmfb2 phi1 phi1b phi2 phi2b vdd vss ota3_cmfb2
 xi2 cmfb2 vgn vdd vss ota3_cminv
 .ends
