@@ -44,7 +44,7 @@ XD2c e2 f2 vss sky130_fd_pr__res_high_po w=0.35 l=300
 XD2d f2 o2 vss sky130_fd_pr__res_high_po w=0.35 l=300
 XD2x d2 nm vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1
 XQ9 x9 vref1s n2 vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=1
-XQ9k x9 x9 vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=4
+XQ9k x9 x9 vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=8 nf=4
 XQ9p n2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 nf=3
 XA2t a2t nm vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=2 nf=2
 XA2a a2x n2 a2t vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1
@@ -61,8 +61,8 @@ XC5a vc1 vl1 c1x vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 nf=3
 XC5b c1x vl1 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.5 l=0.5 nf=3
 XC7 vc1 vc1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.5 l=2 nf=7
 XF2c vc1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC2 c2d vc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
-XC2c vc2 vss c2d vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4
-XNC2 vc2 x9 vss vss sky130_fd_pr__nfet_01v8_lvt w=148.5 l=4 nf=33
+XC2 c2d vc2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4
+XC2c vc2 vss c2d vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8
+XNC2 vc2 x9 vss vss sky130_fd_pr__nfet_01v8_lvt w=234 l=8 nf=52
 XF3c vc2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends

@@ -18,12 +18,12 @@ XS23n sap phi2 outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
 XS23p sap phi2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
 XS24n san phi2 outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1
 XS24p san phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4
-XS31n sbp phi1 vc2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
-XS31p sbp phi1b vc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
-XS32n sbn phi1 vc2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
-XS32p sbn phi1b vc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
-XS33n sbp phi2 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
-XS33p sbp phi2b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
-XS34n sbn phi2 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
-XS34p sbn phi2b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
+XS31n sbp phi1 vc2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
+XS31p sbp phi1b vc2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
+XS32n sbn phi1 vc2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
+XS32p sbn phi1b vc2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
+XS33n sbp phi2 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
+XS33p sbp phi2b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
+XS34n sbn phi2 cmfb2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1
+XS34p sbn phi2b cmfb2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1
 .ends

@@ -569,6 +569,111 @@ def bias_scale(tables, spec, corners):
     return scale
 
 
+# branches of the bias cell: the diode that each stage's current source copies
+BRANCHES = (("tail", "b0", "pfet_01v8_lvt", "vbp"), ("stage2", "b2", "pfet_01v8_lvt", "vbp2"),
+            ("stage3", "b3", "pfet_01v8_lvt", "vbp3"))
+BIAS_RUNS = Path("build/sizing/bias")
+
+
+def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
+    """Each stage's current and the bias cell's own supply current at each corner over their tt values.
+
+    Also the step (V) by which the cell's tail reference d2 lies below its share of vdd - vo2.
+
+    The bias cell is written from the support table and its operating point is simulated alone at every corner,
+    so that its resistors, mirrors and replicas scale the stages as they will in the OTA.
+    """
+    from . import netlist, ngspice
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = folder / "ota3_bias.spice"
+    cell.write_text(netlist.support_text("ota3_bias", {"support": support}, "the sizing tool's bias run"))
+    lines = ["bias cell alone for the sizing tool",
+             "xb vbp vbp2 vbp3 vicm vref1 vc1 vc2 vbn vdd 0 ota3_bias",
+             "vsup vdd 0 {vdd}", ".control", "op"]
+    names = []
+    for branch, device, kind, gate in BRANCHES:
+        lines += [f"let {branch}_ua = abs(@m.xb.x{device}.msky130_fd_pr__{kind}[id]) * 1e6", f'echo "{branch}_ua = $&{branch}_ua"',
+                  f"let {branch}_gate = v({gate})", f'echo "{branch}_gate = $&{branch}_gate"']
+        names += [f"{branch}_ua", f"{branch}_gate"]
+    lines += ["let cell_ua = -i(vsup) * 1e6", 'echo "cell_ua = $&cell_ua"',
+              "let tail_node = v(xb.d2)", 'echo "tail_node = $&tail_node"', "let stage2_out = v(xb.o2)",
+              'echo "stage2_out = $&stage2_out"', ".endc", ".end"]
+    names += ["cell_ua", "tail_node", "stage2_out"]
+    deck = "\n".join(lines) + "\n"
+    jobs = [ngspice.bench_job(deck, corner, [cell], names, "bias") for corner in corners]
+    results = ngspice.run_all(jobs, folder / "runs", workers=workers)
+    currents = {}
+    for corner, result in zip(corners, results):
+        values = {}
+        for name in names:
+            found = result.figures.get(name)
+            if not found or not math.isfinite(found[0]) or found[0] <= 0 or found[0] >= 1e3:
+                raise SizingError(f"bias cell at {corner.name}: no positive {name} in its operating point")
+            values[name] = found[0]
+        currents[corner.name] = values
+    if "tt" not in currents:
+        raise SizingError("bias cell: the corners hold no tt to scale by")
+    base = currents["tt"]
+    scale = {}
+    for name, values in currents.items():
+        vdd = next(corner.vdd for corner in corners if corner.name == name)
+        scale[name] = {branch: values[f"{branch}_ua"] / base[f"{branch}_ua"] for branch, *_ in BRANCHES}
+        scale[name].update({f"{branch}_vsg": vdd - values[f"{branch}_gate"] for branch, *_ in BRANCHES})
+        scale[name]["bias"] = values["cell_ua"] / base["cell_ua"]
+        scale[name]["bias_a"] = values["cell_ua"] * 1e-6
+        scale[name]["step"] = vdd - values["tail_node"] - share * (vdd - values["stage2_out"])
+    tt = next(corner for corner in corners if corner.name == "tt")
+    for values in scale.values():
+        values["stage2_vds_tt"] = tt.vdd - currents["tt"]["tail_node"]
+        values.update({f"{branch}_vsg_tt": scale["tt"][f"{branch}_vsg"] for branch, *_ in BRANCHES})
+    return scale
+
+
+def bias_supply(spec, scale):
+    """Supply current of the bias cell (A): simulated when the cell exists, else the budget under the model's scale.
+
+    scale is a corner's branch table, or one number for every branch.
+    """
+    if not isinstance(scale, dict):
+        return spec.bias_current * scale
+    if "bias_a" in scale:
+        return scale["bias_a"]
+    return spec.bias_current * scale["bias"]
+
+
+def mirror_factor(tables, corner, device, vsg, vds):
+    """Current of a mirror output at its own VDS over its current at the diode's VDS (= VSG)."""
+    at_vds = tables.lookup(device.kind, corner, device.l, device.w_finger, vsg, vds)["id_w"]
+    at_diode = tables.lookup(device.kind, corner, device.l, device.w_finger, vsg, vsg)["id_w"]
+    return at_vds / at_diode
+
+
+def _mirrored(tables, corner, device, scale, branch, vds, vds_tt):
+    """A stage's current scale at a corner: its bias branch's, corrected for the output's own VDS against tt."""
+    if f"{branch}_vsg" not in scale:
+        return scale[branch]
+    here = mirror_factor(tables, corner, device, scale[f"{branch}_vsg"], vds)
+    there = mirror_factor(tables, "tt", device, scale[f"{branch}_vsg_tt"], vds_tt)
+    return scale[branch] * here / there
+
+
+def support_loads(support, area, growth):
+    """Capacitance (F) that the CM networks put on each stage-1 output and each output in differential mode.
+
+    The control nets cmfb1 and cmfb2 sit midway between the two sides, so a capacitor from either side to them
+    loads that side fully; Cs counts as in phi2, where the ac benches hold the clocks.
+    """
+    def value(name, count=1):
+        entry = support.get(name)
+        if entry is None:
+            return 0.0
+        return count * area * (entry["w"] + growth) * (entry["l"] + growth)
+
+    return value("Cc1") + value("Cs1") + value("Cf2", 2), value("Cc2") + value("Cs2")
+
+
 # one corner
 
 @dataclass
@@ -646,17 +751,20 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     return figures
 
 
-def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale):
-    """Figures and check margins of the OTA at one corner, its currents scaled by the bias."""
+def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.0, 0.0)):
+    """Figures and check margins of the OTA at one corner, each stage's current scaled by its bias branch."""
     name, vdd = corner.name, corner.vdd
-    tail, stage2, stage3 = (currents[key] * scale for key in ("tail", "stage2", "stage3"))
     vocm = vdd / 2
+    tail = currents["tail"] * scale["tail"]
+    stage3 = currents["stage3"] * _mirrored(tables, name, devices["M15"], scale, "stage3", vdd - vocm, 0.6)
 
     # stages 3 and 2 set the stage-1 output CM that CMFB 1 must hold
     m13 = stages.at_current(tables, name, devices["M13"], stage3, vocm)
     m15 = stages.at_current(tables, name, devices["M15"], stage3, vdd - vocm)
     vo2 = m13.vgs
-    node2 = vdd - spec.m17_share * (vdd - vo2)
+    node2 = vdd - spec.m17_share * (vdd - vo2) - scale.get("step", 0.0)
+    stage2 = currents["stage2"] * _mirrored(tables, name, devices["M17"], scale, "stage2", vdd - node2,
+                                            scale.get("stage2_vds_tt", 0.0))
     m9 = stages.at_current(tables, name, devices["M9"], stage2 / 2, node2 - vo2, vdd - node2)
     m17 = stages.at_current(tables, name, devices["M17"], stage2, vdd - node2)
     m11 = stages.at_current(tables, name, devices["M11"], stage2 / 2, vo2)
@@ -668,16 +776,19 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale):
 
     point = nmc.Point(
         gm1=first["gm1"], gm2=m9.gm, gm3=m13.gm, cm1=cm1, cm2=cm2,
-        cl=spec.cl + m13.cdd + m15.cdd,
+        cl=spec.cl + m13.cdd + m15.cdd + loads[1],
         r1=1 / (stages.output_conductance(output) + m7.gds),
         r2=1 / (m9.gds + m11.gds),
         r3=1 / (m13.gds + m15.gds),
-        c1=output.top.cdd + m7.cdd + m9.cgg,
+        c1=output.top.cdd + m7.cdd + m9.cgg + loads[0],
         c2=m9.cdd + m11.cdd + m13.cgg,
         mirror=first["mirror_pole"],
     )
     full = nmc.full_response(point)
-    supply = tail + 2 * output.top.id + stage2 + 2 * stage3
+    # the inverting stage of CMFB 2 carries M11's current over the M11 to MI2 ratio
+    inverter = spec.support.get("MI2")
+    inverter = stage2 / 2 * inverter["w"] / inverter["l"] / (devices["M11"].w / devices["M11"].l) if inverter else 0.0
+    supply = tail + 2 * output.top.id + stage2 + 2 * stage3 + inverter
     sr2 = stage2 / cm2
     figures = {
         "gain_db": full.gain_db, "ugf": full.ugf, "pm": full.pm, "zeta": nmc.damping_full(point),
@@ -746,7 +857,7 @@ def choose_mirror(tables, spec, limits, corners, scale, devices):
         # the corner that refused the last size is tried first; a size stops at its first miss
         for corner in order:
             try:
-                first = stage1_at(tables, corner, trial, spec.tail * scale[corner.name])
+                first = stage1_at(tables, corner, trial, spec.tail * scale[corner.name]["tail"])
             except (stages.StageError, ValueError) as error:
                 miss = (math.inf, str(error), corner.name)
                 break
@@ -773,14 +884,14 @@ def choose_mirror(tables, spec, limits, corners, scale, devices):
     return best, tried
 
 
-def _plan(tables, spec, devices, tail, stage3, vo1, pm_target, ratio=None):
+def _plan(tables, spec, devices, tail, stage3, vo1, pm_target, ratio=None, loads=(0.0, 0.0)):
     """Cm1, Cm2 and gm3/gm2 at tt from the full-response search, with C1, C2 and the stage gains from the tables."""
     tt = Corner("tt", "tt", 27.0, 1.2)
     first = stage1_at(tables, tt, devices, tail, vo1)
     m13 = stages.at_current(tables, "tt", devices["M13"], stage3, 0.6)
     m15 = stages.at_current(tables, "tt", devices["M15"], stage3, 0.6)
-    cl = spec.cl + m13.cdd + m15.cdd
-    c1 = first["output"].top.cdd
+    cl = spec.cl + m13.cdd + m15.cdd + loads[1]
+    c1 = first["output"].top.cdd + loads[0]
     c2 = m13.cgg
     gains = [40.0, 30.0, 20 * math.log10(m13.gm / (m13.gds + m15.gds))]
     if "M9" in devices:
@@ -793,13 +904,44 @@ def _plan(tables, spec, devices, tail, stage3, vo1, pm_target, ratio=None):
                       ratio=ratio, mirror=first["mirror_pole"])
 
 
-def _stage2_devices(tables, spec, devices, l9, l11, gm2):
+def replicas(support, devices):
+    """The support table with the replica that sets vc2 scaled to the chosen M17 and M11, and BC2 a copy of MI1.
+
+    BNC2 copies the current of the M17 replica BQ9p (through the diode BQ9k) into the replica of MI1, which
+    carries M11's current over the M11 to MI2 ratio, that is I17 / 2 times that ratio.
+    """
+    needed = ("BQ9p", "BQ9k", "BNC2", "MI2")
+    if not all(name in support for name in needed):
+        return support
+    support = {name: dict(entry) for name, entry in support.items()}
+    m17, m11, mi2 = devices["M17"], devices["M11"], support["MI2"]
+    ratio = m17.w / support["BQ9p"]["w"] / 2 * (mi2["w"] / mi2["l"]) / (m11.w / m11.l)
+    diode, copy = support["BQ9k"], support["BNC2"]
+    fingers = max(1, round(diode["fingers"] * ratio))
+    copy.update(w=round(diode["w"] / diode["fingers"] * fingers, 3), l=diode["l"], fingers=fingers)
+    if "BC2" in support and "MI1" in support:
+        support["BC2"] = dict(support["MI1"])
+    return support
+
+
+def sized_mirror(tables, name, choice, l, current, vsg, vds):
+    """A current source of the chosen L and finger width that carries current at tt with the bias cell's gate."""
+    w_finger = choice["w"][0]
+    id_w = tables.lookup(KIND_OF[name], "tt", l, w_finger, vsg, vds)["id_w"]
+    return Device(KIND_OF[name], l, w_finger, fingers_for(current / id_w * 1e6, w_finger, PATTERN[name]))
+
+
+def _stage2_devices(tables, spec, devices, l9, l11, gm2, bias=None):
     choice9 = spec.choices["M9"]
     stage2 = 2 * gm2 / choice9["gm_id"]
     devices = dict(devices)
     devices["_stage2"] = stage2
     devices["M9"] = sized(tables, "M9", choice9, l9, stage2 / 2, NOMINAL_VDS + 0.1, NOMINAL_VSB)
-    devices["M17"] = sized(tables, "M17", spec.choices["M17"], spec.choices["M17"]["l"][0], stage2, NOMINAL_VDS, 0.0)
+    l17 = spec.choices["M17"]["l"][0]
+    if bias and "stage2_vsg" in bias:
+        devices["M17"] = sized_mirror(tables, "M17", spec.choices["M17"], l17, stage2, bias["stage2_vsg"], bias["stage2_vds_tt"])
+    else:
+        devices["M17"] = sized(tables, "M17", spec.choices["M17"], l17, stage2, NOMINAL_VDS, 0.0)
     devices["M11"] = sized(tables, "M11", spec.choices["M11"], l11, stage2 / 2, 0.6, 0.0)
     return devices, stage2
 
@@ -808,7 +950,17 @@ def size(spec, limits, tables, pdk_root):
     """Every device of stages 1 to 3, Cm1 and Cm2, closing gain, phase margin and current at every corner."""
     corners = limits.corners
     area, growth = mim_constants(pdk_root)
-    scale = bias_scale(tables, spec, corners)
+    if spec.support:
+        scale = bias_cell_scale(spec.support, corners, spec.m17_share)
+        # the stage-1 tail keeps the constant-gm model: the stage-1 model finds no output stack at sf_m40_1v08
+        # under the cell's own tail scale, and the stage-1 bench judges stage 1 with the cell
+        for name, value in bias_scale(tables, spec, corners).items():
+            scale[name]["tail"] = value
+    else:
+        # no bias cell drawn yet: every branch follows the constant-gm model
+        scale = {name: {branch: value for branch in ("tail", "stage2", "stage3", "bias")}
+                 for name, value in bias_scale(tables, spec, corners).items()}
+    loads = support_loads(spec.support, area, growth)
     choices = spec.choices
 
     devices = {
@@ -824,13 +976,13 @@ def size(spec, limits, tables, pdk_root):
             for l9 in choices["M9"]["l"]:
                 for l11 in choices["M11"]["l"]:
                     try:
-                        result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth)
+                        result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth, loads)
                     except (stages.StageError, nmc.NmcError, ValueError) as error:
                         attempts.append((math.inf, f"lengths {l13}/{l15}/{l9}/{l11} um of M13/M15/M9/M11: {error}", ""))
                         continue
                     if not result.binding["misses"]:
                         result.mirror_candidates = tried
-                        result.support = spec.support
+                        result.support = replicas(spec.support, result.devices)
                         return result
                     attempts.append(result.binding["misses"][0])
     short, row, corner = min(attempts, key=lambda item: item[0])
@@ -839,7 +991,7 @@ def size(spec, limits, tables, pdk_root):
     raise SpecError(f"infeasible: {row} binds at {corner}, {100 * short:.3g} % short of its target at the best length choice")
 
 
-def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth):
+def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth, loads=(0.0, 0.0)):
     l13, l15, l9, l11 = lengths
     rows = limits.rows
     pm_floor = rows["phase_margin"]["min"] + spec.pm_margin
@@ -851,17 +1003,20 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
     for _ in range(CURRENT_ITERATIONS):
         trial = dict(devices)
         trial["M13"] = sized(tables, "M13", spec.choices["M13"], l13, stage3, 0.6, 0.0)
-        trial["M15"] = sized(tables, "M15", spec.choices["M15"], l15, stage3, 0.6, 0.0)
-        first_plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio)
-        trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, first_plan.gm2)
+        if "stage3_vsg" in scale["tt"]:
+            trial["M15"] = sized_mirror(tables, "M15", spec.choices["M15"], l15, stage3, scale["tt"]["stage3_vsg"], 0.6)
+        else:
+            trial["M15"] = sized(tables, "M15", spec.choices["M15"], l15, stage3, 0.6, 0.0)
+        first_plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio, loads)
+        trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, first_plan.gm2, scale["tt"])
         for _ in range(PM_ITERATIONS):
-            plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio)
+            plan = _plan(tables, spec, trial, spec.tail, stage3, None, pm_target, ratio, loads)
             ratio = plan.ratio
-            trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, plan.gm2)
+            trial, stage2 = _stage2_devices(tables, spec, trial, l9, l11, plan.gm2, scale["tt"])
             (count1, side1), (count2, side2) = mim_split(plan.cm1, area, growth), mim_split(plan.cm2, area, growth)
             cm1, cm2 = mim_value(side1, area, growth, count1), mim_value(side2, area, growth, count2)
             currents = {"tail": spec.tail, "stage2": stage2, "stage3": stage3}
-            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name]) for corner in corners]
+            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name], loads) for corner in corners]
             least = _worst(operating, "pm").figures["pm"]
             if least >= pm_floor:
                 break
@@ -873,7 +1028,7 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth)
             tried.append((pm_target, least))
             pm_target += min(max((pm_floor + PM_OVERSHOOT - least) / max(slope, 0.1), PM_OVERSHOOT), PM_STEP_MAX)
         most = _worst(operating, "idd", least=False)
-        supply = most.figures["idd"] + spec.bias_current * scale[most.corner]
+        supply = most.figures["idd"] + bias_supply(spec, scale[most.corner])
         if supply <= current_limit or stage3 < 1e-6:
             break
         stage3 *= 0.97 * current_limit / supply
@@ -932,7 +1087,7 @@ def _judge(spec, limits, devices, currents, cm1, cm2, ratio, pm_target, operatin
     tt = next(item for item in operating if item.corner == "tt")
     ugf_plan = tt.figures["ugf"]
     for item in operating:
-        item.figures["idd"] = (item.figures["idd"] + spec.bias_current * scale[item.corner]) * 1e3
+        item.figures["idd"] = (item.figures["idd"] + bias_supply(spec, scale[item.corner])) * 1e3
         sr3 = (2 * item.figures["stage3_ua"] - item.figures["stage2_ua"]) * 1e-6 / spec.cl
         item.figures["slew"] = min(item.figures["sr2"], sr3) * 1e-6
         item.figures["bandwidth_ratio"] = item.figures["mirror_pole"] / ugf_plan
@@ -1051,9 +1206,10 @@ def report_text(result, record, spec, limits, command):
         "ota3 sizing report",
         "==================",
         "",
-        "Predicted by the sizing tool from the gm/ID tables at the 21 corners of the specification, with the",
-        "bias current scaled at each corner so that the reference device of the bias cell keeps its gm (constant-gm",
-        "bias). Nothing here is simulated on the netlists; the benches judge the rows.",
+        "Predicted by the sizing tool from the gm/ID tables at the 21 corners of the specification. Each stage's",
+        "current is scaled at each corner as its branch of the bias cell, whose operating point alone is simulated",
+        "from the support table, and the CM networks' capacitors load the stage-1 outputs and the outputs. Nothing",
+        "else is simulated; the benches judge the rows.",
         "",
         "Rows at their worst corners",
         "---------------------------",
