@@ -119,5 +119,7 @@ alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = -db(v(outp))
 echo "psrr_db = $&psrr_db"
+* elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure
+rusage totalcputime
 .endc
 .end

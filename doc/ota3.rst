@@ -278,11 +278,17 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - ``benches/cmloop.sp``
      - ota3's subcells with the CMFB 2 loop broken between its network and the inverting stage, the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names
    * - ``benches/op.sp``
-     - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
+     - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, device_voltage_v over the whole run, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
 
 The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
 
+The device voltage lines of the op bench are written by the netlist writer too, from the hierarchy of ``ota3`` as the cells give it. They take every pair of distinct nodes that a device of any subcell sits across: the six pairs of drain, gate, source and body of each MOS device, the plates of each capacitor, and the ends and body of each resistor, 277 pairs in this release under the bench's names for the nodes (``v(xdut.xs1.x1.tail)``). Node voltages are used rather than device parameters, because signoff renumbers the devices of extracted netlists. device_voltage_v is the largest of these voltages over every point of the transient run, whose first point is the operating point. A pair whose node the run does not hold prints an error line in place of the figure. ``tests/test_device_voltage.py`` checks the lines on a two-level case with known node voltages (``tests/cases/device_voltage.sp``): an inner node beyond every port, the largest pair in either sign, two pairs 10 mV apart in both orders, a peak inside the run and one at the operating point, and a node missing from the run, which must fail. Cells that cannot be read are refused with the line named.
+
+Each sign-off bench ends with ``rusage totalcputime``, which prints ngspice's elapsed time since its start into the run's log (``Total elapsed time (seconds) = ...`` in ``run.log`` of each run folder under ``build/signoff/ota3/spec``). The line is not read as a figure, because its name has several words. signoff reports only the time of each check (``seconds`` in ``report.json`` and the check's summary line). A bench cannot print its time as a figure, because the vector functions of ngspice 45 have no clock, and a figure that differs from run to run would also hide from signoff a mismatch run whose samples all printed the same.
+
 From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
+
+In ``signoff sim signoff/ota3.toml op --schematic`` (this release, 21 corners and 40 mismatch samples at tt) device_voltage_v runs from 1.12 V (sf_m40_1v08) to 1.71 V (ff_125_1v32) against the 1.8 V row, with the CM loops unsettled as described below. At ff_125_1v32 the largest voltage is from vss to the node between the compensation resistor and capacitor of the vref1 servo in the bias cell (a2z), and vref1 itself reaches 1.47 V, above the 1.32 V supply. At tt the largest is 1.28 V, across the CMFB 2 switches at the output sampling nodes.
 
 The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
 

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import sizing
+from . import device_voltage, sizing
 from .files import write_atomic
 
 MODEL = "sky130_fd_pr__{kind}"
@@ -348,6 +348,22 @@ def measure_text(bench, text, fragment):
     return text
 
 
+# the device voltage block of op.sp, written from the hierarchy of the cell that the bench holds
+DEVICE_VOLTAGE = {"op.sp": "ota3"}
+
+
+def _hierarchy(texts, out_dir):
+    """The cells about to be written, and those already in out_dir that are not rewritten."""
+    hierarchy = {path: text for path, text in texts.items() if path.suffix == ".spice"}
+    for path in sorted(Path(out_dir).glob("*.spice")):
+        if path not in hierarchy:
+            try:
+                hierarchy[path] = path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+    return device_voltage.read_cells(hierarchy)
+
+
 def _shown(path):
     """The record's path as the header prints it: relative to the working folder when it lies below it."""
     try:
@@ -383,6 +399,14 @@ def write_all(sizing_path, out_dir, bench_dir=None):
             except OSError as error:
                 raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
             texts[path] = measure_text(bench, text, fragment)
+        cells = _hierarchy(texts, out_dir)
+        for bench, top in DEVICE_VOLTAGE.items():
+            path = Path(bench_dir) / bench
+            try:
+                text = texts[path] if path in texts else path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+            texts[path] = device_voltage.block_text(bench, text, cells, top, f"the cell {top} and its subcells")
     written = []
     for path, text in texts.items():
         write_atomic(path, text)
