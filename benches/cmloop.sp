@@ -111,5 +111,7 @@ else
   end
 end
 * end cm loop measure
+* elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure
+rusage totalcputime
 .endc
 .end
