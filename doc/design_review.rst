@@ -39,7 +39,7 @@ First review
      - With CMFB 2 on M15/M16, the stage-2 output CM is set only by the difference of two mirrored currents, so a 2 % mismatch moves I(M13) by about 1.4 times.
      - blocks sign-off
      - one CM loop for stages 2 and 3, acting on M11/M12, with M15/M16 on a fixed mirror.
-     - in part: CMFB 2 acts on M11/M12 through ``ota3_cminv`` and M15/M16 sit on vbp3 from the bias cell. The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` run ``benches/op.sp`` at tt over 40 mismatch samples; in ``signoff sim signoff/ota3.toml op --schematic`` the M13 current spread from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean) and its gate voltage from 0.641 to 0.671 V (sigma 7.2 mV). Both are read at the operating point that the bench servos set, because the CM loops do not settle yet (``signoff/pending``)
+     - in part: CMFB 2 acts on M11/M12 through ``ota3_cminv`` and M15/M16 sit on vbp3 from the bias cell. The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` run ``benches/op.sp`` at tt over 40 mismatch samples; in ``signoff sim signoff/ota3.toml op --schematic`` the M13 current spread from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean) and its gate voltage from 0.641 to 0.671 V (sigma 7.2 mV). Both are read at the operating point that the bench servos set at t = 0, and no row bounds their spread
    * - R6
      - LVS cannot see a removed p+ ring, because extraction joins all p-substrate into one net.
      - fault not caught

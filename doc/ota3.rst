@@ -288,9 +288,9 @@ Each sign-off bench ends with ``rusage totalcputime``, which prints ngspice's el
 
 From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
 
-In ``signoff sim signoff/ota3.toml op --schematic`` (this release, 21 corners and 40 mismatch samples at tt) device_voltage_v runs from 1.12 V (sf_m40_1v08) to 1.71 V (ff_125_1v32) against the 1.8 V row, with the CM loops unsettled as described below. At ff_125_1v32 the largest voltage is from vss to the node between the compensation resistor and capacitor of the vref1 servo in the bias cell (a2z), and vref1 itself reaches 1.47 V, above the 1.32 V supply. At tt the largest is 1.28 V, across the CMFB 2 switches at the output sampling nodes.
+In ``signoff sim signoff/ota3.toml op --schematic`` (this release, 21 corners and 40 mismatch samples at tt) device_voltage_v equals the supply at every corner, 1.08 to 1.32 V against the 1.8 V row. No node leaves the rails over the run, so the largest voltage is the supply itself, across every device with terminals on both rails.
 
-The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` take the M13 gate voltage and current of the same bench at tt over 40 mismatch samples (first review, R5). Both are read at the operating point that the bench servos set, not through the CMFB loops. In the run above the gate voltage spread from 0.641 to 0.671 V (mean 0.658 V, sigma 7.2 mV) and the current from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean), against 611 uA without mismatch.
+The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` take the M13 gate voltage and current of the same bench at tt over 40 mismatch samples (first review, R5). Both are read at the operating point that the bench servos set at t = 0, not through the CMFB loops. In the run above the gate voltage spread from 0.641 to 0.671 V (mean 0.658 V, sigma 7.2 mV) and the current from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean), against 611 uA without mismatch.
 
 The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
 
