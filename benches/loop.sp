@@ -115,9 +115,12 @@ else
   end
 end
 * end loop measure
+
+* supply rejection at 1 kHz
+* in unity feedback the differential output from the supply is the supply gain referred to the input
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
-let psrr_db = -db(v(outp))
+let psrr_db = -db(v(outp) - v(outn))
 echo "psrr_db = $&psrr_db"
 .endc
 .end

@@ -274,17 +274,117 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - bench
      - set-up and figures
    * - ``benches/loop.sp``
-     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv, and psrr_db as the supply-to-outp gain at 1 kHz in closed loop
+     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv and psrr_db (see Stretch rows)
    * - ``benches/cmloop.sp``
      - ota3's subcells with the CMFB 2 loop broken between its network and the inverting stage, the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names
    * - ``benches/op.sp``
      - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
+   * - ``benches/noise.sp``
+     - the loop bench's set-up without the probe, with a reference source split between the two feedback legs; noise_nv, the input-referred noise density at 1 MHz, and signal_gain
 
 The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
 
 From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
 
 The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
+
+Stretch rows
+------------
+
+The specification's offset, input noise and PSRR rows are stretch rows, so they are printed and gate nothing. They stand in the locked limits file with their figures (loop.offset_mv, noise.noise_nv and loop.psrr_db). The project adds the noise bench and one row of its own, ``psrr_mc``, which reads the PSRR over the mismatch samples of the offset row and shares their runs.
+
+.. list-table:: Stretch rows of the OTA
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - corners
+   * - offset
+     - loop.offset_mv, mean plus and minus 3 sigma
+     - within 5 mV
+     - 40 mismatch samples at tt
+   * - input_noise
+     - noise.noise_nv
+     - none
+     - tt
+   * - psrr
+     - loop.psrr_db
+     - none
+     - the 21 corners
+   * - psrr_mc
+     - loop.psrr_db, least of the samples
+     - none
+     - 40 mismatch samples at tt
+
+Definitions
+~~~~~~~~~~~
+
+offset_mv is the differential output at DC in unity feedback. The closed-loop gain is 1, so it equals the input offset.
+
+psrr_db is the supply rejection referred to the input, on the differential output. The loop bench puts a unit AC source on vdd at 1 kHz and reads the differential output in unity feedback. Where the loop gain is large, as it is at 1 kHz, that output is the supply gain referred to the input, so psrr_db is -20 log10 of its magnitude. The CM loops are as in use. Each CMFB network stays connected with its clocks held in phi2, so its coupling capacitors act on the CM at 1 kHz as they do when clocked, and only their DC refresh is replaced by the bench servos, which are open above 1 Hz. The supply's effect on the output CM is left to the CM rows. The earlier definition read outp alone and gave 2.9 dB at tt, so the output CM follows 0.71 of the supply at 1 kHz with the CM loops in their present state.
+
+Without mismatch the two halves are exactly alike and the differential output carries only the solver's residue, so the psrr row reads 230 to 271 dB at the 21 corners (``signoff sim signoff/ota3.toml loop --schematic``). The figure means something only where mismatch or an extracted layout makes the halves differ, which is why ``psrr_mc`` exists.
+
+noise_nv is the input-referred noise density at 1 MHz, the spot frequency of the specification's row, in nV/rtHz. ``benches/noise.sp`` keeps the loop bench's set-up (unity feedback with each leg shifted by vocm - vicm, CL = 2 pF per side, clocks held in phi2, the same servos on cmfb1 and cmfb2) and drops the probe. A reference source ``vsignal`` enters half in each leg through noiseless controlled sources, and ngspice refers the differential output noise to it. The bench fails when the analysis is not at 1 MHz, when the reference source reaches the differential output at a gain outside 0.5 to 2 (a source outside the loop or a broken loop), or when the noise is not a positive number.
+
+``tests/test_noise_bench.py`` and ``tests/test_loop_psrr.py`` run the bench lines on linear networks in ``tests/cases`` against hand figures: one resistor's thermal noise through the reference source, and a differential supply coupling in both orders.
+
+Figures
+~~~~~~~
+
+From ``signoff sim signoff/ota3.toml noise loop`` on the schematic (the top cell is not drawn), with 40 samples at tt for the mismatch rows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - where
+     - status
+   * - input_noise
+     - 13.78 nV/rtHz
+     - tt
+     - measured
+   * - psrr
+     - 230 to 271 dB (solver residue, see above)
+     - least at tt, 252 dB
+     - measured
+   * - offset
+     - none counted; from the run logs, mean -0.40 mV and sigma 2.30 mV, so -7.31 to 6.51 mV
+     - 40 samples at tt
+     - not measured; the logged figures miss 5 mV
+   * - psrr_mc
+     - none counted; from the run logs, 67.7 dB least, 79.3 dB median, 130.1 dB greatest
+     - 40 samples at tt
+     - not measured
+
+signoff counts no mismatch sample at present. The loop measure's sign check fails in 37 of the 40 runs (loop phase 10.8 to 13.9 deg at 1 Hz), and any error voids the whole run. In the same runs the loop gain at 1 Hz lies between 63.6 and 91.9 dB, against 92.9 dB without mismatch. A copy of the run deck of sample 1 with cmfb2 held by its servo at every frequency (lservo2 at 1 mH) passed the sign check with 92.9 dB and 61.5 deg, so once the halves differ the CM path through CMFB 2 couples into the differential loop. This is the CM behaviour described above. offset_mv and psrr_db are printed by lines outside the loop measure, so the logs of the voided runs still hold them, and the table gives those values. They are not sign-off figures.
+
+The offset spread is close to that of stage 1 alone (9.2 mV at 3 sigma over 20 samples, above), so the input pair and the triode devices dominate it.
+
+Noise against a hand estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimate takes the thermal drain noise (gamma = 2/3) of the devices that carry each side's signal current in stage 1, the pair device, the mirror diode and output and the load, refers it to the input through the pair's gm with a mirror gain of 1, and adds both sides. The gm values are those of the noise bench's operating point at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - gm of M1 (M2 alike), at 33.1 uA
+     - 0.510 mA/V
+   * - gm of M3a, M5a and M7
+     - 0.445, 0.445 and 0.353 mA/V
+   * - pair alone, sqrt(2 x 4kT gamma / gm1)
+     - 6.6 nV/rtHz
+   * - with mirror and load, sqrt(2 x 4kT gamma (gm1 + gm3a + gm5a + gm7)) / gm1
+     - 12.2 nV/rtHz
+   * - noise bench
+     - 13.78 nV/rtHz, 1.13 times the estimate
+
+The ngspice noise summary of the same run lists the mirror diodes M3a/M4a first (5.65 nV/rtHz each at the output), then M1/M2 (4.91, of which 2.35 is flicker noise), M5a/M6a (4.25), M7/M8 (3.27) and the triode devices (2.53 and 1.90). The cross-coupled triode devices raise the diodes' share above the plain mirror of the estimate, and the flicker noise and the triode devices are missing from it, so the estimate stands below the bench. ``tests/test_noise_compare.py`` runs the bench at tt and holds it within 1 to 1.5 times the estimate.
 
 Parts not yet built
 -------------------

@@ -49,7 +49,7 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 | `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
-| `benches/` | ngspice testbenches: stage1, latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op |
+| `benches/` | ngspice testbenches: stage1, latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op, noise (input-referred noise density at 1 MHz) |
 | `study/` | design studies, run outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos; `study/bias`, `study/cmfb`: the bias cell and the CMFB loops) |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
