@@ -118,6 +118,10 @@ end
 
 * supply rejection at 1 kHz
 * in unity feedback the differential output from the supply is the supply gain referred to the input
+* the clocked cmfb refreshes far faster than 1 kHz, so the servos are closed here to hold the cm nets as in use;
+* the inductors are shorts at dc, so the operating point stays as it was
+alter lservo1 = 1m
+alter lservo2 = 1m
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = -db(v(outp) - v(outn))

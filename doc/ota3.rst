@@ -322,18 +322,20 @@ Definitions
 
 offset_mv is the differential output at DC in unity feedback. The closed-loop gain is 1, so it equals the input offset.
 
-psrr_db is the supply rejection referred to the input, on the differential output. The loop bench puts a unit AC source on vdd at 1 kHz and reads the differential output in unity feedback. Where the loop gain is large, as it is at 1 kHz, that output is the supply gain referred to the input, so psrr_db is -20 log10 of its magnitude. The CM loops are as in use. Each CMFB network stays connected with its clocks held in phi2, so its coupling capacitors act on the CM at 1 kHz as they do when clocked, and only their DC refresh is replaced by the bench servos, which are open above 1 Hz. The supply's effect on the output CM is left to the CM rows. The earlier definition read outp alone and gave 2.9 dB at tt, so the output CM follows 0.71 of the supply at 1 kHz with the CM loops in their present state.
+psrr_db is the supply rejection referred to the input, on the differential output. The loop bench puts a unit AC source on vdd at 1 kHz and reads the differential output in unity feedback. Where the loop gain is large, as it is at 1 kHz, that output is the supply gain referred to the input, so psrr_db is -20 log10 of its magnitude. The CM loops are taken as in use. A clocked CMFB refreshes its capacitors every 100 ns period and so holds both CMs at their references far above 1 kHz, which the AC bench, with its clocks held in phi2, cannot show. For this one analysis the bench therefore closes its servos (their inductors go from 1e20 H to 1 mH), which leaves the operating point as it was, because an inductor is a short at DC. The gain and phase margin sweeps before it keep the servos open above 1 Hz. The supply's effect on the output CM is not part of the figure.
 
-Without mismatch the two halves are exactly alike and the differential output carries only the solver's residue, so the psrr row reads 230 to 271 dB at the 21 corners (``signoff sim signoff/ota3.toml loop --schematic``). The figure means something only where mismatch or an extracted layout makes the halves differ, which is why ``psrr_mc`` exists.
+With the servos left open, as the earlier definition had them, the output CM followed 0.64 of the supply at 1 kHz at tt (3.9 dB on outp alone). With them closed its supply gain is -98.7 dB. The CMFB capacitors alone therefore do not hold the output CM against the supply in the AC bench.
+
+Without mismatch the two halves are exactly alike and the differential output carries only the solver's residue, so the psrr row reads 244 to 283 dB at the 21 corners (``signoff sim signoff/ota3.toml loop --schematic``). The figure means something only where mismatch or an extracted layout makes the halves differ, which is why ``psrr_mc`` exists.
 
 noise_nv is the input-referred noise density at 1 MHz, the spot frequency of the specification's row, in nV/rtHz. ``benches/noise.sp`` keeps the loop bench's set-up (unity feedback with each leg shifted by vocm - vicm, CL = 2 pF per side, clocks held in phi2, the same servos on cmfb1 and cmfb2) and drops the probe. A reference source ``vsignal`` enters half in each leg through noiseless controlled sources, and ngspice refers the differential output noise to it. The bench fails when the analysis is not at 1 MHz, when the reference source reaches the differential output at a gain outside 0.5 to 2 (a source outside the loop or a broken loop), or when the noise is not a positive number.
 
-``tests/test_noise_bench.py`` and ``tests/test_loop_psrr.py`` run the bench lines on linear networks in ``tests/cases`` against hand figures: one resistor's thermal noise through the reference source, and a differential supply coupling in both orders.
+``tests/test_noise_bench.py`` and ``tests/test_loop_psrr.py`` run the bench lines on linear networks in ``tests/cases`` against hand figures: one resistor's thermal noise through the reference source, and a differential supply coupling in both orders through a node that the servo inductor holds once it is closed.
 
 Figures
 ~~~~~~~
 
-From ``signoff sim signoff/ota3.toml noise loop`` on the schematic (the top cell is not drawn), with 40 samples at tt for the mismatch rows:
+From ``signoff sim signoff/ota3.toml noise loop --schematic`` on the cells merged from the CMFB change that feeds the stage-1 CM forward into CMFB 2 (the top cell is not drawn), with 40 samples at tt for the mismatch rows:
 
 .. list-table::
    :header-rows: 1
@@ -343,23 +345,23 @@ From ``signoff sim signoff/ota3.toml noise loop`` on the schematic (the top cell
      - where
      - status
    * - input_noise
-     - 13.78 nV/rtHz
+     - 13.81 nV/rtHz
      - tt
      - measured
    * - psrr
-     - 230 to 271 dB (solver residue, see above)
-     - least at tt, 252 dB
+     - 244 to 283 dB (solver residue, see above)
+     - least at tt_m40_1v32
      - measured
    * - offset
      - none counted; from the run logs, mean -0.40 mV and sigma 2.30 mV, so -7.31 to 6.51 mV
      - 40 samples at tt
      - not measured; the logged figures miss 5 mV
    * - psrr_mc
-     - none counted; from the run logs, 67.7 dB least, 79.3 dB median, 130.1 dB greatest
+     - none counted; from the run logs, 66.5 dB least, 74.3 dB median, 112.1 dB greatest
      - 40 samples at tt
      - not measured
 
-signoff counts no mismatch sample at present. The loop measure's sign check fails in 37 of the 40 runs (loop phase 10.8 to 13.9 deg at 1 Hz), and any error voids the whole run. In the same runs the loop gain at 1 Hz lies between 63.6 and 91.9 dB, against 92.9 dB without mismatch. A copy of the run deck of sample 1 with cmfb2 held by its servo at every frequency (lservo2 at 1 mH) passed the sign check with 92.9 dB and 61.5 deg, so once the halves differ the CM path through CMFB 2 couples into the differential loop. This is the CM behaviour described above. offset_mv and psrr_db are printed by lines outside the loop measure, so the logs of the voided runs still hold them, and the table gives those values. They are not sign-off figures.
+signoff counts no mismatch sample at present. The loop measure's sign check fails in 20 of the 40 runs (loop phase 96 to 180 deg away from 0 at 1 Hz), and any error voids the whole run, so the offset and psrr_mc rows get no value. In the same runs the loop gain at 1 Hz lies between 66.7 and 100.3 dB, against 92.4 dB without mismatch. A copy of the run deck of sample 1 with cmfb2 held by its servo at every frequency (lservo2 at 1 mH) passed the sign check with 92.4 dB and 59.4 deg. The same copy with gmin at 1e-15, as in the cm loop bench, still read -180 deg, so the junction gmin on cmfb2 is not the cause. The probe breaks the p leg and copies the injection into the n leg, which gives the differential loop exactly only while the halves are alike. The likely cause is that, once they differ, the CM loop through the CMFB 2 capacitors enters the reading. The loop measure was not changed here. offset_mv and psrr_db are printed by lines outside the loop measure, so the logs of the voided runs still hold them, and the table gives those values. They are not sign-off figures.
 
 The offset spread is close to that of stage 1 alone (9.2 mV at 3 sigma over 20 samples, above), so the input pair and the triode devices dominate it.
 
@@ -376,15 +378,15 @@ The estimate takes the thermal drain noise (gamma = 2/3) of the devices that car
    * - gm of M1 (M2 alike), at 33.1 uA
      - 0.510 mA/V
    * - gm of M3a, M5a and M7
-     - 0.445, 0.445 and 0.353 mA/V
+     - 0.445, 0.443 and 0.352 mA/V
    * - pair alone, sqrt(2 x 4kT gamma / gm1)
      - 6.6 nV/rtHz
    * - with mirror and load, sqrt(2 x 4kT gamma (gm1 + gm3a + gm5a + gm7)) / gm1
      - 12.2 nV/rtHz
    * - noise bench
-     - 13.78 nV/rtHz, 1.13 times the estimate
+     - 13.81 nV/rtHz, 1.13 times the estimate
 
-The ngspice noise summary of the same run lists the mirror diodes M3a/M4a first (5.65 nV/rtHz each at the output), then M1/M2 (4.91, of which 2.35 is flicker noise), M5a/M6a (4.25), M7/M8 (3.27) and the triode devices (2.53 and 1.90). The cross-coupled triode devices raise the diodes' share above the plain mirror of the estimate, and the flicker noise and the triode devices are missing from it, so the estimate stands below the bench. ``tests/test_noise_compare.py`` runs the bench at tt and holds it within 1 to 1.5 times the estimate.
+The ngspice noise summary of the same run lists the mirror diodes M3a/M4a first (5.65 nV/rtHz each at the output), then M1/M2 (4.91, of which 2.35 is flicker noise), M5a/M6a (4.27), M7/M8 (3.28) and the triode devices (2.53 and 1.90). The cross-coupled triode devices raise the diodes' share above the plain mirror of the estimate, and the flicker noise and the triode devices are missing from it, so the estimate stands below the bench. ``tests/test_noise_compare.py`` runs the bench at tt and holds it within 1 to 1.5 times the estimate.
 
 Parts not yet built
 -------------------

@@ -28,9 +28,14 @@ def run(folder, couple_p, couple_n, network=NETWORK):
     return figures["psrr_db"][0]
 
 
-def hand_psrr_db(couple_p, couple_n):
-    """Amplifier gain over the differential supply gain, which is the supply gain referred to the input."""
-    return 20 * math.log10(AMPLIFIER_GAIN / abs(couple_p - couple_n))
+def hand_psrr_db(couple_p, couple_n, inductance=1e-3):
+    """Amplifier gain over the differential supply gain, which is the supply gain referred to the input.
+
+    The supply reaches the coupling through the divider of 1 kohm and the servo inductor at 1 kHz.
+    """
+    reactance = 2j * math.pi * 1e3 * inductance
+    held = abs(reactance / (1e3 + reactance))
+    return 20 * math.log10(AMPLIFIER_GAIN / (abs(couple_p - couple_n) * held))
 
 
 def test_taken_at_1_khz():
@@ -46,6 +51,21 @@ def test_reads_the_differential_output_in_either_order(tmp_path, couple_p, coupl
 
 def test_one_sided_coupling(tmp_path):
     assert run(tmp_path, 0.1, 0.0) == pytest.approx(hand_psrr_db(0.1, 0.0), abs=0.01)
+
+
+def test_servos_are_closed_for_the_supply_run(tmp_path):
+    # with the servo inductor left at 1e20 H the network would read 44 dB less
+    open_servo = hand_psrr_db(0.1, 0.0, inductance=1e20)
+    closed_servo = hand_psrr_db(0.1, 0.0)
+    assert closed_servo - open_servo > 40
+    assert run(tmp_path, 0.1, 0.0) == pytest.approx(closed_servo, abs=0.01)
+
+
+@pytest.mark.parametrize("line", ["lservo1 idle 0 1e20\n", "lservo2 hold 0 1e20\n"])
+def test_deck_without_a_servo_inductor_fails(tmp_path, line):
+    assert NETWORK.count(line) == 1
+    with pytest.raises(ngspice.NgspiceError, match="no such device"):
+        run(tmp_path, 0.1, 0.0, NETWORK.replace(line, ""))
 
 
 def test_deck_without_the_supply_source_fails(tmp_path):
