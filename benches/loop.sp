@@ -115,6 +115,10 @@ else
   end
 end
 * end loop measure
+* loop gain for the prediction fit, written into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_gain
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = -db(v(outp))

@@ -19,7 +19,7 @@ First review
      - Sized by equation (9) with the exact damping, the loop reaches only 24 to 47 deg of phase margin at tt, because equation (9) assumes the wrong natural frequency and drops both zeros.
      - blocks sign-off
      - Cm1, gm3 and gm3/gm2 are sized on the full loop gain of equation (3) with both zeros and the node capacitances from the gm/ID tables. Equation (9) stays for the acceptance case only.
-     - ``tests/test_nmc.py``: at the first plan's point (gm1 0.6 mA/V, Cm1 0.8 pF, gm3 6.7 mA/V, gm3/gm2 = 4, Cm2 1.74 pF from the exact damping, C1 = C2 = 50 fF, 25 dB per stage) the full response gives 40.3 deg where equation (9) promises 64 deg. The full response agrees with an ngspice run of the same linear model (the first plan's point with unequal stages, ``tests/cases/nmc_macromodel.sp``) to the test's 1 % and 0.5 deg. The tool's prediction against the ``loop`` bench comes with stages 2 and 3 (``project:sizing:prediction``)
+     - ``tests/test_nmc.py``: at the first plan's point (gm1 0.6 mA/V, Cm1 0.8 pF, gm3 6.7 mA/V, gm3/gm2 = 4, Cm2 1.74 pF from the exact damping, C1 = C2 = 50 fF, 25 dB per stage) the full response gives 40.3 deg where equation (9) promises 64 deg. The full response agrees with an ngspice run of the same linear model (the first plan's point with unequal stages, ``tests/cases/nmc_macromodel.sp``) to the test's 1 % and 0.5 deg. ``tests/test_prediction.py`` holds the plan against the ``loop`` bench at tt on the schematic: 19.9 MHz and a damping of 0.674 fitted to the bench's loop gain, against 19.2 MHz and 0.704 planned, each within the test's 25 %. No test compares the planned phase margin (67.2 deg at tt) with the bench's 61.7 deg
    * - R2
      - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
      - blocks sign-off at the 1.08 V corners, or a false pass

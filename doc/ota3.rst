@@ -274,7 +274,7 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - bench
      - set-up and figures
    * - ``benches/loop.sp``
-     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv, and psrr_db as the supply-to-outp gain at 1 kHz in closed loop
+     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv, and psrr_db as the supply-to-outp gain at 1 kHz in closed loop. The complex loop gain is also written to ``loop_gain.txt`` in the run folder
    * - ``benches/cmloop.sp``
      - ota3's subcells with the CMFB 2 loop broken between its network and the inverting stage, the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names
    * - ``benches/op.sp``
@@ -283,6 +283,8 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
 The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
 
 From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
+
+The sizing's plan is checked against the loop bench at tt by ``tests/test_prediction.py``, which runs the bench on the schematic and fits the loop gain that it writes. The fitted model is equation (3) of the paper (Section 3.2) with gm1 divided by 1 + s/wm, the mirror pole that the tool's own model carries. Without that pole the fit would give the mirror's phase to the non-dominant pair, which in this design lies above it. The fit is made by least squares on the log magnitude and the phase, from 1 Hz to a decade above the measured unity-gain frequency, and it fails when its residual exceeds 0.01 or when a pole or zero runs to its bound. The damping is read from the fitted pair and the unity-gain frequency from the fitted model. The test gave 19.9 MHz and a damping of 0.674 (pair at 209 MHz, mirror pole at 68.7 MHz, residual 0.0018) against the planned 19.2 MHz and 0.704, so both lie within the 25 % that it allows. The fitted zeros and pair absorb the higher poles of the bench, so they do not give the device ratios of equation (3).
 
 The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
 

@@ -44,7 +44,7 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 
 | path | holds |
 |---|---|
-| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer, command line |
+| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, fit of a bench's loop gain to that model (`loop_fit.py`), batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer, command line |
 | `serac_miller/layout/` | layers and rules, primitives, placement, router, blocks, GDS writer, ring and layer check |
 | `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
