@@ -115,6 +115,10 @@ else
   end
 end
 * end loop measure
+* loop gain for the prediction fit, written into the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_gain
 
 * supply rejection at 1 kHz
 * in unity feedback the differential output from the supply is the supply gain referred to the input
