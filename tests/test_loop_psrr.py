@@ -13,9 +13,9 @@ AMPLIFIER_GAIN = 1e4
 
 
 def psrr_lines():
-    """The loop bench's lines after its loop measure, up to the end of its .control block."""
-    match = re.search(r"^\* end loop measure\n(.*?)^\.endc$", LOOP, re.M | re.S)
-    assert match, "the loop bench has no supply rejection lines after its loop measure"
+    """The loop bench's supply rejection lines, up to the end of its .control block."""
+    match = re.search(r"^(\* supply rejection at 1 kHz\n.*?)^\.endc$", LOOP, re.M | re.S)
+    assert match, "the loop bench has no supply rejection lines"
     return match.group(1)
 
 
