@@ -569,6 +569,16 @@ def bias_scale(tables, spec, corners):
     return scale
 
 
+# switches of the CM networks: size in the support table, the bias cell's outputs that set their nodes (the
+# stage-1 outputs sit at vref1 and cmfb1 at vc1, the outputs at vocm and cmfb2 at vc2), and the capacitor that
+# each one charges within a clock phase
+SWITCH_NODES = ("vref1", "vc1", "vc2")
+SWITCHES = (("MS1", ("vref1", "vc1"), "Cs1"), ("MS2", ("vocm",), "Cs2"), ("MS3", ("vc2",), "Cs2"))
+SWITCH_PHASE = 43e-9     # the benches' clock high time
+SWITCH_TAUS = 1          # a time constant within a phase: a slower switch leaves a step 63 % settled and slows the refresh
+                         # by that factor, not its end point, as no charge moves at equilibrium; the op bench judges the rest
+
+
 # branches of the bias cell: the diode that each stage's current source copies
 BRANCHES = (("tail", "b0", "pfet_01v8_lvt", "vbp"), ("stage2", "b2", "pfet_01v8_lvt", "vbp2"),
             ("stage3", "b3", "pfet_01v8_lvt", "vbp3"))
@@ -599,8 +609,12 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
         names += [f"{branch}_ua", f"{branch}_gate"]
     lines += ["let cell_ua = -i(vsup) * 1e6", 'echo "cell_ua = $&cell_ua"',
               "let tail_node = v(xb.d2)", 'echo "tail_node = $&tail_node"', "let stage2_out = v(xb.o2)",
-              'echo "stage2_out = $&stage2_out"', ".endc", ".end"]
+              'echo "stage2_out = $&stage2_out"']
     names += ["cell_ua", "tail_node", "stage2_out"]
+    for node in SWITCH_NODES:
+        lines += [f"let node_{node} = v({node})", f'echo "node_{node} = $&node_{node}"']
+        names.append(f"node_{node}")
+    lines += [".endc", ".end"]
     deck = "\n".join(lines) + "\n"
     jobs = [ngspice.bench_job(deck, corner, [cell], names, "bias") for corner in corners]
     results = ngspice.run_all(jobs, folder / "runs", workers=workers)
@@ -623,12 +637,92 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
         scale[name].update({f"{branch}_vsg": vdd - values[f"{branch}_gate"] for branch, *_ in BRANCHES})
         scale[name]["bias"] = values["cell_ua"] / base["cell_ua"]
         scale[name]["bias_a"] = values["cell_ua"] * 1e-6
+        scale[name].update({f"node_{node}": values[f"node_{node}"] for node in SWITCH_NODES})
         scale[name]["step"] = vdd - values["tail_node"] - share * (vdd - values["stage2_out"])
     tt = next(corner for corner in corners if corner.name == "tt")
     for values in scale.values():
         values["stage2_vds_tt"] = tt.vdd - currents["tt"]["tail_node"]
         values.update({f"{branch}_vsg_tt": scale["tt"][f"{branch}_vsg"] for branch, *_ in BRANCHES})
     return scale
+
+
+def switch_checks(support, corners, scale, area, growth, folder=BIAS_RUNS / "switches", workers=None):
+    """On-resistance of each transmission gate at each of its nodes at every corner, against its phase.
+
+    Each gate is simulated alone at its node voltage, which the bias cell's own operating point gives, with 1 mV
+    across it; the limit is the resistance that charges its capacitor in SWITCH_TAUS time constants.
+    """
+    from . import ngspice
+
+    present = [(name, nodes, capacitor) for name, nodes, capacitor in SWITCHES
+               if all(f"{name}{side}" in support for side in "np") and capacitor in support]
+    if not present:
+        return []
+    lines = ["transmission gates alone for the sizing tool", "vsup vdd 0 {vdd}"]
+    names = []
+    for name, nodes, _ in present:
+        for node in nodes:
+            tag = f"{name.lower()}_{node}"
+            for side, gate, body in (("n", "vdd", "0"), ("p", "0", "vdd")):
+                entry = support[f"{name}{side}"]
+                kind = f"sky130_fd_pr__{entry['kind']}"
+                lines.append(f"x{tag}{side} {tag}_a {gate} {tag}_b {body} {kind} w={entry['w']:g} l={entry['l']:g} nf={entry['fingers']}")
+            lines += [f"v{tag}_a {tag}_a 0 {{v_{node}}}", f"v{tag}_b {tag}_b 0 {{v_{node} - 1m}}"]
+            names.append(tag)
+    lines += [".control", "op"]
+    for tag in names:
+        lines += [f"let {tag}_kohm = 1m / abs(i(v{tag}_a)) / 1e3", f'echo "{tag}_kohm = $&{tag}_kohm"']
+    lines += [".endc", ".end"]
+    deck = "\n".join(lines) + "\n"
+    jobs = []
+    for corner in corners:
+        values = scale[corner.name]
+        nodes = {node: values[f"node_{node}"] for node in SWITCH_NODES}
+        nodes["vocm"] = corner.vdd / 2
+        params = "".join(f".param v_{node}={value:.6g}\n" for node, value in nodes.items())
+        title, _, body = deck.partition("\n")
+        jobs.append(ngspice.bench_job(title + "\n" + params + body, corner, [], [f"{tag}_kohm" for tag in names], "switches"))
+    results = ngspice.run_all(jobs, Path(folder), workers=workers)
+    checks = []
+    for corner, result in zip(corners, results):
+        for name, nodes, capacitor in present:
+            entry = support[capacitor]
+            limit = SWITCH_PHASE / SWITCH_TAUS / (area * (entry["w"] + growth) * (entry["l"] + growth)) / 1e3
+            for node in nodes:
+                found = result.figures.get(f"{name.lower()}_{node}_kohm")
+                if not found or not math.isfinite(found[0]) or found[0] <= 0:
+                    raise SizingError(f"switch {name} at {node}, {corner.name}: no on-resistance in its run")
+                checks.append(Check(f"switch {name} at {node}", corner.name, limit - found[0], "kohm",
+                                    f"on-resistance at most {limit:.3g} kohm, {SWITCH_TAUS} time constants of "
+                                    f"{capacitor} within {SWITCH_PHASE * 1e9:g} ns"))
+    return checks
+
+
+SWITCH_STEPS = (1, 2, 3, 4, 6, 8)
+
+
+def size_switches(support, corners, scale, area, growth):
+    """The support table with each transmission gate widened, by whole fingers in both devices, until it
+    charges its capacitor in time at every node and corner, and the checks of the sizes chosen.
+
+    A gate is never made narrower than the support table gives it; one that still misses at eight times its
+    width keeps that width and its failed checks.
+    """
+    support = {name: dict(entry) for name, entry in support.items()}
+    base = {name: dict(support[name]) for group, *_ in SWITCHES for name in (f"{group}n", f"{group}p") if name in support}
+    steps = {group: 0 for group, *_ in SWITCHES}
+    while True:
+        checks = switch_checks(support, corners, scale, area, growth)
+        missing = {check.name.split()[1] for check in checks if check.margin < 0}
+        grow = [group for group in missing if steps[group] + 1 < len(SWITCH_STEPS)]
+        if not grow:
+            return support, checks
+        for group in grow:
+            steps[group] += 1
+            factor = SWITCH_STEPS[steps[group]]
+            for side in "np":
+                entry, first = support[f"{group}{side}"], base[f"{group}{side}"]
+                entry.update(w=first["w"] * factor, fingers=first["fingers"] * factor)
 
 
 def bias_supply(spec, scale):
@@ -983,6 +1077,9 @@ def size(spec, limits, tables, pdk_root):
                     if not result.binding["misses"]:
                         result.mirror_candidates = tried
                         result.support = replicas(spec.support, result.devices)
+                        if spec.support:
+                            result.support, switches = size_switches(result.support, corners, scale, area, growth)
+                            result.checks = result.checks + switches
                         return result
                     attempts.append(result.binding["misses"][0])
     short, row, corner = min(attempts, key=lambda item: item[0])
