@@ -599,9 +599,17 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
     folder.mkdir(parents=True, exist_ok=True)
     cell = folder / "ota3_bias.spice"
     cell.write_text(netlist.support_text("ota3_bias", {"support": support}, "the sizing tool's bias run"))
+    cells = [cell]
     lines = ["bias cell alone for the sizing tool",
              "xb vbp vbp2 vbp3 vicm vref1 vc1 vc2 vbn vdd 0 ota3_bias",
-             "vsup vdd 0 {vdd}", ".control", "op"]
+             "vsup vdd 0 {vdd}"]
+    inverter = all(name in support for name in ("MI1", "MI2"))
+    if inverter:
+        # the inverting stage of CMFB 2 on vc2, where the CM loop holds its gate, for its small-signal gain
+        cells.append(folder / "ota3_cminv.spice")
+        cells[-1].write_text(netlist.support_text("ota3_cminv", {"support": support}, "the sizing tool's bias run"))
+        lines += ["xi vc2 vgn vddi 0 ota3_cminv", "vsupi vddi 0 {vdd}"]
+    lines += [".control", "op"]
     names = []
     for branch, device, kind, gate in BRANCHES:
         lines += [f"let {branch}_ua = abs(@m.xb.x{device}.msky130_fd_pr__{kind}[id]) * 1e6", f'echo "{branch}_ua = $&{branch}_ua"',
@@ -614,9 +622,13 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
     for node in SWITCH_NODES:
         lines += [f"let node_{node} = v({node})", f'echo "node_{node} = $&node_{node}"']
         names.append(f"node_{node}")
+    if inverter:
+        lines += ["let cm_gain = @m.xi.xmi1.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xi.xmi2.msky130_fd_pr__nfet_01v8_lvt[gm]",
+                  'echo "cm_gain = $&cm_gain"']
+        names.append("cm_gain")
     lines += [".endc", ".end"]
     deck = "\n".join(lines) + "\n"
-    jobs = [ngspice.bench_job(deck, corner, [cell], names, "bias") for corner in corners]
+    jobs = [ngspice.bench_job(deck, corner, cells, names, "bias") for corner in corners]
     results = ngspice.run_all(jobs, folder / "runs", workers=workers)
     currents = {}
     for corner, result in zip(corners, results):
@@ -638,6 +650,8 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
         scale[name]["bias"] = values["cell_ua"] / base["cell_ua"]
         scale[name]["bias_a"] = values["cell_ua"] * 1e-6
         scale[name].update({f"node_{node}": values[f"node_{node}"] for node in SWITCH_NODES})
+        if "cm_gain" in values:
+            scale[name]["cm_gain"] = values["cm_gain"]
         scale[name]["step"] = vdd - values["tail_node"] - share * (vdd - values["stage2_out"])
     tt = next(corner for corner in corners if corner.name == "tt")
     for values in scale.values():
@@ -753,6 +767,30 @@ def _mirrored(tables, corner, device, scale, branch, vds, vds_tt):
     return scale[branch] * here / there
 
 
+def support_caps(support, area, growth):
+    """Every capacitor of the support table (F), by name."""
+    return {name: area * (entry["w"] + growth) * (entry["l"] + growth) for name, entry in support.items()
+            if SUPPORT_KINDS.get(entry["kind"]) == "capacitor"}
+
+
+def cm_loop(figures, caps, gain, cm1, cm2, c1, m9, m17, m11):
+    """The CMFB 2 loop at mid band, where it integrates on Cm2, and how far the stage-1 CM fed forward through
+    Cf2 outweighs the CM current of the stage-2 tail.
+
+    Per side, the stage-2 outputs take r gm11 (a_c + a_f k1) v_out from M11 and lose k1 gm2cm / 2 v_out through
+    the tail, where a_c and a_f divide v_out and the stage-1 CM onto cmfb2, k1 = Cm1 / (Cm1 + C1) carries v_out to
+    the stage-1 outputs, and gm2cm is the tail conductance seen through the pair.
+    """
+    total = 2 * (caps["Cc2"] + caps["Cs2"] + 2 * caps["Cf2"] + caps["Cd2"])
+    a_c, a_f = 2 * (caps["Cc2"] + caps["Cs2"]) / total, 4 * caps["Cf2"] / total
+    k1 = cm1 / (cm1 + c1)
+    gm2cm = 2 * m9.gm * m17.gds / (2 * m9.gm + m17.gds)
+    net = gain * m11.gm * (a_c + a_f * k1) - k1 * gm2cm / 2
+    figures["cm_ugf"] = net / (2 * math.pi * cm2)
+    figures["cm_cancel"] = 2 * gain * m11.gm * a_f / gm2cm
+    figures["cm_net_us"] = net * 1e6
+
+
 def support_loads(support, area, growth):
     """Capacitance (F) that the CM networks put on each stage-1 output and each output in differential mode.
 
@@ -845,7 +883,7 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
     return figures
 
 
-def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.0, 0.0)):
+def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.0, 0.0), caps=None):
     """Figures and check margins of the OTA at one corner, each stage's current scaled by its bias branch."""
     name, vdd = corner.name, corner.vdd
     vocm = vdd / 2
@@ -891,6 +929,9 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.
         "vl": first["vl"], "gm1": first["gm1"], "gm2": m9.gm, "gm3": m13.gm,
         "stage2_ua": stage2 * 1e6, "stage3_ua": stage3 * 1e6, "tail_ua": tail * 1e6, "output1_ua": output.top.id * 1e6,
     }
+
+    if caps and all(name in caps for name in ("Cc2", "Cs2", "Cf2", "Cd2")) and "cm_gain" in scale:
+        cm_loop(figures, caps, scale["cm_gain"], cm1, cm2, point.c1, m9, m17, m11)
 
     # saturation at rest and at the ends of the output swing
     margins = {
@@ -1055,6 +1096,7 @@ def size(spec, limits, tables, pdk_root):
         scale = {name: {branch: value for branch in ("tail", "stage2", "stage3", "bias")}
                  for name, value in bias_scale(tables, spec, corners).items()}
     loads = support_loads(spec.support, area, growth)
+    caps = support_caps(spec.support, area, growth)
     choices = spec.choices
 
     devices = {
@@ -1070,7 +1112,7 @@ def size(spec, limits, tables, pdk_root):
             for l9 in choices["M9"]["l"]:
                 for l11 in choices["M11"]["l"]:
                     try:
-                        result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth, loads)
+                        result = _close(tables, spec, limits, corners, scale, devices, (l13, l15, l9, l11), area, growth, loads, caps)
                     except (stages.StageError, nmc.NmcError, ValueError) as error:
                         attempts.append((math.inf, f"lengths {l13}/{l15}/{l9}/{l11} um of M13/M15/M9/M11: {error}", ""))
                         continue
@@ -1088,7 +1130,7 @@ def size(spec, limits, tables, pdk_root):
     raise SpecError(f"infeasible: {row} binds at {corner}, {100 * short:.3g} % short of its target at the best length choice")
 
 
-def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth, loads=(0.0, 0.0)):
+def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth, loads=(0.0, 0.0), caps=None):
     l13, l15, l9, l11 = lengths
     rows = limits.rows
     pm_floor = rows["phase_margin"]["min"] + spec.pm_margin
@@ -1113,7 +1155,7 @@ def _close(tables, spec, limits, corners, scale, devices, lengths, area, growth,
             (count1, side1), (count2, side2) = mim_split(plan.cm1, area, growth), mim_split(plan.cm2, area, growth)
             cm1, cm2 = mim_value(side1, area, growth, count1), mim_value(side2, area, growth, count2)
             currents = {"tail": spec.tail, "stage2": stage2, "stage3": stage3}
-            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name], loads) for corner in corners]
+            operating = [evaluate(tables, corner, trial, currents, cm1, cm2, spec, scale[corner.name], loads, caps) for corner in corners]
             least = _worst(operating, "pm").figures["pm"]
             if least >= pm_floor:
                 break
@@ -1166,6 +1208,11 @@ def checks_of(spec, limits, operating):
                             f"estimate at least {boost:g}, gates of the output stack raised to the tail node"))
         checks.append(Check("stage-1 bandwidth", item.corner, figures["bandwidth_ratio"] - spec.bandwidth_ratio, "",
                             f"mirror pole at least {spec.bandwidth_ratio:g} times the planned unity-gain frequency"))
+        if "cm_net_us" in figures:
+            checks.append(Check("cm loop sign", item.corner, figures["cm_net_us"], "uS",
+                                "net CM transconductance into the stage-2 outputs above 0 (negative feedback)"))
+            checks.append(Check("cm feed-forward", item.corner, figures["cm_cancel"] - 1, "",
+                                "stage-1 CM fed through Cf2 at least the stage-2 tail's CM current"))
     return checks
 
 
@@ -1357,6 +1404,16 @@ def report_text(result, record, spec, limits, command):
                 cells.append(f"{item.figures['bandwidth_ratio']:.2f}")
         rows.append(cells)
     lines += [_rst_table(header, rows), ""]
+    if all("cm_ugf" in item.figures for item in result.operating):
+        lines += ["CM loop of CMFB 2",
+                  "-----------------", "",
+                  "At mid band the CM loop integrates on Cm2, so it crosses near the net CM transconductance into the",
+                  "stage-2 outputs over 2 pi Cm2. Feed-forward is the CM current that the stage-1 CM drives through Cf2",
+                  "and the inverting stage over the CM current of the stage-2 tail (at least 1 keeps the inner loop",
+                  "through Cm1 negative feedback). The gain of the inverting stage comes from the bias cell's run.", ""]
+        rows = [[item.corner, f"{item.figures['cm_net_us']:.0f}", f"{item.figures['cm_ugf'] * 1e-6:.1f}",
+                 f"{item.figures['cm_cancel']:.2f}"] for item in result.operating]
+        lines += [_rst_table(["corner", "net uS", "crossing MHz", "feed-forward"], rows), ""]
     failed = [check for check in result.checks if check.margin < 0]
     lines += ["Failed checks", "-------------", ""]
     if failed:
