@@ -34,12 +34,12 @@ First review
      - nfet switches cannot pass mid-rail nodes at the cold 1.08 V corners (3 to 50 MOhm), so CMFB and the Cm2 bank stop working, which a held-clock loop bench hides.
      - blocks sign-off and the trim
      - transmission gates for the CMFB switches, bootstrapped switches for the Cm2 bank, Ron checked per switch and corner.
-     - in part: the CMFB switches are transmission gates; ``study/cmfb/switch_ron.py`` gave their on-resistance at their own node voltages at the 21 corners (worst 300 kOhm at sf_m40_1v08, on the vocm side of CMFB 2). The sizing tool does not size the switches yet, and the Cm2 bank is not built (``project:trim:calibration``, ``ota3:spec:pm_code_step``)
+     - in part: the CMFB switches are transmission gates. ``serac-miller size`` simulates each one alone at its own node voltage (vref1, vc1, vocm, vc2 from the bias cell's operating point) at the 21 corners and widens it by whole fingers until it charges its capacitor within one time constant of the 43 ns phase; it widened the CMFB 2 switches twofold (``doc/ota3_sizing.rst``). The op bench judges the loops with the switches as sized. The Cm2 bank is not built (``project:trim:calibration``, ``ota3:spec:pm_code_step``)
    * - R5
      - With CMFB 2 on M15/M16, the stage-2 output CM is set only by the difference of two mirrored currents, so a 2 % mismatch moves I(M13) by about 1.4 times.
      - blocks sign-off
      - one CM loop for stages 2 and 3, acting on M11/M12, with M15/M16 on a fixed mirror.
-     - in part: CMFB 2 acts on M11/M12 through ``ota3_cminv`` and M15/M16 sit on vbp3 from the bias cell. The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` run ``benches/op.sp`` at tt over 40 mismatch samples; in ``signoff sim signoff/ota3.toml op --schematic`` the M13 current spread from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean) and its gate voltage from 0.641 to 0.671 V (sigma 7.2 mV). Both are read at the operating point that the bench servos set at t = 0, and no row bounds their spread
+     - in part: CMFB 2 acts on M11/M12 through ``ota3_cminv`` and M15/M16 sit on vbp3 from the bias cell. The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` run ``benches/op.sp`` at tt over 40 mismatch samples; in this release's sign-off run the M13 current spread from 378 to 569 uA (mean 452 uA, sigma 33 uA, 7.3 % of the mean) and its gate voltage from 0.644 to 0.670 V (sigma 4.7 mV). Both are read at the operating point that the bench servos set at t = 0, and no row bounds their spread
    * - R6
      - LVS cannot see a removed p+ ring, because extraction joins all p-substrate into one net.
      - fault not caught
@@ -87,7 +87,7 @@ Second review
      - CMFB 2 has only capacitors and transmission gates between the outputs and the M11/M12 gates. A rise of the output CM raises those gates, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further: two inversions, so positive feedback.
      - blocks sign-off
      - an inverting CM stage between the capacitor network and the M11/M12 gates, in the current and headroom budgets, and a binding row on cm_pm_deg.
-     - ``ota3_cminv`` gives the inversion. ``benches/cmloop.sp`` breaks the loop at its input and requires a loop phase near 0 deg at 1 Hz; at tt it fails that check, because the OTA with CMFB 2 open is unstable in common mode (``doc/ota3.rst``, Whole OTA at schematic level); row ``cm_phase_margin`` pending
+     - ``ota3_cminv`` gives the inversion. ``benches/cmloop.sp`` breaks the CM loop at the stage-2 outputs, where the feed-forward through Cf and the stage-2 tail's CM current pass as well, and requires a loop phase near 0 deg at 1 Hz; it passes that check at the 21 corners with a margin of 65.5 deg at least (``doc/ota3.rst``, Common-mode loops). The break is not at the inverting stage's input as the plan says, because with only CMFB 2 open the rest of the OTA still holds the positive CM loop through Cm1 and the stage-2 tail
    * - C2
      - The AC loop bench runs from a DC operating point, where the bootstrapped Cm2 switches hold no boost charge and stay off, so pm_deg is judged without the selected units.
      - blocks the trim acceptance
@@ -127,7 +127,7 @@ The third review read the changes made after the second one. Its cases are held 
      - The CMFB 2 loop crosses near gm_cm/Cm2, about 2.5 times the differential unity-gain frequency with a full-strength inverting stage, where stage 3's pole, the right-half-plane zero and the diode node leave about 48 deg (33 deg at the smallest Cm2 code).
      - blocks sign-off
      - the CM path is attenuated so that the loop crosses below the differential unity-gain frequency, the sizing tool models the CM loop, and cm_pm_deg is judged at codes 000 and 111.
-     - in part: CMFB 2 carries a capacitive divider to vdd; its crossing could not be measured, because the cm loop bench fails at tt as under C1. The sizing tool does not model the CM loop yet, and the Cm2 codes wait for the bank (row ``cm_phase_margin`` pending)
+     - in part: CMFB 2 carries a capacitive divider to vdd, and the sizing tool models the CM loop at every corner (net CM transconductance, crossing and the feed-forward over the stage-2 tail, ``doc/ota3_sizing.rst``; 22.1 MHz at tt against 24.7 MHz from the bench, ``tests/test_cm_model.py``). The bench reads 65.5 deg at least at the 21 corners, but the crossing (4.7 to 30.3 MHz) lies above the differential unity-gain frequency (9.3 to 19.8 MHz) at most corners, because the feed-forward through Cf, which must outweigh the tail at fs_125_1v08, adds to the loop elsewhere. The Cm2 codes wait for the bank
    * - D3
      - No fixed-ratio pump meets both the device rating and the switch drive: a bank switch at 0.75 V (ss_m40_1v08) needs about 1.68 V of gate, so a ratio of at least 1.56 at 1.08 V and at most 1.36 at 1.32 V.
      - blocks sign-off

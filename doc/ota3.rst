@@ -183,7 +183,7 @@ The stage-1 outputs drive the pMOS pair M9/M10 with its tail M17. M11/M12 load t
 
 The top plate of every Miller capacitor is on the high-impedance node, because the bottom plate carries the plate's parasitic to the substrate and the output can drive it. Each capacitor of the record is drawn once per side, or ``count`` times in parallel, with the same w and l. Its sides must lie between 1 um (capm.1 in the kit's KLayout and Magic rule decks) and 30 um (the largest side that the kit's Magic device generator offers for cap_mim_m3_1). The 30 um bound is tighter than the rule decks, of which only the older KLayout deck bounds a capm shape (capm.6, at 40 um across in both directions). The model file of cap_mim_m3_1 has no bins.
 
-The sizes below are those of the sizing record, written by ``serac-miller size``; the report ``doc/ota3_sizing.rst`` gives their predicted figures at each corner. Stages 2 and 3 have not been simulated with these sizes; their op and loop benches come with the next issue.
+The sizes below are those of the sizing record, written by ``serac-miller size``; the report ``doc/ota3_sizing.rst`` gives their predicted figures at each corner, and the whole OTA's benches judge them (see below).
 
 .. list-table:: Sizes of stages 2 and 3
    :header-rows: 1
@@ -195,14 +195,14 @@ The sizes below are those of the sizing record, written by ``serac-miller size``
      - fingers
    * - M9, M10
      - pfet_01v8_lvt
-     - 162
+     - 216
      - 0.5
-     - 36
+     - 48
    * - M17
      - pfet_01v8_lvt
-     - 891
+     - 1395
      - 0.5
-     - 198
+     - 310
    * - M11, M12
      - nfet_01v8_lvt
      - 18
@@ -210,26 +210,26 @@ The sizes below are those of the sizing record, written by ``serac-miller size``
      - 4
    * - M13, M14
      - nfet_01v8_lvt
-     - 90
+     - 72
      - 0.25
-     - 20
+     - 16
    * - M15, M16
      - pfet_01v8_lvt
-     - 612
+     - 450
      - 0.75
-     - 136
+     - 100
    * - Cm1
-     - cap_mim_m3_1, three in parallel per side
-     - 29.33
-     - 29.33
+     - cap_mim_m3_1, four in parallel per side
+     - 29.87
+     - 29.87
      -
    * - Cm2
      - cap_mim_m3_1
-     - 18.22
-     - 18.22
+     - 25.7
+     - 25.7
      -
 
-The record names the stage-2 tail current (``stage2_tail_ua``, 137.0 uA) and the stage-3 current (``stage3_ua``, 600 uA) beside the stage-1 tail. A Miller capacitor larger than one 30 um MIM device is split into ``count`` equal devices in parallel, which the netlist writer repeats as separate instances. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
+The record names the stage-2 tail current (``stage2_tail_ua``, 179.7 uA) and the stage-3 current (``stage3_ua``, 454 uA) beside the stage-1 tail. The plan at tt is a unity-gain frequency of 14.1 MHz with a damping of 0.70, Cm1 7.2 pF and Cm2 1.34 pF; the supply current binds (2.35 mA predicted at fs_125_1v32 against the tool's target of 2.4 mA). A Miller capacitor larger than one 30 um MIM device is split into ``count`` equal devices in parallel, which the netlist writer repeats as separate instances. ``serac_miller.sizing.dump`` writes the record in one canonical form, with a fixed key order, one device per line and every W and L rounded to 1 nm, so that a record written by the tool compares line by line with the one in the repository.
 
 Open-loop study
 ~~~~~~~~~~~~~~~
@@ -241,7 +241,7 @@ Open-loop study
 * phase margin 0.9 to 5.0 deg below the tool, 57.8 deg at least (fs_m40_1v32);
 * 1.02 to 2.18 mA from vdd for stages 1 to 3 alone.
 
-The phase margin that the tool reads high is why the sizing keeps a margin over the row (8 deg, see below).
+The phase margin that the tool reads high is why the sizing keeps a margin over the row (8 deg, see below). This study was made on an earlier record (stage 3 at 600 uA) and has not been rerun.
 
 ``ota3_mirror_open`` is a test view of ``ota3_mirror`` for ``benches/latch.sp``. It takes the gates of M3b and M4b out as ports (g3b, g4b) in place of their ties to V_R and V_L, so that the positive feedback loop of the triode devices can be opened. It is not a cell of the OTA.
 
@@ -250,7 +250,7 @@ Whole OTA at schematic level
 
 The switched-capacitor network of CMFB 2 alone gives no inversion: a rise of the output CM raises the gates of M11/M12, the stage-2 outputs fall, M13/M14 conduct less and the output CM rises further. The inverting stage ``ota3_cminv`` sits between the network and the M11/M12 gates for that reason (second review, C1).
 
-The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias cell and both CMFB loops. The new cells are written by ``serac-miller netlist`` from the ``support`` table of the sizing record, which ``serac-miller size`` copies from the ``[support]`` table of ``designs/ota3/spec.toml``. Their sizes come from the studies under ``study/bias`` and ``study/cmfb``; the sizing tool does not size them yet. None of them is drawn, so signoff judges their rows on the schematic.
+The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias cell and both CMFB loops. The new cells are written by ``serac-miller netlist`` from the ``support`` table of the sizing record, which ``serac-miller size`` copies from the ``[support]`` table of ``designs/ota3/spec.toml``. Most of their sizes come from the studies under ``study/bias`` and ``study/cmfb`` and the CM loop work of this release. The sizing tool sizes the parts that follow the signal path: the M17 and M15 mirrors on the bias cell's own gate voltages, the replica that sets vc2 (BNC2 from M17 and M11, BC2 a copy of MI1), and the CMFB switches, which it widens by whole fingers until each one charges its capacitor within a time constant of the 43 ns clock phase at its own node voltage at every corner (second review, R4). None of the new cells is drawn, so signoff judges their rows on the schematic.
 
 .. list-table:: Cells added to the OTA
    :header-rows: 1
@@ -258,13 +258,13 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - cell
      - content
    * - ``ota3_bias``
-     - constant-gm core (nfet reference at 4.5/0.5, K = 4, res_high_po) with a start-up leg, unit mirrors, diode replicas that set vbp (M0), vbp2 (M17), vbp3 (M15/M16), vc1 (M7 at its nominal current) and vc2 (the CMFB 2 inverting stage at its nominal current), and two replica servos: vicm holds a quarter-scale half of stage 1 with its tail node at (2 VDD + V_L)/3, and vref1 is the stage-1 output CM that the sizing plans
+     - constant-gm core (nfet reference at 4.5/0.5, K = 4, res_high_po) with a start-up leg, unit mirrors, diode replicas that set vbp (M0), vbp2 (M17), vbp3 (M15/M16) and vc1 (M7 at its nominal current), and two replica servos: vicm holds a quarter-scale half of stage 1 with its tail node at (2 VDD + V_L)/3, and vref1 holds an M9 replica, fed by an M17 replica (1/103), at the stage-2 tail voltage d2. d2 lies a quarter of the way from vdd to an M13 gate replica, less a PTAT step (a unit current's fraction through the top resistor), which keeps M17 saturated at 125 C. The M17 replica's current, through a diode and a long mirror, feeds an MI1 replica whose drain a pfet holds near vgn, and its gate is vc2. vref1 leaves through 40 um of res_high_po onto 30 x 30 um of MIM to vss, and vc1 and vc2 carry 30 x 30 um each, against the switches' kicks
    * - ``ota3_cmfb1``
-     - Cc (30 x 30 um per side) from each stage-1 output to cmfb1, the gates of M7/M8, and Cs (15 x 15 um) refreshed between vref1 and vc1 in phi1, each switch a transmission gate
+     - Cc (30 x 30 um per side) from each stage-1 output to cmfb1, the gates of M7/M8, and Cs (15 x 15 um) refreshed between vref1 and vc1 in phi1, each switch a transmission gate of 0.5 um length, so that cmfb1 leaks little at 125 C
    * - ``ota3_cmfb2``
-     - Cc and Cs (9 x 9 um) on the outputs against vocm and vc2, with 2 x (28 x 28 um) from cmfb2 to vdd attenuating the CM path (D2)
+     - Cc and Cs (9 x 9 um) on the outputs against vocm and vc2, Cd (30 x 30 um per side) from cmfb2 to vdd attenuating the CM path (D2), and Cf (two 24 x 24 um per side) from each stage-1 output to cmfb2, which feeds the stage-1 CM forward through the inverting stage (see below). The switches on cmfb2 are 1 um long for the same reason as those of CMFB 1
    * - ``ota3_cminv``
-     - the inverting stage of CMFB 2 (C1): a pfet on cmfb2 into the nfet diode vgn, which M11/M12 copy at 4 to 1
+     - the inverting stage of CMFB 2 (C1): a pfet (16/1) on cmfb2 into the nfet diode vgn, which M11/M12 copy at 4 to 1
    * - ``ota3``
      - the top cell, with the ports inp, inn, outp, outn, vdd, vss, vocm, vicm, phi1, phi1b, phi2, phi2b, cmfb1 and cmfb2
 
@@ -276,7 +276,7 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - ``benches/loop.sp``
      - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv and psrr_db (see Stretch rows). The complex loop gain is also written to ``loop_gain.txt`` in the run folder
    * - ``benches/cmloop.sp``
-     - ota3's subcells with the CMFB 2 loop broken between its network and the inverting stage, the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names
+     - ota3's subcells with the CM loop broken at the stage-2 outputs by a Tian probe in each leg, the n leg a copy of the p leg so that only the CM is driven, and the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names. The bench sets gmin to 1e-15 S, because the default shunts on every junction of cmfb2, a node held only by capacitors, make a high-pass near 2 Hz that reads as a phase lead at 1 Hz
    * - ``benches/op.sp``
      - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, device_voltage_v over the whole run, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
    * - ``benches/noise.sp``
@@ -288,15 +288,30 @@ The device voltage lines of the op bench are written by the netlist writer too, 
 
 Each sign-off bench ends with ``rusage totalcputime``, which prints ngspice's elapsed time since its start into the run's log (``Total elapsed time (seconds) = ...`` in ``run.log`` of each run folder under ``build/signoff/ota3/spec``). The line is not read as a figure, because its name has several words. signoff reports only the time of each check (``seconds`` in ``report.json`` and the check's summary line). A bench cannot print its time as a figure, because the vector functions of ngspice 45 have no clock, and a figure that differs from run to run would also hide from signoff a mismatch run whose samples all printed the same.
 
-From ``signoff sim signoff/ota3.toml loop --schematic`` at the 21 corners, with the CM nets held by the servos: DC gain 71.1 dB (fs_125_1v08) to 95.5 dB, unity-gain frequency 12.8 MHz (sf_m40_1v08) to 27.0 MHz (19.8 MHz at tt against 19.2 MHz planned), and phase margin 57.4 deg (fs_m40_1v32) to 63.8 deg. A first run with the sizing's margin at 6 deg missed the 55 deg row by less than 0.4 deg at fs_m40_1v32 and ss_m40_1v32, because the bias cell gives the cold 1.32 V corners up to 16 % more current than the constant-gm model; the sizing now keeps 8 deg.
+From the loop bench at the 21 corners on the schematic (batches of the sign-off bench run while designing, on the signal path of this release), with the CM nets held by the servos: DC gain 76.5 dB (fs_125_1v08) to 95.9 dB, unity-gain frequency 9.3 MHz (sf_m40_1v08) to 19.8 MHz (14.6 MHz at tt against 14.1 MHz planned), and phase margin 61.8 deg (ss_m40_1v32) to 67.7 deg, against 63.1 deg predicted by the tool at its worst corner. The earlier record (UGF 19.2 MHz) read 57.4 deg at its worst; the sizing now counts the CM networks' capacitors on the stage-1 outputs (4.6 pF per side, Cc1, Cs1 and both Cf) and on the outputs, and the bias cell's own currents.
 
-In ``signoff sim signoff/ota3.toml op --schematic`` (this release, 21 corners and 40 mismatch samples at tt) device_voltage_v equals the supply at every corner, 1.08 to 1.32 V against the 1.8 V row. No node leaves the rails over the run, so the largest voltage is the supply itself, across every device with terminals on both rails.
+In the sign-off run of this release (21 corners and 40 mismatch samples at tt) device_voltage_v equals the supply at every corner, 1.08 to 1.32 V against the 1.8 V row. No node leaves the rails over the run, so the largest voltage is the supply itself, across every device with terminals on both rails.
 
-The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` take the M13 gate voltage and current of the same bench at tt over 40 mismatch samples (first review, R5). Both are read at the operating point that the bench servos set at t = 0, not through the CMFB loops. In the run above the gate voltage spread from 0.641 to 0.671 V (mean 0.658 V, sigma 7.2 mV) and the current from 471 to 717 uA (mean 608 uA, sigma 63 uA, 10.4 % of the mean), against 611 uA without mismatch.
+The stretch rows ``m13_gate_mc`` and ``m13_current_mc`` take the M13 gate voltage and current of the same bench at tt over 40 mismatch samples (first review, R5). Both are read at the operating point that the bench servos set at t = 0, not through the CMFB loops. In this release's sign-off run the gate voltage spread from 0.644 to 0.670 V (mean 0.654 V, sigma 4.7 mV) and the current from 378 to 569 uA (mean 452 uA, sigma 33 uA, 7.3 % of the mean), against 449 uA without mismatch.
 
-The sizing's plan is checked against the loop bench at tt by ``tests/test_prediction.py``, which runs the bench on the schematic and fits the loop gain that it writes. The fitted model is equation (3) of the paper (Section 3.2) with gm1 divided by 1 + s/wm, the mirror pole that the tool's own model carries. Without that pole the fit would give the mirror's phase to the non-dominant pair, which in this design lies above it. The fit is made by least squares on the log magnitude and the phase, from 1 Hz to a decade above the measured unity-gain frequency, and it fails when its residual exceeds 0.01 or when a pole or zero runs to its bound. The damping is read from the fitted pair and the unity-gain frequency from the fitted model. The test gave 19.9 MHz and a damping of 0.674 (pair at 209 MHz, mirror pole at 68.7 MHz, residual 0.0018) against the planned 19.2 MHz and 0.704, so both lie within the 25 % that it allows. The fitted zeros and pair absorb the higher poles of the bench, so they do not give the device ratios of equation (3).
+The sizing's plan is checked against the loop bench at tt by ``tests/test_prediction.py``, which runs the bench on the schematic and fits the loop gain that it writes. The fitted model is equation (3) of the paper (Section 3.2) with gm1 divided by 1 + s/wm, the mirror pole that the tool's own model carries. Without that pole the fit would give the mirror's phase to the non-dominant pair, which in this design lies above it. The fit is made by least squares on the log magnitude and the phase, from 1 Hz to a decade above the measured unity-gain frequency, and it fails when its residual exceeds 0.01 or when a pole or zero runs to its bound. The damping is read from the fitted pair and the unity-gain frequency from the fitted model. On this release's record the test gave 14.6 MHz and a damping of 0.656 (pair at 142 MHz, mirror pole at 71.8 MHz, residual 0.0015) against the planned 14.1 MHz and 0.702, so both lie within the 25 % that it allows. The fitted zeros and pair absorb the higher poles of the bench, so they do not give the device ratios of equation (3).
 
-The CM loops do not settle. In ``signoff sim signoff/ota3.toml op --schematic`` both CMs leave their references by 77 to 626 mV (stage 1) and 53 to 671 mV (outputs) at the 21 corners, so the op bench prints no supply current at 20 of them. The cm loop bench at tt fails its sign check (the loop phase is 70 deg at 1 Hz). A sweep of its loop gain from 1 Hz shows a flat 40 dB up to a few kHz and then a phase that rises instead of falling, to about +200 deg at the crossing near 15 MHz, which is the mark of a pole in the right half-plane: with CMFB 2 open the rest of the OTA is unstable in common mode. Two variants of the same deck, run outside the benches, locate it. With the stage-1 output CM held by an ideal servo at every frequency in place of CMFB 1, the CMFB 2 loop became an ordinary one, crossing near 10 MHz with about 80 deg of margin. With Cm1 taken out of the copy, the phase fell normally too. A CM path that runs from the outputs through Cm1 to the stage-1 outputs, through the stage-2 tail M17 (0.08 V of saturation margin at tt, so a poor current source) to the stage-2 outputs and through stage 3 back to the outputs is positive feedback, and the drawn CMFB 1 does not hold the stage-1 CM against it; four times its Cc did not change the sweep. This is the open design question for the next release.
+Common-mode loops
+~~~~~~~~~~~~~~~~~
+
+Stage 2 inverts in common mode where it does not in differential mode: a rise of the stage-1 output CM lifts the tail node, M17 passes less current and both stage-2 outputs fall. With Cm1 from the outputs to the stage-1 outputs, the path outputs, Cm1, stage 2, stage 3 is then positive feedback in common mode. Above the few kHz where CMFB 1's capacitive path stops holding the stage-1 CM, Cm1 carries the output CM to the stage-1 outputs with a ratio k1 = Cm1 / (Cm1 + C1), and stage 3 integrates the stage-2 CM current on Cm2, so this loop is k1 gm2cm / (2 s Cm2), with gm2cm the tail's conductance seen through the pair. With M17 at 0.15 V of VSD (78 mV of margin) in the previous release it crossed near 40 MHz and latched the outputs at a rail within 100 ns in the op bench.
+
+Three changes close the loops:
+
+* the tail node d2 that the vref1 servo holds lies a PTAT step below its share of vdd - vo2, so M17 keeps 34 mV (fs_125_1v08) to 170 mV of margin where it had -31 mV to 123 mV;
+* Cf feeds the stage-1 CM onto cmfb2, so that the inverting stage and M11/M12 answer a rise of the stage-1 CM with more current into the stage-2 outputs, outweighing the tail's loss; the tool's CM model (``doc/ota3_sizing.rst``) puts this feed-forward at 1.3 to 3.8 times the tail's CM current;
+* vc2 comes from a replica of the inverting stage fed from an M17 replica, so that the SC network's end point, where out - cmfb2 equals vocm - vc2, lies within a few mV of the gate voltage that the loop needs. The earlier vc2, a pfet diode at a unit current, was 50 mV off at tt.
+
+With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r gm11 (a_c + a_f k1) - k1 gm2cm / 2) / (s Cm2), where a_c and a_f divide the output and stage-1 CMs onto cmfb2 and r is the inverting stage's gain. The bench reads a crossing of 4.7 MHz (fs_125_1v08) to 30.3 MHz and a phase margin of 65.5 deg (sf_125_1v32) to 77.4 deg; the model reads 22.1 MHz at tt against 24.7 MHz (``tests/test_cm_model.py``). The crossing lies above the differential unity-gain frequency at most corners, against the aim of the third review's D2; the margin is what the row judges, and D2 names this.
+
+In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool.
+
+Runs: the figures of this section come from batches of the sign-off benches (``benches/op.sp``, ``benches/cmloop.sp``, ``benches/loop.sp``) at the 21 corners on the cells of this release's CM design, made while designing; the sign-off run itself is recorded in ``signoff/pending`` and the closing notes.
 
 Stretch rows
 ------------
