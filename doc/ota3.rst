@@ -1,7 +1,7 @@
 ota3 design notes
 =================
 
-ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3, the Miller capacitors, the bias cell and both CMFB loops exist as schematics and have no layout. Both CMFB loops, the bias cell and the trim are not built, and their rows stand in ``signoff/pending``.
+ota3 is a fully differential three-stage nested-Miller OTA on SKY130 with lvt devices at 1.2 V. The signal path follows Fig. 2 of "A three-stage NMC operational amplifier with enhanced slew rate for switched-capacitor circuits". This release draws the input stage. Stages 2 and 3, the Miller capacitors, the bias cell and both CMFB loops exist as schematics and have no layout, so their rows are judged on the schematic. The trim (Cm2 bank and tail DAC) is not built, and its rows stand in ``signoff/pending``.
 
 Input stage
 -----------
