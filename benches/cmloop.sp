@@ -38,8 +38,9 @@ vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 
 * cmfb2 is held only by capacitors here, and the default gmin from every junction on it would make
-* a high-pass near 2 Hz that the ac sweep reads as a phase lead at 1 Hz
-.option gmin=1e-15
+* a high-pass near 2 Hz that the ac sweep reads as a phase lead at 1 Hz; 1e-14 puts it near 0.02 Hz,
+* while 1e-15 sends the operating point into slow gmin stepping (over 100 s at tt)
+.option gmin=1e-14
 
 .control
 set noaskquit

@@ -276,7 +276,7 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - ``benches/loop.sp``
      - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv and psrr_db (see Stretch rows). The complex loop gain is also written to ``loop_gain.txt`` in the run folder
    * - ``benches/cmloop.sp``
-     - ota3's subcells with the CM loop broken at the stage-2 outputs by a Tian probe in each leg, the n leg a copy of the p leg so that only the CM is driven, and the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names. The bench sets gmin to 1e-15 S, because the default shunts on every junction of cmfb2, a node held only by capacitors, make a high-pass near 2 Hz that reads as a phase lead at 1 Hz
+     - ota3's subcells with the CM loop broken at the stage-2 outputs by a Tian probe in each leg, the n leg a copy of the p leg so that only the CM is driven, and the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names. The bench sets gmin to 1e-14 S, because the default shunts on every junction of cmfb2, a node held only by capacitors, make a high-pass near 2 Hz that reads as a phase lead at 1 Hz (1e-15 S sends the operating point into gmin stepping that took 131 s at tt)
    * - ``benches/op.sp``
      - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, device_voltage_v over the whole run, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
    * - ``benches/noise.sp``
