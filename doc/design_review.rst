@@ -49,7 +49,7 @@ First review
      - With Cm1 quartered the loop is unstable, but 180 deg plus a wrapped phase reads about 330 deg, so the fault would pass.
      - fault not caught
      - pm_deg from the phase unwrapped from 1 Hz, a DC phase near 0 deg required, a failing margin when -180 deg comes first.
-     - the rule is in the tool's margin (``nmc.margin``), tested in ``tests/test_nmc.py``: the first plan's point with Cm1 quartered gives a negative margin, a loop of the wrong sign is refused, and a phase that passes -180 deg before crossover gives a negative margin. The loop bench's measurement (``benches/loop_measure.sp``) unwraps from 1 Hz and is tested in ``tests/test_loop_measure.py`` on a linear network, where a loop that passes -180 deg first gives a negative margin and a loop of the wrong sign fails. The fault ``tests/faults/cm1_quarter.patch`` draws Cm1 at a quarter of its value and fails ``phase_margin/schematic`` in ``signoff run`` (-2.1 to 5.5 deg over the 21 corners in a ``signoff sim`` run with the patch applied)
+     - the rule is in the tool's margin (``nmc.margin``), tested in ``tests/test_nmc.py``: the first plan's point with Cm1 quartered gives a negative margin, a loop of the wrong sign is refused, and a phase that passes -180 deg before crossover gives a negative margin. The loop bench's measurement (``benches/loop_measure.sp``) unwraps from 1 Hz and is tested in ``tests/test_loop_measure.py`` on a linear network, where a loop that passes -180 deg first gives a negative margin and a loop of the wrong sign fails. The fault ``tests/faults/cm1_quarter.patch`` draws Cm1 at a quarter of its value and fails ``phase_margin/schematic`` in ``signoff run``; this release's sign-off run caught it (faults 4 of 4). The margins under the fault were -2.1 to 5.5 deg over the 21 corners in a ``signoff sim`` run on the previous record and have not been read again on this one
    * - R8
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
