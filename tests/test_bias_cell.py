@@ -95,7 +95,7 @@ def test_bias_cell_with_every_figure_passes(monkeypatch, tmp_path):
     assert scale["ss_m40_1v08"]["stage3"] == 1.0
 
 
-@pytest.mark.parametrize("name", ["tail_ua", "stage3_gate", "cell_ua", "tail_node", "stage2_out", "node_vc2"])
+@pytest.mark.parametrize("name", ["tail_ua", "stage3_gate", "cell_ua", "tail_node", "stage2_out", "node_vc2", "cm_gain"])
 def test_bias_cell_missing_a_figure_is_refused(monkeypatch, tmp_path, name):
     fake_runs(monkeypatch, name)
     with pytest.raises(sizing.SizingError, match=f"bias cell at tt: no positive {name}"):
