@@ -636,7 +636,7 @@ def bias_cell_scale(support, corners, share, folder=BIAS_RUNS, workers=None):
         for name in names:
             found = result.figures.get(name)
             if not found or not math.isfinite(found[0]) or found[0] <= 0 or found[0] >= 1e3:
-                raise SizingError(f"bias cell at {corner.name}: no positive {name} in its operating point")
+                raise SizingError(f"bias cell at {corner.name}: {name} missing from its operating point or not between 0 and 1000")
             values[name] = found[0]
         currents[corner.name] = values
     if "tt" not in currents:
@@ -668,8 +668,16 @@ def switch_checks(support, corners, scale, area, growth, folder=BIAS_RUNS / "swi
     """
     from . import ngspice
 
-    present = [(name, nodes, capacitor) for name, nodes, capacitor in SWITCHES
-               if all(f"{name}{side}" in support for side in "np") and capacitor in support]
+    present = []
+    for name, nodes, capacitor in SWITCHES:
+        devices = [part for part in (f"{name}n", f"{name}p") if part in support]
+        if not devices:
+            continue
+        # a gate with one device, or without the capacitor it charges, cannot be checked
+        missing = [part for part in (f"{name}n", f"{name}p", capacitor) if part not in support]
+        if missing:
+            raise SizingError(f"switch {name}: the support table has {', '.join(devices)} but not {', '.join(missing)}")
+        present.append((name, nodes, capacitor))
     if not present:
         return []
     lines = ["transmission gates alone for the sizing tool", "vsup vdd 0 {vdd}"]
@@ -690,7 +698,9 @@ def switch_checks(support, corners, scale, area, growth, folder=BIAS_RUNS / "swi
     deck = "\n".join(lines) + "\n"
     jobs = []
     for corner in corners:
-        values = scale[corner.name]
+        values = scale.get(corner.name, {})
+        if any(f"node_{node}" not in values for node in SWITCH_NODES):
+            raise SizingError(f"switches at {corner.name}: the bias cell's run gives no node voltages")
         nodes = {node: values[f"node_{node}"] for node in SWITCH_NODES}
         nodes["vocm"] = corner.vdd / 2
         params = "".join(f".param v_{node}={value:.6g}\n" for node, value in nodes.items())

@@ -98,7 +98,7 @@ def test_bias_cell_with_every_figure_passes(monkeypatch, tmp_path):
 @pytest.mark.parametrize("name", ["tail_ua", "stage3_gate", "cell_ua", "tail_node", "stage2_out", "node_vc2", "cm_gain"])
 def test_bias_cell_missing_a_figure_is_refused(monkeypatch, tmp_path, name):
     fake_runs(monkeypatch, name)
-    with pytest.raises(sizing.SizingError, match=f"bias cell at tt: no positive {name}"):
+    with pytest.raises(sizing.SizingError, match=f"bias cell at tt: {name} missing from its operating point"):
         sizing.bias_cell_scale(RECORD["support"], CORNERS, SHARE, tmp_path, workers=1)
 
 
@@ -106,7 +106,7 @@ def test_bias_cell_missing_a_figure_is_refused(monkeypatch, tmp_path, name):
                                          ("tail_gate", math.inf)])
 def test_bias_cell_with_a_figure_not_positive_is_refused(monkeypatch, tmp_path, name, value):
     fake_runs(monkeypatch, name, value)
-    with pytest.raises(sizing.SizingError, match=f"no positive {name}"):
+    with pytest.raises(sizing.SizingError, match=f"{name} missing from its operating point"):
         sizing.bias_cell_scale(RECORD["support"], CORNERS, SHARE, tmp_path, workers=1)
 
 

@@ -154,3 +154,9 @@ def test_a_gate_that_misses_at_eight_times_keeps_that_width(narrow_resistance, s
     failed = {(check.name, check.corner) for check in checks if check.margin < 0}
     assert ("switch MS2 at vocm", max(narrow_resistance, key=narrow_resistance.get)) in failed
     assert all(name == "switch MS2 at vocm" for name, _ in failed)
+
+
+def test_a_scale_without_node_voltages_is_refused(tmp_path):
+    bare = {name: {key: value for key, value in values.items() if not key.startswith("node_")} for name, values in SCALE.items()}
+    with pytest.raises(sizing.SizingError, match="no node voltages"):
+        sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, bare, AREA, GROWTH, tmp_path, workers=1)
