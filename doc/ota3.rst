@@ -307,7 +307,7 @@ Three changes close the loops:
 * Cf feeds the stage-1 CM onto cmfb2, so that the inverting stage and M11/M12 answer a rise of the stage-1 CM with more current into the stage-2 outputs, outweighing the tail's loss; the tool's CM model (``doc/ota3_sizing.rst``) puts this feed-forward at 1.3 to 3.8 times the tail's CM current;
 * vc2 comes from a replica of the inverting stage fed from an M17 replica, so that the SC network's end point, where out - cmfb2 equals vocm - vc2, lies within a few mV of the gate voltage that the loop needs. The earlier vc2, a pfet diode at a unit current, was 50 mV off at tt.
 
-With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r gm11 (a_c + a_f k1) - k1 gm2cm / 2) / (s Cm2), where a_c and a_f divide the output and stage-1 CMs onto cmfb2 and r is the inverting stage's gain. The bench reads a crossing of 4.7 MHz (fs_125_1v08) to 30.3 MHz and a phase margin of 65.5 deg (sf_125_1v32) to 77.4 deg; the model reads 22.1 MHz at tt against 24.7 MHz (``tests/test_cm_model.py``). The crossing lies above the differential unity-gain frequency at most corners, against the aim of the third review's D2; the margin is what the row judges, and D2 names this.
+With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r gm11 (a_c + a_f k1) - k1 gm2cm / 2) / (s Cm2), where a_c and a_f divide the output and stage-1 CMs onto cmfb2 and r is the inverting stage's gain. The bench reads a crossing of 4.7 MHz (fs_125_1v08) to 30.3 MHz and a phase margin of 65.0 deg (sf_125_1v32, sign-off run) to 77.4 deg; the model reads 22.1 MHz at tt against 24.7 MHz (``tests/test_cm_model.py``). The crossing lies above the differential unity-gain frequency at most corners, against the aim of the third review's D2; the margin is what the row judges, and D2 names this.
 
 In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool.
 
