@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import sizing
+from . import device_voltage, sizing
 from .files import write_atomic
 
 MODEL = "sky130_fd_pr__{kind}"
@@ -116,6 +116,8 @@ CMFB1 = [
 CMFB2 = [
     ("Cc2a", "Cc2", "cmfb2", "outp"), ("Cc2b", "Cc2", "cmfb2", "outn"),
     ("Cd2a", "Cd2", "cmfb2", "vdd"), ("Cd2b", "Cd2", "cmfb2", "vdd"),
+    ("Cf2a1", "Cf2", "cmfb2", "o1p"), ("Cf2a2", "Cf2", "cmfb2", "o1p"),
+    ("Cf2b1", "Cf2", "cmfb2", "o1n"), ("Cf2b2", "Cf2", "cmfb2", "o1n"),
     ("Cs2a", "Cs2", "sbp", "sap"), ("Cs2b", "Cs2", "sbn", "san"),
     *_switches("S2", "MS2", [("sap", "vocm", "phi1"), ("san", "vocm", "phi1"), ("sap", "outp", "phi2"),
                              ("san", "outn", "phi2")]),
@@ -171,29 +173,35 @@ BIAS = [
     ("D2b", "BD2b", "d2", "e2", "vss"),
     ("D2c", "BD2c", "e2", "f2", "vss"),
     ("D2d", "BD2d", "f2", "o2", "vss"),
-    ("Q9", "BQ9", "x9", "vref1", "n2", "vdd"),
-    ("Q9k", "BQ9k", "x9", "nm", "vss", "vss"),
-    ("Q9p", "BQ9p", "n2", "x9", "vdd", "vdd"),
+    ("D2x", "BD2x", "d2", "nm", "vss", "vss"),
+    ("Q9", "BQ9", "x9", "vref1s", "n2", "vdd"),
+    ("Q9k", "BQ9k", "x9", "x9", "vss", "vss"),
+    ("Q9p", "BQ9p", "n2", "vbp2", "vdd", "vdd"),
     ("A2t", "BA2t", "a2t", "nm", "vss", "vss"),
     ("A2a", "BA2a", "a2x", "n2", "a2t", "vss"),
     ("A2b", "BA2b", "a2y", "d2", "a2t", "vss"),
     ("A2c", "BA2c", "a2x", "a2x", "vdd", "vdd"),
     ("A2d", "BA2d", "a2y", "a2x", "vdd", "vdd"),
-    ("A2o", "BA2o", "vref1", "a2y", "vdd", "vdd"),
-    ("A2s", "BA2s", "vref1", "nm", "vss", "vss"),
+    ("A2o", "BA2o", "vref1s", "a2y", "vdd", "vdd"),
+    ("A2s", "BA2s", "vref1s", "nm", "vss", "vss"),
     ("A2r", "BA2r", "a2y", "a2z", "vss"),
-    ("A2c2", "BA2c2", "a2z", "vref1"),
+    ("A2c2", "BA2c2", "a2z", "vref1s"),
+    ("F1r", "BF1r", "vref1s", "vref1", "vss"),
+    ("F1c", "BF1c", "vref1", "vss"),
     ("C5a", "BC5a", "vc1", "vl1", "c1x", "vss"),
     ("C5b", "BC5b", "c1x", "vl1", "vss", "vss"),
     ("C7", "BC7", "vc1", "vc1", "vdd", "vdd"),
-    ("C2", "BC2", "vc2", "vc2", "vdd", "vdd"),
-    ("NC2", "BNC2", "vc2", "nm", "vss", "vss"),
+    ("F2c", "BF2c", "vc1", "vss"),
+    ("C2", "BC2", "c2d", "vc2", "vdd", "vdd"),
+    ("C2c", "BC2c", "vc2", "vss", "c2d", "vdd"),
+    ("NC2", "BNC2", "vc2", "x9", "vss", "vss"),
+    ("F3c", "BF3c", "vc2", "vss"),
 ]
 
 SUPPORT_CELLS = {
     "ota3_bias": (["vbp", "vbp2", "vbp3", "vicm", "vref1", "vc1", "vc2", "vbn", "vdd", "vss"], BIAS),
     "ota3_cmfb1": (["o1p", "o1n", "vref1", "vc1", "cmfb1", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"], CMFB1),
-    "ota3_cmfb2": (["outp", "outn", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"], CMFB2),
+    "ota3_cmfb2": (["outp", "outn", "o1p", "o1n", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"], CMFB2),
     "ota3_cminv": (["cmfb2", "vgn", "vdd", "vss"], CMINV),
 }
 
@@ -238,7 +246,7 @@ TOP_PARTS = [
     ("xc", "ota3_comp", ["o1p", "o1n", "o2p", "o2n", "outp", "outn"]),
     ("xb", "ota3_bias", ["vbp", "vbp2", "vbp3", "vicm", "vref1", "vc1", "vc2", "vbn", "vdd", "vss"]),
     ("xf1", "ota3_cmfb1", ["o1p", "o1n", "vref1", "vc1", "cmfb1", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]),
-    ("xf2", "ota3_cmfb2", ["outp", "outn", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]),
+    ("xf2", "ota3_cmfb2", ["outp", "outn", "o1p", "o1n", "vocm", "vc2", "cmfb2", "phi1", "phi1b", "phi2", "phi2b", "vdd", "vss"]),
     ("xi2", "ota3_cminv", ["cmfb2", "vgn", "vdd", "vss"]),
 ]
 
@@ -350,6 +358,22 @@ def measure_text(bench, text, fragment):
     return text
 
 
+# the device voltage block of op.sp, written from the hierarchy of the cell that the bench holds
+DEVICE_VOLTAGE = {"op.sp": "ota3"}
+
+
+def _hierarchy(texts, out_dir):
+    """The cells about to be written, and those already in out_dir that are not rewritten."""
+    hierarchy = {path: text for path, text in texts.items() if path.suffix == ".spice"}
+    for path in sorted(Path(out_dir).glob("*.spice")):
+        if path not in hierarchy:
+            try:
+                hierarchy[path] = path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+    return device_voltage.read_cells(hierarchy)
+
+
 def _shown(path):
     """The record's path as the header prints it: relative to the working folder when it lies below it."""
     try:
@@ -385,6 +409,14 @@ def write_all(sizing_path, out_dir, bench_dir=None):
             except OSError as error:
                 raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
             texts[path] = measure_text(bench, text, fragment)
+        cells = _hierarchy(texts, out_dir)
+        for bench, top in DEVICE_VOLTAGE.items():
+            path = Path(bench_dir) / bench
+            try:
+                text = texts[path] if path in texts else path.read_text()
+            except OSError as error:
+                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+            texts[path] = device_voltage.block_text(bench, text, cells, top, f"the cell {top} and its subcells")
     written = []
     for path, text in texts.items():
         write_atomic(path, text)
