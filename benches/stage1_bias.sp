@@ -151,5 +151,7 @@ let bw_mhz = bw_hz / 1e6
 echo "gm_us = $&gm_us"
 echo "bw_mhz = $&bw_mhz"
 * end of stage bandwidth
+* elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure
+rusage totalcputime
 .endc
 .end
