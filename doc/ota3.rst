@@ -165,7 +165,7 @@ Stage 1 on the bias cell
 
 No row reads this bench. signoff simulates ``ota3_stage1`` extracted and ``ota3_bias`` on its schematic, but a row whose bench holds a cell with no layout fails after extraction ("ota3_bias has no layout yet") and is judged only as its ``/schematic`` item, and the locked pending list has no rows for stage1_boost, stage1_ratio or the mismatch rows. It is run by hand with ``signoff sim signoff/ota3.toml stage1_bias``. Every DC point of the bench needs gmin stepping because of the bias cell's servos, so an extracted corner takes 8 to 15 minutes against about one for ``benches/stage1.sp``.
 
-From ``signoff sim signoff/ota3.toml stage1_bias`` at the 21 corners (``ota3_stage1`` extracted, ``ota3_bias`` on its schematic), beside the sign-off bench on the same extracted netlist:
+From ``signoff sim signoff/ota3.toml stage1_bias`` at the 21 corners (``ota3_stage1`` extracted, ``ota3_bias`` on its schematic), beside the sign-off bench on the same extracted netlist. These runs were made on the bias cell as it stood before this release's CM loop changes (vref1 has since moved about 30 mV lower at sf_m40_1v08 with the PTAT step) and on the then bandwidth limit of 57.7 MHz; they have not been repeated on this release's cell:
 
 .. list-table::
    :header-rows: 1
