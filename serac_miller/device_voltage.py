@@ -74,10 +74,11 @@ def _device_terminals(target):
 def terminal_pairs(cells, top, nets, path, within=()):
     """{(node, node): device} for every pair of distinct nodes that some device of top sits across.
 
-    nets are top's ports as the parent names them, path is top's instance path; the nodes are ngspice names.
+    nets are top's ports as the parent names them, path is top's instance path (empty for a bench's own circuit);
+    the nodes are ngspice names.
     """
     if top not in cells:
-        raise SizingError(f"{path}: there is no cell {top}")
+        raise SizingError(f"{path or top}: there is no cell {top}")
     if top in within:
         raise SizingError(f"{path}: {top} holds itself")
     ports, instances = cells[top]
@@ -88,33 +89,57 @@ def terminal_pairs(cells, top, nets, path, within=()):
     def node(net):
         if net in GROUND:
             return "0"
-        return outside.get(net, f"{path}.{net}")
+        return outside.get(net, f"{path}.{net}" if path else net)
 
     pairs = {}
     for instance, inner, target in instances:
         nodes = [node(net) for net in inner]
+        where = f"{path}.{instance}" if path else instance
         if target in cells:
-            for pair, device in terminal_pairs(cells, target, nodes, f"{path}.{instance}", (*within, top)).items():
+            for pair, device in terminal_pairs(cells, target, nodes, where, (*within, top)).items():
                 pairs.setdefault(pair, device)
             continue
         count = _device_terminals(target)
         if count is None:
-            raise SizingError(f"{path}.{instance}: {target} is neither a cell of the hierarchy nor a kit device")
+            raise SizingError(f"{where}: {target} is neither a cell of the hierarchy nor a kit device")
         if len(nodes) != count:
-            raise SizingError(f"{path}.{instance}: {target} has {count} terminals, and the instance gives {len(nodes)}")
+            raise SizingError(f"{where}: {target} has {count} terminals, and the instance gives {len(nodes)}")
         for pair in combinations(sorted(set(nodes)), 2):
-            pairs.setdefault(pair, f"{path}.{instance}")
+            pairs.setdefault(pair, where)
     return pairs
 
 
-def _instance(bench, text, top):
-    """The instance name and nets of the one instance of top in the bench's circuit."""
-    circuit = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
-    found = [line.split() for line in circuit.splitlines() if line[:1].lower() == "x" and line.split()[-1].lower() == top]
+def _circuit(bench, text):
+    """The bench's circuit without its title line and .control block."""
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    return re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", body)
+
+
+def bench_cells(bench, text, cells, top):
+    """cells with the bench's own .subckt blocks added and its top level as the cell named by the bench.
+
+    The top level keeps every x instance, of top, of the bench's own subcircuits and of kit devices; its other
+    elements are the bench's ideal sources and loads, which no rating covers.
+    """
+    circuit = _circuit(bench, text)
+    blocks = re.findall(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*$", circuit)
+    own = read_cells({bench: "\n".join(blocks)}) if blocks else {}
+    clash = sorted(own.keys() & cells.keys())
+    if clash:
+        raise SizingError(f"{bench}: its own .subckt {clash[0]} has the name of a cell")
+    rest = re.sub(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*$", "", circuit)
+    instances = []
+    for number, words in _lines(bench, rest):
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if len(nodes) < 2:
+            raise SizingError(f"{bench}, line {number}: {words[0]} has no nets or no cell")
+        instances.append((words[0].lower(), ["0" if net in GROUND else net for net in nodes[:-1]], nodes[-1]))
+    found = [instance for instance in instances if instance[2] == top]
     if len(found) != 1:
         raise SizingError(f"{bench}: expected one instance of {top}, found {len(found)}")
-    instance, *nets, _ = [word.lower() for word in found[0]]
-    return instance, ["0" if net in GROUND else net for net in nets]
+    return {**cells, **own, bench: ([], instances)}, found[0][0], len(instances) > 1
 
 
 def _voltage(node):
@@ -127,13 +152,14 @@ def block_lines(bench, text, cells, top, source):
     A pair whose node is missing stays at -1, and the block then prints an error line in place of the figure.
     The block leaves no vector behind, so that a later linearize finds only the plot's own.
     """
-    instance, nets = _instance(bench, text, top)
-    pairs = sorted(terminal_pairs(cells, top, nets, instance))
+    everything, instance, others = bench_cells(bench, text, cells, top)
+    pairs = sorted(terminal_pairs(everything, bench, [], ""))
     if not pairs:
         raise SizingError(f"{bench}: {top} holds no device with two distinct nodes")
+    held = f"{instance} and of the bench's own switches" if others else instance
     lines = [
         f"* written by `serac-miller netlist` from {source}; rerun it to rewrite these lines\n",
-        f"* each of the {len(pairs)} terminal pairs of the devices of {instance}, over every point of the current plot\n",
+        f"* each of the {len(pairs)} terminal pairs of the devices of {held}, over every point of the current plot\n",
         f"let {VECTOR} = vector({len(pairs)}) * 0 - 1\n",
     ]
     for index, (first, second) in enumerate(pairs):

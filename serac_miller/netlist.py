@@ -330,7 +330,8 @@ def bench_text(bench, text, record, source):
     return "".join(lines[: begins[0]]) + replica_lines(bench, record, source) + "".join(lines[ends[0] + 1:])
 
 
-# the loop measurement of benches/loop_measure.sp, pasted into loop.sp once per loop, with its names changed
+# the measurement fragments pasted into the benches: loop_measure.sp into loop.sp once per loop with its names
+# changed, and sh_measure.sp into sh.sp
 MEASURE = "loop_measure.sp"
 MEASURED = {
     "loop.sp": [("loop measure", {})],
@@ -340,11 +341,13 @@ MEASURED = {
                              "pm_deg": "cm_pm_deg"}),
     ],
 }
+SH_MEASURE = "sh_measure.sp"
+SH_MEASURED = {"sh.sp": [("sh measure", {})]}
 
 
-def measure_text(bench, text, fragment):
+def measure_text(bench, text, fragment, blocks=None, source=MEASURE):
     """The bench with each measure block replaced by the fragment under its names; each block must be there once."""
-    for block, names in MEASURED[bench]:
+    for block, names in (MEASURED[bench] if blocks is None else blocks):
         begin, end = f"* begin {block}\n", f"* end {block}\n"
         if text.count(begin) != 1 or text.count(end) != 1 or text.index(end) < text.index(begin):
             raise sizing.SizingError(f"{bench}: expected one '{begin.strip()}' line and one '{end.strip()}' line after it")
@@ -353,13 +356,13 @@ def measure_text(bench, text, fragment):
             body = re.sub(rf"\b{old}\b", new, body)
         head, _, rest = text.partition(begin)
         _, _, tail = rest.partition(end)
-        note = f"* written by `serac-miller netlist` from benches/{MEASURE}; rerun it to rewrite these lines\n"
+        note = f"* written by `serac-miller netlist` from benches/{source}; rerun it to rewrite these lines\n"
         text = head + begin + note + body + end + tail
     return text
 
 
-# the device voltage block of op.sp, written from the hierarchy of the cell that the bench holds
-DEVICE_VOLTAGE = {"op.sp": "ota3"}
+# the device voltage blocks, written from the hierarchy of the cell that each bench holds and the bench's own devices
+DEVICE_VOLTAGE = {"op.sp": "ota3", "sh.sp": "ota3"}
 
 
 def _hierarchy(texts, out_dir):
@@ -398,17 +401,18 @@ def write_all(sizing_path, out_dir, bench_dir=None):
                 raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
             texts[path] = bench_text(bench, text, record, source)
     if bench_dir is not None:
-        try:
-            fragment = (Path(bench_dir) / MEASURE).read_text()
-        except OSError as error:
-            raise sizing.SizingError(f"{Path(bench_dir) / MEASURE}: cannot be read ({error.strerror})") from error
-        for bench in MEASURED:
-            path = Path(bench_dir) / bench
+        for name, measured in ((MEASURE, MEASURED), (SH_MEASURE, SH_MEASURED)):
             try:
-                text = path.read_text()
+                fragment = (Path(bench_dir) / name).read_text()
             except OSError as error:
-                raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
-            texts[path] = measure_text(bench, text, fragment)
+                raise sizing.SizingError(f"{Path(bench_dir) / name}: cannot be read ({error.strerror})") from error
+            for bench, blocks in measured.items():
+                path = Path(bench_dir) / bench
+                try:
+                    text = path.read_text()
+                except OSError as error:
+                    raise sizing.SizingError(f"{path}: cannot be read ({error.strerror})") from error
+                texts[path] = measure_text(bench, text, fragment, blocks, name)
         cells = _hierarchy(texts, out_dir)
         for bench, top in DEVICE_VOLTAGE.items():
             path = Path(bench_dir) / bench
