@@ -6,7 +6,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import gmid, netlist, ngspice, nmc, si, sizing
+from . import gmid, netlist, ngspice, nmc, objective, si, sizing, sizing_record, targets
+from .elements import SizingError
 from .layout import write
 
 SIZING = "designs/ota3/sizing.json"
@@ -187,19 +188,19 @@ def run_size(args):
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise sizing.SizingError("PDK_ROOT is not set; the MIM constants come from the kit")
-    spec = sizing.read_spec(args.spec)
-    limits = sizing.read_limits(args.limits, args.project)
+        raise SizingError("PDK_ROOT is not set; the MIM constants come from the kit")
+    spec = targets.read_spec(args.spec)
+    limits = targets.read_limits(args.limits, args.project)
     tables = gmid.Tables(args.tables)
     result = sizing.size(spec, limits, stages.Interpolated(tables), pdk_root)
     command = f"serac-miller size --spec {args.spec}"
     record = sizing.record_of(result, command, args.spec, args.limits, args.project, tables.index["key"])
-    text = sizing.dump(record)
+    text = sizing_record.dump(record)
     report = sizing.report_text(result, record, spec, limits, command)
     write_atomic(args.out, text)
     write_atomic(args.report, report)
     binding = result.binding
-    for row, *_ in sizing.JUDGED:
+    for row, *_ in objective.JUDGED:
         entry = binding[row]
         print(f"{row} = {entry['value']:.4g} {entry['unit']} at {entry['corner']} (limit {entry['limit']:g}, target {entry['target']:g})")
     print(f"binds = {binding['binds']}")
@@ -320,7 +321,7 @@ def main(argv=None):
             from . import nmc_record
 
             print(f"wrote {nmc_record.write(args.out)}")
-    except (sizing.SizingError, nmc.NmcError, si.ValueFormatError, gmid.TableError, ngspice.NgspiceError) as error:
+    except (SizingError, nmc.NmcError, si.ValueFormatError, gmid.TableError, ngspice.NgspiceError) as error:
         print(f"serac-miller: {error}", file=sys.stderr)
         return 2
     return 0

@@ -3,10 +3,9 @@
 import re
 from itertools import combinations
 
-from .sizing import SUPPORT_KINDS, SizingError
+from .elements import SUPPORT_KINDS, TERMINALS, SizingError
 
 KIT_PREFIX = "sky130_fd_pr__"
-TERMINALS = {"mos": 4, "capacitor": 2, "resistor": 3}
 GROUND = ("0", "gnd")
 BLOCK = "device voltage"
 FIGURE = "device_voltage_v"

@@ -9,14 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from serac_miller import gmid, stages, sizing, ngspice
-spec = sizing.read_spec(ROOT / "designs/ota3/spec.toml")
-limits = sizing.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
+from serac_miller import gmid, ngspice, plan, stages, support_sizing, targets
+spec = targets.read_spec(ROOT / "designs/ota3/spec.toml")
+limits = targets.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
 t = stages.Interpolated(gmid.Tables(ROOT / "build/tables"))
 SRC = Path(os.environ.get("SRC", ROOT))
 rec = json.load(open(SRC / "designs/ota3/sizing.json"))
 devs = {n: stages.Device(d["kind"], d["l"], d["w"] / d["fingers"], d["fingers"]) for n, d in rec["devices"].items()}
-scale = sizing.bias_scale(t, spec, limits.corners)
+scale = support_sizing.bias_scale(t, spec, limits.corners)
 cells = [SRC / "cells" / f"{c}.spice" for c in ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1", "ota3_stage2", "ota3_stage3", "ota3_comp")]
 bench = """open-loop study of stages 1 to 3: ideal bias and cm servos
 xs1 inp inn o1p o1n vl vr vbp vcmfb1 vdd vss ota3_stage1
@@ -99,7 +99,7 @@ pred = {}
 for name in names:
     c = corners[name]
     currents = {"tail": spec.tail, "stage2": rec["bias"]["stage2_tail_ua"] * 1e-6, "stage3": rec["bias"]["stage3_ua"] * 1e-6}
-    op = sizing.evaluate(t, c, devs, currents, rec["plan"]["cm1_pf"] * 1e-12, rec["plan"]["cm2_pf"] * 1e-12, spec, scale[name])
+    op = plan.evaluate(t, c, devs, currents, rec["plan"]["cm1_pf"] * 1e-12, rec["plan"]["cm2_pf"] * 1e-12, spec, scale[name])
     f = op.figures
     pred[name] = f
     s = scale[name]

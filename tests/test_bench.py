@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import sizing
+from serac_miller import sizing_record
 
 REPO = Path(__file__).resolve().parents[1]
 BENCH = (REPO / "benches" / "stage1.sp").read_text()
 BIAS_BENCH = (REPO / "benches" / "stage1_bias.sp").read_text()
-RECORD = sizing.load(REPO / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(REPO / "designs" / "ota3" / "sizing.json")
 
 
 def instance(name, bench=BENCH):

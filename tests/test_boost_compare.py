@@ -4,12 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, sizing, stages
+from serac_miller import gmid, ngspice, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "stage1.sp").read_text()
 CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1"))
-RECORD = sizing.load(ROOT / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
 FOLDER = ROOT / "build" / "tables"
@@ -24,7 +24,7 @@ def tables():
 
 
 def corner(name):
-    return {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}[name]
+    return {entry.name: entry for entry in targets.read_limits(LIMITS, PROJECT).corners}[name]
 
 
 def bench_boost(folder, at, bench=BENCH):
@@ -35,7 +35,7 @@ def bench_boost(folder, at, bench=BENCH):
 def tool_boost(tables, at):
     devices = {name: stages.Device(entry["kind"], entry["l"], entry["w"] / entry["fingers"], entry["fingers"])
                for name, entry in RECORD["devices"].items()}
-    return sizing.stage1_at(tables, at, devices, RECORD["bias"]["tail_ua"] * 1e-6)["boost"]
+    return stage_sizing.stage1_at(tables, at, devices, RECORD["bias"]["tail_ua"] * 1e-6)["boost"]
 
 
 def under(tool, bench):

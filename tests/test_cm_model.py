@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import ngspice, sizing
+from serac_miller import ngspice, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "cmloop.sp").read_text()
@@ -35,7 +35,7 @@ def agrees(model, bench):
 
 
 def test_model_crossing_agrees_with_the_bench_at_tt(tmp_path):
-    at = {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}["tt"]
+    at = {entry.name: entry for entry in targets.read_limits(LIMITS, PROJECT).corners}["tt"]
     names = tomllib.loads(PROJECT.read_text())["library"]["cells"]
     cells = tuple(ROOT / "cells" / f"{name}.spice" for name in names)
     result = ngspice.run_all([ngspice.bench_job(BENCH, at, cells, FIGURES, "cmloop.sp")], tmp_path, workers=1)[0]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import device_voltage, netlist, ngspice, sizing
+from serac_miller import device_voltage, elements, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -132,7 +132,7 @@ def test_a_run_without_an_analysis_fails(tmp_path):
 
 def test_truncated_cells_are_refused():
     text = (CASES / "device_voltage_cells_truncated.spice").read_text()
-    with pytest.raises(sizing.SizingError, match="dv_top has no .ends"):
+    with pytest.raises(elements.SizingError, match="dv_top has no .ends"):
         device_voltage.read_cells({"truncated": text})
 
 
@@ -149,12 +149,12 @@ def test_truncated_cells_are_refused():
         "cell within itself", "missing ends", "unknown kit device"])
 def test_garbled_cells_are_refused(old, new, message):
     assert old in CELLS_TEXT
-    with pytest.raises(sizing.SizingError, match=re.escape(message)):
+    with pytest.raises(elements.SizingError, match=re.escape(message)):
         pairs_of(CELLS_TEXT.replace(old, new, 1))
 
 
 def test_a_cell_defined_twice_is_refused():
-    with pytest.raises(sizing.SizingError, match="dv_leg is defined twice"):
+    with pytest.raises(elements.SizingError, match="dv_leg is defined twice"):
         device_voltage.read_cells({"first": CELLS_TEXT, "second": CELLS_TEXT})
 
 
@@ -163,7 +163,7 @@ def test_a_cell_defined_twice_is_refused():
     lambda text: text.replace("xdut a b c vss dv_top\n", "xdut a b c vss dv_top\nxtwo a b c vss dv_top\n"),
 ], ids=["no instance", "two instances"])
 def test_a_bench_without_exactly_one_instance_of_the_top_is_refused(change):
-    with pytest.raises(sizing.SizingError, match="expected one instance of dv_top"):
+    with pytest.raises(elements.SizingError, match="expected one instance of dv_top"):
         device_voltage.block_text("bench", change(DECK), device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
 
 
@@ -174,7 +174,7 @@ def test_a_bench_without_exactly_one_instance_of_the_top_is_refused(change):
     lambda text: text.replace("* end device voltage\n", "* end device voltage\n* begin device voltage\n* end device voltage\n"),
 ], ids=["no begin", "no end", "end first", "two blocks"])
 def test_a_bench_without_exactly_one_block_is_refused(change):
-    with pytest.raises(sizing.SizingError, match="expected one '\\* begin device voltage' line"):
+    with pytest.raises(elements.SizingError, match="expected one '\\* begin device voltage' line"):
         device_voltage.block_text("bench", change(DECK), device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
 
 
@@ -207,7 +207,7 @@ def test_the_netlist_writer_refuses_an_op_bench_without_the_block(tmp_path):
     start, end = text.index("* begin device voltage\n"), text.index("* end device voltage\n")
     (benches / "op.sp").write_text(text[:start] + text[end:])
     before = {path.name: path.read_bytes() for path in benches.iterdir()}
-    with pytest.raises(sizing.SizingError, match="op.sp: expected one '\\* begin device voltage' line"):
+    with pytest.raises(elements.SizingError, match="op.sp: expected one '\\* begin device voltage' line"):
         netlist.write_all(ROOT / "designs" / "ota3" / "sizing.json", tmp_path / "cells", benches)
     assert not (tmp_path / "cells").exists()
     assert {path.name: path.read_bytes() for path in benches.iterdir()} == before

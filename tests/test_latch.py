@@ -4,13 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import netlist, ngspice, sizing
+from serac_miller import netlist, ngspice, sizing_record
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "latch.sp").read_text()
 STAND_IN = (ROOT / "cells" / "ota3_mirror_open.spice").read_text()
 NETWORK = (Path(__file__).parent / "cases" / "latch_loop_network.sp").read_text()
-RECORD = sizing.load(ROOT / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 BEGIN = "* loop break"
 END = "* end of loop break"
 PASSES = 40

@@ -3,12 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, sizing, stages
+from serac_miller import gmid, ngspice, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "latch.sp").read_text()
 CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota3_pair", "ota3_mirror_open", "ota3_load1"))
-RECORD = sizing.load(ROOT / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
 FOLDER = ROOT / "build" / "tables"
@@ -24,7 +24,7 @@ def tables():
 
 
 def corner(name):
-    corners = {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}
+    corners = {entry.name: entry for entry in targets.read_limits(LIMITS, PROJECT).corners}
     return corners[name]
 
 
@@ -39,7 +39,7 @@ def tool_latch(tables, at):
         for name, entry in RECORD["devices"].items()
     }
     tail = RECORD["bias"]["tail_ua"] * 1e-6
-    return sizing.stage1_at(tables, at, devices, tail)["latch"]
+    return stage_sizing.stage1_at(tables, at, devices, tail)["latch"]
 
 
 def miss(tool, bench):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import ngspice, sizing
+from serac_miller import ngspice, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "noise.sp").read_text()
@@ -28,7 +28,7 @@ DEVICES = {
 
 
 def corner(name):
-    return {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}[name]
+    return {entry.name: entry for entry in targets.read_limits(LIMITS, PROJECT).corners}[name]
 
 
 def with_gm_lines(bench):

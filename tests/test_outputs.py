@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import pytest
 
-from serac_miller import files, netlist, sizing
+from serac_miller import elements, files, netlist, sizing_record
 from serac_miller.layout import write
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,7 +66,7 @@ def test_bad_record_leaves_the_folder_as_it_was(writer, case, old_out, tmp_path)
     path = CASES / case if case else tmp_path / "sizing.json"
     before = snapshot(old_out)
 
-    with pytest.raises(sizing.SizingError):
+    with pytest.raises(elements.SizingError):
         writer(path, old_out)
 
     assert snapshot(old_out) == before
@@ -152,7 +152,7 @@ def parse(text):
 @pytest.fixture(scope="module")
 def written():
     source = "designs/ota3/sizing.json"
-    record = sizing.load(ROOT / source)
+    record = sizing_record.load(ROOT / source)
     texts = {cell: netlist.cell_text(cell, record, source) for cell in SCHEMATICS}
     return record, texts
 
@@ -208,7 +208,7 @@ def test_comp_netlist(written):
 
 
 def test_comp_repeats_parallel_capacitors_without_m():
-    record = sizing.load(GOOD)
+    record = sizing_record.load(GOOD)
     record["capacitors"]["Cm1"].update(w=22.5, l=22.5, count=3)
     text = netlist.cell_text("ota3_comp", record, "designs/ota3/sizing.json")
     assert " m=" not in text
@@ -218,7 +218,7 @@ def test_comp_repeats_parallel_capacitors_without_m():
 
 
 def test_comp_takes_each_size_from_its_own_capacitor():
-    record = sizing.load(GOOD)
+    record = sizing_record.load(GOOD)
     record["capacitors"]["Cm1"].update(w=11.5, l=12.25, count=1)
     record["capacitors"]["Cm2"].update(w=27.0, l=26.125)
     _, _, instances = parse(netlist.cell_text("ota3_comp", record, "designs/ota3/sizing.json"))

@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from serac_miller import loop_fit, ngspice, nmc, sizing
+from serac_miller import loop_fit, ngspice, nmc, sizing_record, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 BENCH = (ROOT / "benches" / "loop.sp").read_text()
-RECORD = sizing.load(ROOT / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
 FIGURES = ("gain_db", "ugf_mhz", "pm_deg")
@@ -20,7 +20,7 @@ SWEEP = np.logspace(0, 10, 501)
 
 
 def corner(name):
-    return {entry.name: entry for entry in sizing.read_limits(LIMITS, PROJECT).corners}[name]
+    return {entry.name: entry for entry in targets.read_limits(LIMITS, PROJECT).corners}[name]
 
 
 def cells():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import cli, gmid, sizing, stages
+from serac_miller import cli, elements, gmid, objective, plan, sizing, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -27,12 +27,12 @@ def tables():
 
 @pytest.fixture(scope="module")
 def spec():
-    return sizing.read_spec(SPEC)
+    return targets.read_spec(SPEC)
 
 
 @pytest.fixture(scope="module")
 def limits():
-    return sizing.read_limits(LIMITS, PROJECT)
+    return targets.read_limits(LIMITS, PROJECT)
 
 
 # the command and its outputs
@@ -126,10 +126,10 @@ def test_size_rewrites_the_record_and_report_exactly(tmp_path, monkeypatch):
 @pytest.mark.parametrize("case, accepted", [("size_spec_share_1.toml", False), ("size_spec_share_0999.toml", True)])
 def test_m17_share_is_under_1(case, accepted):
     if accepted:
-        assert sizing.read_spec(CASES / case).m17_share == 0.999
+        assert targets.read_spec(CASES / case).m17_share == 0.999
     else:
-        with pytest.raises(sizing.SpecError, match=r"stage2\.m17_share"):
-            sizing.read_spec(CASES / case)
+        with pytest.raises(targets.SpecError, match=r"stage2\.m17_share"):
+            targets.read_spec(CASES / case)
 
 
 @pytest.mark.parametrize("vgs, vds, vsb, inside", [
@@ -156,7 +156,7 @@ def test_interpolated_lookup_takes_table_lengths_only(tables, kind, l):
 # worst corner
 
 def item(corner, margins=None, **figures):
-    return sizing.Operating(corner, figures, margins or {}, None)
+    return plan.Operating(corner, figures, margins or {}, None)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_125_1v08"), ("ss_125_1v08", "tt")])
@@ -164,13 +164,13 @@ def item(corner, margins=None, **figures):
 def test_worst_picks_least_or_greatest_in_either_order(order, least, expected):
     values = {"tt": 60.0, "ss_125_1v08": 61.0}
     operating = [item(corner, pm=values[corner]) for corner in order]
-    assert sizing._worst(operating, "pm", least).corner == expected
+    assert objective.worst_corner(operating, "pm", least).corner == expected
 
 
 @pytest.mark.parametrize("least", [True, False])
 def test_worst_takes_the_first_corner_on_a_tie(least):
     operating = [item(corner, idd=2.0e-3) for corner in ("ff_m40_1v32", "tt", "ss_125_1v08")]
-    assert sizing._worst(operating, "idd", least).corner == "ff_m40_1v32"
+    assert objective.worst_corner(operating, "idd", least).corner == "ff_m40_1v32"
 
 
 # checks
@@ -190,7 +190,7 @@ def check_named(checks, name):
 
 
 def test_quiet_point_fails_no_check(spec, limits):
-    checks = sizing.checks_of(spec, limits, [quiet(spec)])
+    checks = objective.checks_of(spec, limits, [quiet(spec)])
     assert checks
     assert all(check.margin >= 0 for check in checks)
 
@@ -198,7 +198,7 @@ def test_quiet_point_fails_no_check(spec, limits):
 @pytest.mark.parametrize("device, name", [("M1", "saturation M1"), ("M13 swing", "swing M13")])
 @pytest.mark.parametrize("margin", [-0.001, 0.001])
 def test_saturation_margin_fails_below_zero(spec, limits, device, name, margin):
-    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, {device: margin})]), name)
+    check = check_named(objective.checks_of(spec, limits, [quiet(spec, {device: margin})]), name)
     assert check.margin == margin
     assert check.corner == "ss_125_1v08"
     assert (check.margin < 0) == (margin < 0)
@@ -206,7 +206,7 @@ def test_saturation_margin_fails_below_zero(spec, limits, device, name, margin):
 
 @pytest.mark.parametrize("step", [0.001, -0.001])
 def test_latch_gain_fails_above_its_target(spec, limits, step):
-    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, latch=spec.latch_gain + step)]), "latch gain")
+    check = check_named(objective.checks_of(spec, limits, [quiet(spec, latch=spec.latch_gain + step)]), "latch gain")
     assert check.margin == pytest.approx(-step)
     assert (check.margin < 0) == (step > 0)
 
@@ -221,7 +221,7 @@ def test_ratio_row_is_the_project_window(limits):
 ])
 def test_stage1_ratio_window(spec, limits, figure, name, bound, step, passes):
     value = limits.rows["stage1_ratio"][bound] + step
-    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, **{figure: value})]), name)
+    check = check_named(objective.checks_of(spec, limits, [quiet(spec, **{figure: value})]), name)
     assert check.margin == pytest.approx(0.001 if passes else -0.001)
     assert (check.margin >= 0) == passes
 
@@ -229,7 +229,7 @@ def test_stage1_ratio_window(spec, limits, figure, name, bound, step, passes):
 @pytest.mark.parametrize("step", [-0.001, 0.001])
 def test_stage1_boost_fails_below_the_row(spec, limits, step):
     value = limits.rows["stage1_boost"]["min"] + step
-    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, boost=value)]), "stage-1 boost")
+    check = check_named(objective.checks_of(spec, limits, [quiet(spec, boost=value)]), "stage-1 boost")
     assert check.margin == pytest.approx(step)
     assert (check.margin >= 0) == (step > 0)
 
@@ -237,7 +237,7 @@ def test_stage1_boost_fails_below_the_row(spec, limits, step):
 @pytest.mark.parametrize("step", [-0.001, 0.001])
 def test_stage1_bandwidth_fails_below_its_ratio(spec, limits, step):
     value = spec.bandwidth_ratio + step
-    check = check_named(sizing.checks_of(spec, limits, [quiet(spec, bandwidth_ratio=value)]), "stage-1 bandwidth")
+    check = check_named(objective.checks_of(spec, limits, [quiet(spec, bandwidth_ratio=value)]), "stage-1 bandwidth")
     assert (check.margin >= 0) == (step > 0)
 
 
@@ -256,11 +256,12 @@ def judged(spec, limits, **changes):
             figures.update(changes)
         operating.append(item(corner, {"M1": 0.1}, **figures))
     scale = {"tt": 1.0, "ss_125_1v32": 1.0}
-    return sizing._judge(spec, limits, {}, {}, None, None, None, None, operating, scale).binding
+    binding, _ = objective.judge(spec, limits, operating, scale)
+    return binding
 
 
 def figure_at(spec, row, value):
-    """The raw figure that gives a row its value once _judge has added the bias current and scaled it."""
+    """The raw figure that gives a row its value once judge has added the bias current and scaled it."""
     if row == "dc_gain":
         return {"gain_db": value}
     if row == "phase_margin":
@@ -282,7 +283,7 @@ def missed(binding):
 def test_quiet_rows_miss_nothing(spec, limits):
     binding = judged(spec, limits)
     assert binding["misses"] == []
-    assert all(binding[row]["margin"] > 0 for row, *_ in sizing.JUDGED)
+    assert all(binding[row]["margin"] > 0 for row, *_ in objective.JUDGED)
 
 
 @pytest.mark.parametrize("row", ["dc_gain", "phase_margin", "supply_current", "slew_rate"])
@@ -317,40 +318,40 @@ def test_slew_never_misses(spec, limits):
 
 @pytest.mark.parametrize("side, count", [(30.0, 1), (30.01, 2)])
 def test_mim_split_at_the_largest_side(side, count):
-    found, split = sizing.mim_split(sizing.mim_value(side, AREA, GROWTH), AREA, GROWTH)
+    found, split = stage_sizing.mim_split(stage_sizing.mim_value(side, AREA, GROWTH), AREA, GROWTH)
     assert found == count
-    assert split <= sizing.MAX_MIM_SIDE
+    assert split <= sizing_record.MAX_MIM_SIDE
 
 
 def test_mim_split_at_the_largest_count():
-    assert sizing.mim_split(sizing.mim_value(30.0, AREA, GROWTH, 8), AREA, GROWTH) == (8, 30.0)
-    with pytest.raises(sizing.SpecError, match="more than 8 MIM devices"):
-        sizing.mim_split(sizing.mim_value(30.01, AREA, GROWTH, 8), AREA, GROWTH)
+    assert stage_sizing.mim_split(stage_sizing.mim_value(30.0, AREA, GROWTH, 8), AREA, GROWTH) == (8, 30.0)
+    with pytest.raises(targets.SpecError, match="more than 8 MIM devices"):
+        stage_sizing.mim_split(stage_sizing.mim_value(30.01, AREA, GROWTH, 8), AREA, GROWTH)
 
 
 @pytest.mark.parametrize("capacitance", [0.3e-12, 1e-12, 2.1013e-12, 6e-12])
 def test_mim_value_returns_within_the_grid(capacitance):
-    count, side = sizing.mim_split(capacitance, AREA, GROWTH)
+    count, side = stage_sizing.mim_split(capacitance, AREA, GROWTH)
     assert side == round(side, 2)
-    step = sizing.mim_value(side + 0.005, AREA, GROWTH, count) - sizing.mim_value(side, AREA, GROWTH, count)
-    assert abs(sizing.mim_value(side, AREA, GROWTH, count) - capacitance) <= step
+    step = stage_sizing.mim_value(side + 0.005, AREA, GROWTH, count) - stage_sizing.mim_value(side, AREA, GROWTH, count)
+    assert abs(stage_sizing.mim_value(side, AREA, GROWTH, count) - capacitance) <= step
 
 
 def test_mim_side_of_1pf():
     assert math.sqrt(500) - 0.15 == pytest.approx(22.2107, abs=1e-4)
-    assert sizing.mim_side(1e-12, AREA, GROWTH) == pytest.approx(22.21, abs=1e-9)
+    assert stage_sizing.mim_side(1e-12, AREA, GROWTH) == pytest.approx(22.21, abs=1e-9)
 
 
 def test_mim_constants_from_the_kit():
-    assert sizing.mim_constants(os.environ["PDK_ROOT"]) == pytest.approx((2e-15, 0.15))
+    assert stage_sizing.mim_constants(os.environ["PDK_ROOT"]) == pytest.approx((2e-15, 0.15))
 
 
 def test_mim_constants_refuse_a_kit_without_growth(tmp_path):
-    path = tmp_path / sizing.KIT_MIM
+    path = tmp_path / stage_sizing.KIT_MIM
     path.parent.mkdir(parents=True)
     path.write_text(".param sw_cap_mim_ca = {2e-15+corner_factor*0.0}\n")
-    with pytest.raises(sizing.SizingError, match="no sw_cap_mim_dw"):
-        sizing.mim_constants(tmp_path)
+    with pytest.raises(elements.SizingError, match="no sw_cap_mim_dw"):
+        stage_sizing.mim_constants(tmp_path)
 
 
 # the stage1_bandwidth row follows the record

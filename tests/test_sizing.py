@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import sizing
+from serac_miller import elements, sizing_record
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "tests" / "cases" / "sizing_record.json"
@@ -35,28 +35,28 @@ def good_record():
 
 
 def test_good_record_loads():
-    assert sizing.load(GOOD) == good_record()
+    assert sizing_record.load(GOOD) == good_record()
 
 
 @pytest.mark.parametrize("case, field", BAD_FIELDS.items(), ids=list(BAD_FIELDS))
 def test_bad_record_names_the_field(case, field):
-    with pytest.raises(sizing.SizingError) as error:
-        sizing.load(CASES / case)
+    with pytest.raises(elements.SizingError) as error:
+        sizing_record.load(CASES / case)
     assert f"{field}:" in str(error.value)
 
 
 @pytest.mark.parametrize("case", UNREADABLE)
 def test_unreadable_record_names_the_file(case):
     path = CASES / case
-    with pytest.raises(sizing.SizingError, match="not valid JSON") as error:
-        sizing.load(path)
+    with pytest.raises(elements.SizingError, match="not valid JSON") as error:
+        sizing_record.load(path)
     assert str(path) in str(error.value)
 
 
 def test_missing_file_is_named(tmp_path):
     path = tmp_path / "sizing.json"
-    with pytest.raises(sizing.SizingError, match="cannot be read") as error:
-        sizing.load(path)
+    with pytest.raises(elements.SizingError, match="cannot be read") as error:
+        sizing_record.load(path)
     assert str(path) in str(error.value)
 
 
@@ -73,7 +73,7 @@ def test_values_at_the_limit_pass(names, field, value):
     record = good_record()
     for name in names:
         record["devices"][name][field] = value
-    assert sizing.check(record) is record
+    assert sizing_record.check(record) is record
 
 
 # stages 2 and 3
@@ -84,8 +84,8 @@ OTHER_KIND = {"nfet_01v8_lvt": "pfet_01v8_lvt", "pfet_01v8_lvt": "nfet_01v8_lvt"
 
 
 def refused(record, message):
-    with pytest.raises(sizing.SizingError) as error:
-        sizing.check(record)
+    with pytest.raises(elements.SizingError) as error:
+        sizing_record.check(record)
     assert str(error.value).startswith(message), str(error.value)
     return str(error.value)
 
@@ -102,7 +102,7 @@ def test_new_device_of_the_wrong_kind(name):
     record = good_record()
     device = record["devices"][name]
     device["kind"] = OTHER_KIND[device["kind"]]
-    stage = "stage 2" if name in sizing.STAGE2 else "stage 3"
+    stage = "stage 2" if name in sizing_record.STAGE2 else "stage 3"
     message = refused(record, f"devices.{name}.kind:")
     assert f"{stage} draws it as" in message
 
@@ -110,7 +110,7 @@ def test_new_device_of_the_wrong_kind(name):
 @pytest.mark.parametrize("name", NEW_DEVICES)
 def test_new_device_fingers_off_pattern(name):
     record = good_record()
-    multiple = ({**sizing.STAGE2, **sizing.STAGE3})[name][1]
+    multiple = ({**sizing_record.STAGE2, **sizing_record.STAGE3})[name][1]
     # half a pattern more, so 6 of a multiple of 4 is refused too
     record["devices"][name]["fingers"] += multiple // 2
     refused(record, f"devices.{name}.fingers: the row pattern needs a multiple of {multiple}")
@@ -121,7 +121,7 @@ def test_new_device_fingers_at_one_pattern_pass(names, fingers):
     record = good_record()
     for name in names:
         record["devices"][name]["fingers"] = fingers
-    assert sizing.check(record) is record
+    assert sizing_record.check(record) is record
 
 
 @pytest.mark.parametrize("changed", [0, 1], ids=["first larger", "second larger"])
@@ -156,14 +156,14 @@ def test_new_device_limits(names, field, value, passes):
     for name in names:
         record["devices"][name][field] = value
     if passes:
-        assert sizing.check(record) is record
+        assert sizing_record.check(record) is record
     else:
         refused(record, f"devices.{names[0]}.{field}:")
 
 
 # Miller capacitors
 
-@pytest.mark.parametrize("name", sizing.CAPACITORS)
+@pytest.mark.parametrize("name", sizing_record.CAPACITORS)
 def test_capacitor_missing(name):
     record = good_record()
     del record["capacitors"][name]
@@ -181,7 +181,7 @@ def test_capacitors_absent_or_not_an_object(value):
 
 
 @pytest.mark.parametrize("kind", ["cap_mim_m3_2", "nokit_mim", None], ids=["m3_2", "unknown", "absent"])
-@pytest.mark.parametrize("name", sizing.CAPACITORS)
+@pytest.mark.parametrize("name", sizing_record.CAPACITORS)
 def test_capacitor_of_the_wrong_kind(name, kind):
     record = good_record()
     if kind is None:
@@ -197,12 +197,12 @@ def test_capacitor_of_the_wrong_kind(name, kind):
     ids=["at 1 um", "under 1 um", "at 30 um", "over 30 um", "zero", "text"],
 )
 @pytest.mark.parametrize("field", ["w", "l"])
-@pytest.mark.parametrize("name", sizing.CAPACITORS)
+@pytest.mark.parametrize("name", sizing_record.CAPACITORS)
 def test_capacitor_side_limits(name, field, value, passes):
     record = good_record()
     record["capacitors"][name][field] = value
     if passes:
-        assert sizing.check(record) is record
+        assert sizing_record.check(record) is record
     else:
         refused(record, f"capacitors.{name}.{field}:")
 
@@ -234,7 +234,7 @@ def test_new_bias_current(name, value):
 # canonical text
 
 def test_dump_reproduces_the_committed_record():
-    assert sizing.dump(sizing.load(GOOD)) == GOOD.read_text()
+    assert sizing_record.dump(sizing_record.load(GOOD)) == GOOD.read_text()
 
 
 def test_dump_fixes_the_key_order():
@@ -243,7 +243,7 @@ def test_dump_fixes_the_key_order():
     shuffled["bias"] = dict(reversed(list(record["bias"].items())))
     shuffled["devices"] = {name: dict(reversed(list(device.items()))) for name, device in reversed(list(record["devices"].items()))}
     shuffled["capacitors"] = dict(reversed(list(record["capacitors"].items())))
-    assert sizing.dump(shuffled) == GOOD.read_text()
+    assert sizing_record.dump(shuffled) == GOOD.read_text()
 
 
 def test_dump_rounds_sizes_to_1_nm():
@@ -252,7 +252,7 @@ def test_dump_rounds_sizes_to_1_nm():
         record["devices"][name]["w"] = 36.00000000001
         record["devices"][name]["l"] = 0.1 + 0.25
     record["capacitors"]["Cm1"]["w"] = 20.0004
-    text = sizing.dump(record)
+    text = sizing_record.dump(record)
     assert '"M9":  {"kind": "pfet_01v8_lvt", "w": 36.0,  "l": 0.35, "fingers": 8},' in text
     assert '"Cm1": {"kind": "cap_mim_m3_1", "w": 20.0, "l": 20.0, "count": 1},' in text
     assert text == GOOD.read_text()
@@ -261,16 +261,16 @@ def test_dump_rounds_sizes_to_1_nm():
 def test_dump_keeps_the_plan_and_reads_back():
     record = good_record()
     record["plan"] = {"gbw_hz": 115e6, "pm_deg": 60.25, "corners": ["tt", "ss_m40_1v08"], "gm": {"gm3": 0.01}}
-    text = sizing.dump(record)
+    text = sizing_record.dump(record)
     assert text.endswith('  "plan": {\n    "gbw_hz": 115000000.0,\n    "pm_deg": 60.25,\n    "corners": [\n      "tt",\n      "ss_m40_1v08"\n    ],\n    "gm": {\n      "gm3": 0.01\n    }\n  }\n}\n')
     assert json.loads(text) == json.loads(json.dumps(record))
-    assert sizing.dump(json.loads(text)) == text
+    assert sizing_record.dump(json.loads(text)) == text
 
 
 def test_dump_leaves_out_what_is_absent():
     record = good_record()
     del record["origin"]
-    text = sizing.dump(record)
+    text = sizing_record.dump(record)
     assert text.startswith('{\n  "bias": {\n')
     assert '"plan"' not in text
 
@@ -290,6 +290,6 @@ def test_dump_leaves_out_what_is_absent():
 def test_dump_refuses_what_it_cannot_write(change, message):
     record = good_record()
     change(record)
-    with pytest.raises(sizing.SizingError) as error:
-        sizing.dump(record)
+    with pytest.raises(elements.SizingError) as error:
+        sizing_record.dump(record)
     assert str(error.value).startswith(message), str(error.value)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import sizing
+from serac_miller import elements, sizing_record
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = {
@@ -27,9 +27,9 @@ def changed(name, **fields):
 
 
 def test_support_survives_the_canonical_writer():
-    text = sizing.dump(with_support(GOOD))
+    text = sizing_record.dump(with_support(GOOD))
     assert json.loads(text)["support"] == GOOD
-    assert sizing.dump(json.loads(text)) == text
+    assert sizing_record.dump(json.loads(text)) == text
 
 
 @pytest.mark.parametrize("name, fields, message", [
@@ -46,33 +46,33 @@ def test_support_survives_the_canonical_writer():
     ("MN", {"l": "0.5"}, "MN.l"),
 ])
 def test_a_support_device_past_a_limit_is_refused(name, fields, message):
-    with pytest.raises(sizing.SizingError, match=message.replace(".", r"\.")):
-        sizing.check(with_support(changed(name, **fields)))
+    with pytest.raises(elements.SizingError, match=message.replace(".", r"\.")):
+        sizing_record.check(with_support(changed(name, **fields)))
 
 
 @pytest.mark.parametrize("name, fields", [("MP", {"l": 0.35}), ("MN", {"w": 0.42}), ("C1", {"w": 30.0}), ("C1", {"l": 1.0})])
 def test_a_support_device_at_a_limit_passes(name, fields):
-    sizing.check(with_support(changed(name, **fields)))
+    sizing_record.check(with_support(changed(name, **fields)))
 
 
 def test_a_support_device_without_a_field_is_refused():
     support = changed("MN")
     del support["MN"]["fingers"]
-    with pytest.raises(sizing.SizingError, match=r"MN\.fingers: missing"):
-        sizing.check(with_support(support))
+    with pytest.raises(elements.SizingError, match=r"MN\.fingers: missing"):
+        sizing_record.check(with_support(support))
 
 
 @pytest.mark.parametrize("support", [{}, [], None])
 def test_an_empty_or_garbled_support_table_is_refused(support):
-    with pytest.raises(sizing.SizingError, match="support"):
-        sizing.check(with_support(support))
+    with pytest.raises(elements.SizingError, match="support"):
+        sizing_record.check(with_support(support))
 
 
 # the writer
 
 from serac_miller import netlist
 
-RECORD = sizing.load(ROOT / "designs" / "ota3" / "sizing.json")
+RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 
 
 def test_the_inverting_stage_follows_the_record():
@@ -92,7 +92,7 @@ def test_a_switch_is_an_nfet_and_a_pfet_on_complementary_clocks():
 def test_a_support_cell_without_its_device_is_refused():
     record = json.loads(json.dumps(RECORD))
     del record["support"]["MI1"]
-    with pytest.raises(sizing.SizingError, match=r"support\.MI1: missing, and ota3_cminv needs it"):
+    with pytest.raises(elements.SizingError, match=r"support\.MI1: missing, and ota3_cminv needs it"):
         netlist.cell_text("ota3_cminv", record, "x")
 
 
@@ -113,7 +113,7 @@ def test_the_cm_copy_of_the_measurement_is_renamed():
     "title\n* begin loop measure\n* end loop measure\n* begin loop measure\n* end loop measure\n",
 ])
 def test_a_bench_without_exactly_one_measure_block_is_refused(bench):
-    with pytest.raises(sizing.SizingError, match="loop.sp: expected one"):
+    with pytest.raises(elements.SizingError, match="loop.sp: expected one"):
         netlist.measure_text("loop.sp", bench, FRAGMENT)
 
 
@@ -122,5 +122,5 @@ def test_a_bench_without_exactly_one_measure_block_is_refused(bench):
 def test_a_support_size_of_the_wrong_kind_for_its_place_is_refused(kind):
     record = json.loads(json.dumps(RECORD))
     record["support"]["MI1"] = kind
-    with pytest.raises(sizing.SizingError, match="XMI1: a .* has [23] terminals, and the cell gives it 4"):
+    with pytest.raises(elements.SizingError, match="XMI1: a .* has [23] terminals, and the cell gives it 4"):
         netlist.cell_text("ota3_cminv", record, "x")

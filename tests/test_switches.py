@@ -3,11 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import ngspice, sizing
+from serac_miller import elements, ngspice, support_sizing, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-LIMITS = sizing.read_limits(ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3.toml")
+LIMITS = targets.read_limits(ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3.toml")
 CORNERS = [corner for corner in LIMITS.corners if corner.name in ("tt", "ss_m40_1v08")]
 AREA, GROWTH = 2e-15, 0.15
 # node voltages as the bias cell gives them; MS2 sits at vocm, half the corner's supply
@@ -24,11 +24,11 @@ def mim(side):
 
 def limit_of(side):
     """On-resistance (kohm) that charges a square MIM device of this side in SWITCH_TAUS time constants."""
-    return sizing.SWITCH_PHASE / sizing.SWITCH_TAUS / (AREA * (side + GROWTH) ** 2) / 1e3
+    return support_sizing.SWITCH_PHASE / support_sizing.SWITCH_TAUS / (AREA * (side + GROWTH) ** 2) / 1e3
 
 
 def side_for(limit):
-    return math.sqrt(sizing.SWITCH_PHASE / sizing.SWITCH_TAUS / (AREA * limit * 1e3)) - GROWTH
+    return math.sqrt(support_sizing.SWITCH_PHASE / support_sizing.SWITCH_TAUS / (AREA * limit * 1e3)) - GROWTH
 
 
 # a narrow MS2 to be sized, as drawn in tests/cases/switch_on.sp, and an MS1 wide enough for its small Cs1
@@ -50,7 +50,7 @@ def margins(checks):
 
 
 def test_switch_resistance_agrees_with_a_plain_run(narrow_resistance, tmp_path):
-    checks = sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
+    checks = support_sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
     assert [check.name for check in checks] == ["switch MS2 at vocm"] * len(CORNERS)
     for check in checks:
         assert limit_of(5.0) - check.margin == pytest.approx(narrow_resistance[check.corner], rel=1e-3)
@@ -60,7 +60,7 @@ def test_switch_resistance_agrees_with_a_plain_run(narrow_resistance, tmp_path):
 def test_switch_just_inside_or_past_its_limit(narrow_resistance, tmp_path, over, passes):
     worst = max(narrow_resistance, key=narrow_resistance.get)
     side = side_for(narrow_resistance[worst] * over)
-    checks = sizing.switch_checks(dict(NARROW, Cs2=mim(side)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
+    checks = support_sizing.switch_checks(dict(NARROW, Cs2=mim(side)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
     found = margins(checks)
     assert (found["switch MS2 at vocm", worst] >= 0) == passes
     assert abs(found["switch MS2 at vocm", worst]) < 0.02 * narrow_resistance[worst]
@@ -68,22 +68,22 @@ def test_switch_just_inside_or_past_its_limit(narrow_resistance, tmp_path, over,
 
 
 def test_switch_checks_every_node_of_each_gate(tmp_path):
-    checks = sizing.switch_checks(dict(WIDE, **NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
+    checks = support_sizing.switch_checks(dict(WIDE, **NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
     names = sorted({check.name for check in checks})
     assert names == ["switch MS1 at vc1", "switch MS1 at vref1", "switch MS2 at vocm"]
     assert len(checks) == 3 * len(CORNERS)
 
 
 def test_support_without_switches_gives_no_checks(tmp_path):
-    assert sizing.switch_checks({"Cs1": mim(5.0)}, CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1) == []
+    assert support_sizing.switch_checks({"Cs1": mim(5.0)}, CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1) == []
 
 
 @pytest.mark.parametrize("name", ["MS2p", "Cs2"])
 def test_a_switch_missing_a_part_is_refused(tmp_path, name):
     support = dict(NARROW, Cs2=mim(5.0))
     del support[name]
-    with pytest.raises(sizing.SizingError, match="MS2"):
-        sizing.switch_checks(support, CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
+    with pytest.raises(elements.SizingError, match="MS2"):
+        support_sizing.switch_checks(support, CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
 
 
 def fake_runs(monkeypatch, figures):
@@ -97,15 +97,15 @@ def fake_runs(monkeypatch, figures):
                                      {"ms2_vocm_kohm": [math.nan]}, {"ms2_vocm_kohm": [math.inf]}])
 def test_a_run_without_an_on_resistance_is_refused(monkeypatch, tmp_path, figures):
     fake_runs(monkeypatch, figures)
-    with pytest.raises(sizing.SizingError, match="switch MS2 at vocm, tt: no on-resistance"):
-        sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
+    with pytest.raises(elements.SizingError, match="switch MS2 at vocm, tt: no on-resistance"):
+        support_sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH, tmp_path, workers=1)
 
 
 def test_size_switches_without_an_on_resistance_is_refused(monkeypatch, tmp_path):
     monkeypatch.chdir(tmp_path)
     fake_runs(monkeypatch, {"ms2_vocm_kohm": [0.0]})
-    with pytest.raises(sizing.SizingError, match="no on-resistance"):
-        sizing.size_switches(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH)
+    with pytest.raises(elements.SizingError, match="no on-resistance"):
+        support_sizing.size_switches(dict(NARROW, Cs2=mim(5.0)), CORNERS, SCALE, AREA, GROWTH)
 
 
 # widening by whole fingers
@@ -117,7 +117,7 @@ def sized_here(monkeypatch, tmp_path):
     monkeypatch.setenv("SERAC_WORKERS", "1")
 
     def size(support):
-        return sizing.size_switches(support, CORNERS, SCALE, AREA, GROWTH)
+        return support_sizing.size_switches(support, CORNERS, SCALE, AREA, GROWTH)
 
     return size
 
@@ -158,5 +158,5 @@ def test_a_gate_that_misses_at_eight_times_keeps_that_width(narrow_resistance, s
 
 def test_a_scale_without_node_voltages_is_refused(tmp_path):
     bare = {name: {key: value for key, value in values.items() if not key.startswith("node_")} for name, values in SCALE.items()}
-    with pytest.raises(sizing.SizingError, match="no node voltages"):
-        sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, bare, AREA, GROWTH, tmp_path, workers=1)
+    with pytest.raises(elements.SizingError, match="no node voltages"):
+        support_sizing.switch_checks(dict(NARROW, Cs2=mim(5.0)), CORNERS, bare, AREA, GROWTH, tmp_path, workers=1)

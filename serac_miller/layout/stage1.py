@@ -3,7 +3,7 @@
 import klayout.db as kdb
 
 from ..netlist import STAGE1_PORTS
-from ..sizing import finger_width
+from ..sizing_record import finger_width
 from . import block, devices, placement, router
 from .placement import Unit
 from .tech import M1_VIA_PAD, dbu

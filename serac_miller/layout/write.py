@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import sizing
+from .. import sizing_record
 from . import stage1
 
 
@@ -28,7 +28,7 @@ def write_cell(builder, cell, path):
 
 def write_all(sizing_path, out_dir):
     """Checks the record, draws every cell, then writes them; a bad record writes nothing."""
-    record = sizing.load(sizing_path)
+    record = sizing_record.load(sizing_path)
     builder, parts = stage1.draw_all(record["devices"])
     written = []
     for name in stage1.CELLS:

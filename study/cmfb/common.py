@@ -5,15 +5,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
-from serac_miller import gmid, stages, sizing, ngspice
+from serac_miller import gmid, ngspice, plan, stages, support_sizing, targets
 
 CELLS = [ROOT / "cells" / f"{c}.spice" for c in ("ota3_pair", "ota3_mirror", "ota3_load1", "ota3_stage1", "ota3_stage2", "ota3_stage3", "ota3_comp")]
 CMFB = [HERE / "ota3_cmfb1.spice", HERE / "ota3_cmfb2.spice"]
 RUNS = ROOT / "build" / "study" / "cmfb"
 PERIOD = 100e-9
 
-spec = sizing.read_spec(ROOT / "designs/ota3/spec.toml")
-limits = sizing.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
+spec = targets.read_spec(ROOT / "designs/ota3/spec.toml")
+limits = targets.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
 corners = {c.name: c for c in limits.corners}
 record = json.load(open(ROOT / "designs/ota3/sizing.json"))
 
@@ -22,12 +22,12 @@ def predictions(names):
     """The sizing tool's stage-1 output CM (vo1), input CM (vicm) and bias scale at each corner."""
     tables = stages.Interpolated(gmid.Tables(ROOT / "build/tables"))
     devices = {n: stages.Device(d["kind"], d["l"], d["w"] / d["fingers"], d["fingers"]) for n, d in record["devices"].items()}
-    scale = sizing.bias_scale(tables, spec, limits.corners)
+    scale = support_sizing.bias_scale(tables, spec, limits.corners)
     currents = {"tail": spec.tail, "stage2": record["bias"]["stage2_tail_ua"] * 1e-6, "stage3": record["bias"]["stage3_ua"] * 1e-6}
     out = {}
     for name in names:
         corner = corners[name]
-        figures = sizing.evaluate(tables, corner, devices, currents, record["plan"]["cm1_pf"] * 1e-12,
+        figures = plan.evaluate(tables, corner, devices, currents, record["plan"]["cm1_pf"] * 1e-12,
                                   record["plan"]["cm2_pf"] * 1e-12, spec, scale[name]).figures
         s = scale[name]
         out[name] = {"vo1": figures["vo1"], "vicm": figures["vicm"], "vocm": corner.vdd / 2, "scale": s,
