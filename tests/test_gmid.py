@@ -511,7 +511,7 @@ def test_gmid_command_prints_every_quantity(tables, capsys):
     for name, unit in gmid.UNITS.items():
         value, printed_unit = lines[name].split()
         assert printed_unit == unit
-        assert float(value) == pytest.approx(tables.lookup(NFET, "ss_m40", 0.5, 2.0, 0.7, 0.6)[name], rel=1e-4)
+        assert float(value) == pytest.approx(tables.lookup(NFET, "ss_m40", 0.5, 2.0, 0.7, 0.6)[name], rel=1e-4, abs=0)
     assert lines["flagged"] in ("yes", "no")
 
 

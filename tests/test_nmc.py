@@ -78,7 +78,7 @@ def test_acceptance_case_through_the_command():
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["gm3"] == pytest.approx(9.25e-3, rel=0.01)
-    assert values["cm2"] == pytest.approx(0.85e-12, rel=0.02)
+    assert values["cm2"] == pytest.approx(0.85e-12, rel=0.02, abs=0)
     for name in ("cm1", "cm2_exact", "cm2_printed", "zeta_exact", "wn", "gbw", "pm_full", "cm1_paper", "cm2_paper"):
         assert name in values
     assert re.search(r"^gm3 = \S+e-3 S$", result.stdout, re.M)
@@ -90,19 +90,30 @@ def test_acceptance_case_by_hand():
     gm3 = 2 * 0.7 * (0.7 * tangent + math.sqrt(0.49 * tangent**2 + 1)) * 1e-3 * 2e-12 / 0.964e-12
     results = nmc.acceptance(1e-3, 2e-3, 0.7, 64, 2e-12, cm1_value=0.964e-12)
     assert results["gm3"] == pytest.approx(gm3, rel=1e-9)
-    assert results["cm2"] == pytest.approx(4 * 0.49 * 2e-3 / gm3 * 2e-12, rel=1e-9)
-    assert results["cm2_exact"] == pytest.approx(4 * 0.49 * 2e-3 * gm3 / (gm3 - 2e-3) ** 2 * 2e-12, rel=1e-9)
-    assert results["cm2_printed"] == pytest.approx(4 * 0.49 * 2e-12 / math.sqrt(gm3 / 2e-3), rel=1e-9)
+    assert results["cm2"] == pytest.approx(4 * 0.49 * 2e-3 / gm3 * 2e-12, rel=1e-9, abs=0)
+    assert results["cm2_exact"] == pytest.approx(4 * 0.49 * 2e-3 * gm3 / (gm3 - 2e-3) ** 2 * 2e-12, rel=1e-9, abs=0)
+    assert results["cm2_printed"] == pytest.approx(4 * 0.49 * 2e-12 / math.sqrt(gm3 / 2e-3), rel=1e-9, abs=0)
     assert results["zeta_exact"] == pytest.approx((gm3 - 2e-3) / (2 * math.sqrt(2e-3 * gm3)) * math.sqrt(results["cm2"] / 2e-12), rel=1e-9)
     assert results["zeta_printed"] == pytest.approx(0.5 * math.sqrt(results["cm2"] / 2e-12 * math.sqrt(gm3 / 2e-3)), rel=1e-9)
     assert results["wn"] == pytest.approx(math.sqrt(2e-3 * gm3 / (results["cm2"] * 2e-12)), rel=1e-9)
     assert results["pm_eq9"] == pytest.approx(64, abs=1e-9)
 
 
+# pytest.approx with rel alone keeps an absolute tolerance of 1e-12, which passes any two capacitances under 1 pF
+@pytest.mark.parametrize("scale, passes", [(1, True), (2, False)])
+def test_capacitance_comparison_refuses_a_factor_of_2(scale, passes):
+    tangent = math.tan(math.radians(64))
+    gm3 = 2 * 0.7 * (0.7 * tangent + math.sqrt(0.49 * tangent**2 + 1)) * 1e-3 * 2e-12 / 0.964e-12
+    cm2 = nmc.acceptance(1e-3, 2e-3, 0.7, 64, 2e-12, cm1_value=0.964e-12)["cm2"]
+    expected = 4 * 0.49 * 2e-3 / gm3 * 2e-12
+    assert (scale * cm2 == pytest.approx(expected, rel=1e-9, abs=0)) == passes
+    assert scale * cm2 == pytest.approx(expected, rel=1e-9)
+
+
 def test_gbw_in_place_of_cm1(capsys):
     code, values, _ = command(capsys, "nmc", "--gm1", "1m", "--gm2", "2m", "--zeta", "0.7", "--pm", "64", "--cl", "2p", "--gbw", "150meg")
     assert code == 0
-    assert values["cm1"] == pytest.approx(1e-3 / (2 * math.pi * 150e6), rel=1e-4)
+    assert values["cm1"] == pytest.approx(1e-3 / (2 * math.pi * 150e6), rel=1e-4, abs=0)
     assert values["gbw"] == pytest.approx(150e6, rel=1e-4)
 
 
@@ -334,7 +345,7 @@ def test_stage_3_without_current_is_refused():
 def test_slew_ending_before_90_percent_by_hand():
     # 1 V step, 200 V/us, tau 2 ns: slewing ends 0.4 V short, at 3 ns, so 10 % is at 0.5 ns
     # and 90 % at 3 ns + 2 ns ln(0.4/0.1) = 5.7726 ns, giving 0.8 V / 5.2726 ns = 151.73 V/us
-    assert nmc.rise_time(1.0, 200e6, 2e-9) == pytest.approx(5.2726e-9, rel=1e-4)
+    assert nmc.rise_time(1.0, 200e6, 2e-9) == pytest.approx(5.2726e-9, rel=1e-4, abs=0)
     assert nmc.slew_vus(1.0, 200e6, 2e-9) == pytest.approx(151.73, rel=1e-4)
 
 
@@ -349,7 +360,7 @@ def test_slew_command(capsys):
     )
     assert code == 0
     assert values["sr2"] == pytest.approx(0.37e-3 / 1.74e-12, rel=1e-4)
-    assert values["tau"] == pytest.approx(1 / (2 * math.pi * 100e6), rel=1e-4)
+    assert values["tau"] == pytest.approx(1 / (2 * math.pi * 100e6), rel=1e-4, abs=0)
     assert values["slew_vus"] < values["sr"] * 1e-6
 
 
@@ -471,7 +482,7 @@ def test_record_says_it_is_generated():
     [("1m", 1e-3), ("0.964p", 0.964e-12), ("150meg", 150e6), ("2P", 2e-12), ("64", 64.0), (".5u", 0.5e-6), ("1e-3", 1e-3)],
 )
 def test_suffixes(text, value):
-    assert si.parse("x", text) == pytest.approx(value, rel=1e-12)
+    assert si.parse("x", text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1mA", "", "abc", "1..2", "nan", "inf", True])

@@ -35,8 +35,13 @@ def test_mim_side_of_1pf():
 
 
 def test_mim_constants_from_the_kit():
-    assert stage_sizing.mim_constants(os.environ["PDK_ROOT"]) == pytest.approx((2e-15, 0.15))
+    assert stage_sizing.mim_constants(os.environ["PDK_ROOT"]) == pytest.approx((2e-15, 0.15), rel=1e-6, abs=0)
 
+
+
+def test_mim_constants_comparison_refuses_a_doubled_area():
+    area, growth = stage_sizing.mim_constants(os.environ["PDK_ROOT"])
+    assert not (2 * area, growth) == pytest.approx((2e-15, 0.15), rel=1e-6, abs=0)
 
 def test_mim_constants_refuse_a_kit_without_growth(tmp_path):
     path = tmp_path / stage_sizing.KIT_MIM
