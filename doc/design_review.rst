@@ -24,12 +24,12 @@ First review
      - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
      - blocks sign-off at the 1.08 V corners, or a false pass
      - vocm = VDD/2 in every bench, output devices checked at both ends of the swing, held error printed against the sampled input.
-     - in part: ``serac-miller size`` checks M13 and M15 at vocm - 0.5 V at every corner from the gm/ID tables and lists each miss by device, corner and margin in ``doc/ota3_sizing.rst`` (both miss at every 1.08 V corner and at several 1.2 V and 1.32 V ones); the check's limit cases are in ``tests/test_size.py``. Not built yet: the sh bench; the second review made the held error binding (C3)
+     - in part: ``serac-miller size`` checks M13 and M15 at vocm - 0.5 V at every corner from the gm/ID tables and lists each miss by device, corner and margin in ``doc/ota3_sizing.rst`` (both miss at every 1.08 V corner and at several 1.2 V and 1.32 V ones); the check's limit cases are in ``tests/test_objective.py``. Not built yet: the sh bench; the second review made the held error binding (C3)
    * - R3
      - No fixed input CM or stage-1 output CM serves all corners, because VSG of the pMOS pair runs from 0.05 V to 0.63 V over the table.
      - blocks sign-off
      - vicm and the CMFB 1 reference come from replicas in the bias cell, and the loop bench level-shifts its feedback to vicm.
-     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners, and ``serac-miller size`` checks VDS - VDSsat of M0, M1, M9 and M17 at the CM that each corner gives (stage-1 output CM from M17's share of VDD minus the stage-2 output) and lists each miss in ``doc/ota3_sizing.rst``; limit cases in ``tests/test_size.py``. ``ota3_bias`` generates vicm and the CMFB 1 reference from replica servos; ``study/bias/run_bias.py`` compared them with the tool at the 21 corners (vicm within 14 mV, vref1 within 42 mV), and ``study/bias/run_stage1.py`` held the stage-1 rows with the bias cell's vbp and vicm on the schematic. The loop bench shifts each feedback leg by vocm - vicm. ``signoff sim signoff/ota3.toml stage1_bias`` ran the extracted stage 1 from the bias cell's vbp and vicm with its outputs at vref1 at the 21 corners (ota3 design notes, Stage 1 on the bias cell): boost 5.53 at least (fs_125_1v08), and the ratio at 0.949 at sf_m40_1v08, below the row, because vref1 is low there (0.961 with the outputs at vicm). No row reads that bench while ``ota3_bias`` has no layout, so the stage-1 sign-off bench still uses its own vicm search
+     - in part: the stage-1 bench picks vicm per corner from the tail node at all 21 corners, and ``serac-miller size`` checks VDS - VDSsat of M0, M1, M9 and M17 at the CM that each corner gives (stage-1 output CM from M17's share of VDD minus the stage-2 output) and lists each miss in ``doc/ota3_sizing.rst``; limit cases in ``tests/test_objective.py``. ``ota3_bias`` generates vicm and the CMFB 1 reference from replica servos; ``study/bias/run_bias.py`` compared them with the tool at the 21 corners (vicm within 14 mV, vref1 within 42 mV), and ``study/bias/run_stage1.py`` held the stage-1 rows with the bias cell's vbp and vicm on the schematic. The loop bench shifts each feedback leg by vocm - vicm. ``signoff sim signoff/ota3.toml stage1_bias`` ran the extracted stage 1 from the bias cell's vbp and vicm with its outputs at vref1 at the 21 corners (ota3 design notes, Stage 1 on the bias cell): boost 5.53 at least (fs_125_1v08), and the ratio at 0.949 at sf_m40_1v08, below the row, because vref1 is low there (0.961 with the outputs at vicm). No row reads that bench while ``ota3_bias`` has no layout, so the stage-1 sign-off bench still uses its own vicm search
    * - R4
      - nfet switches cannot pass mid-rail nodes at the cold 1.08 V corners (3 to 50 MOhm), so CMFB and the Cm2 bank stop working, which a held-clock loop bench hides.
      - blocks sign-off and the trim

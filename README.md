@@ -25,6 +25,20 @@ The phase margin is 180 deg plus the loop-gain phase unwrapped from below the do
 
 `make size` (`serac-miller size --spec designs/ota3/spec.toml`) reads the design's targets and device choices from `designs/ota3/spec.toml` and the specification's limits from `signoff/ota3.limits.toml` and `signoff/ota3.toml`. It writes every W, L and finger count of stages 1 to 3 and Cm1 and Cm2 into `designs/ota3/sizing.json` and a per-corner report into `doc/ota3_sizing.rst`, both generated, and prints the rows at their worst corners and the binding row. A rerun writes the same files byte for byte. An infeasible specification is refused with the binding row and corner named, and nothing is written. The predictions are the tool's: the benches judge the rows.
 
+The sizing is split over these modules of `serac_miller/`. Each corner's figures come from `plan.evaluate`, which calls the NMC model of `nmc.py`, and the rows that the sizing closes, their targets and the checks of each corner are given in `objective.py`. No sizing module imports the netlist writer (`tests/test_imports.py`).
+
+| module | holds |
+|---|---|
+| `sizing.py` | the run of `serac-miller size` over the length choices, and the record and report that it writes |
+| `sizing_record.py` | the device tables of `sizing.json`, its checks, its reading and its canonical text |
+| `targets.py` | the design's targets and device choices, the corners and limits of the specification, and the check of one limit at one corner |
+| `stage_sizing.py` | W, L and fingers of stages 1 to 3, the choice of the mirror, stage 1 at rest, and the MIM devices of the Miller capacitors |
+| `support_sizing.py` | the bias cell's own run and its scale of each stage's current, the constant-gm model, the CMFB switches, the replicas, the CM loads and the model of the CMFB 2 loop |
+| `plan.py` | the OTA at each corner through the NMC model, the plan at tt, and the loop that closes phase margin and supply current |
+| `objective.py` | the rows that the sizing closes, judged at their worst corners against limits and targets, and the checks of every corner |
+| `support_cells.py` | the SPICE text of the bias cell and the CM loop cells, written by both the sizing's bias run and the netlist writer |
+| `elements.py` | the kit elements of the support cells by kind and terminal count, and the error of a bad record or cell |
+
 ## Commands
 
 Both commands do their own set-up on a fresh machine (a virtual environment in `.venv` with numpy, scipy, sympy, klayout and pytest from PyPI).
@@ -44,7 +58,7 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 
 | path | holds |
 |---|---|
-| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, fit of a bench's loop gain to that model (`loop_fit.py`), batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer with the device voltage lines of the op bench (`device_voltage.py`), command line |
+| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, fit of a bench's loop gain to that model (`loop_fit.py`), batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), the sizing modules listed under Sizing, netlist writer (`netlist.py`) with the device voltage lines of the op bench (`device_voltage.py`), command line |
 | `serac_miller/layout/` | layers and rules, primitives, placement, router, blocks, GDS writer, ring and layer check |
 | `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
