@@ -122,6 +122,8 @@ def bench_cells(bench, text, cells, top):
     """
     circuit = _circuit(bench, text)
     blocks = re.findall(r"(?ims)^\.subckt\b.*?^\.ends\b[^\n]*$", circuit)
+    # a deck may stand in for a kit device with a subcircuit of its name, which counts as that device
+    blocks = [block for block in blocks if not block.split()[1].lower().startswith(KIT_PREFIX)]
     own = read_cells({bench: "\n".join(blocks)}) if blocks else {}
     clash = sorted(own.keys() & cells.keys())
     if clash:

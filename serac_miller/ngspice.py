@@ -1,5 +1,6 @@
 """Batch ngspice: one run folder per run, one thread, results read from 'name = value' lines."""
 
+import math
 import os
 import re
 import shutil
@@ -42,7 +43,10 @@ class NgspiceError(RuntimeError):
 
 
 def parse(text, deck, corner=""):
-    """Every 'name = number' line, as lists of floats by name; an unreadable value or an error line raises."""
+    """Every 'name = number' line, as lists of floats by name; an unreadable value or an error line raises.
+
+    A measure that found nothing prints 'name = failed', as the sign-off tool reads it, and gives nan.
+    """
     where = f"{deck}" + (f" at {corner}" if corner else "")
     figures = {}
     for line in text.splitlines():
@@ -52,6 +56,9 @@ def parse(text, deck, corner=""):
         if not match:
             continue
         name, value = match.groups()
+        if value == "failed":
+            figures.setdefault(name, []).append(math.nan)
+            continue
         if not FLOAT.match(value):
             raise NgspiceError(f"{where}: cannot read '{line.strip()}'")
         figures.setdefault(name, []).append(float(value))

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -76,6 +77,20 @@ def test_the_earliest_of_two_failures_is_raised(tmp_path):
 def test_unreadable_or_missing_output_fails(tmp_path, line, message):
     deck = DIVIDER.replace('echo "middle = $&middle"', line)
     with pytest.raises(ngspice.NgspiceError, match=f"odd.sp at tt.*{message}"):
+        ngspice.run_all([ngspice.Job(deck, "tt", name="odd.sp")], tmp_path, workers=1)
+
+
+def test_a_failed_measure_reads_as_no_value(tmp_path):
+    deck = DIVIDER.replace('echo "middle = $&middle"', 'echo "middle = $&middle"\necho "middle = failed"')
+    figures = ngspice.run_all([ngspice.Job(deck, "tt", name="failed.sp")], tmp_path, workers=1)[0].figures
+    assert len(figures["middle"]) == 2
+    assert math.isfinite(figures["middle"][0]) and math.isnan(figures["middle"][1])
+
+
+@pytest.mark.parametrize("value", ["failed!", "Failed", "fail"])
+def test_only_the_word_failed_reads_as_no_value(tmp_path, value):
+    deck = DIVIDER.replace('echo "middle = $&middle"', f'echo "middle = {value}"')
+    with pytest.raises(ngspice.NgspiceError, match="cannot read"):
         ngspice.run_all([ngspice.Job(deck, "tt", name="odd.sp")], tmp_path, workers=1)
 
 
