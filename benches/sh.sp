@@ -729,7 +729,6 @@ if sh_ok = 1
   echo "m16_vds_neg_v = $&m16_vds_neg_v"
 end
 * end sh measure
-wrdata sh_wave.txt vod cm1 v(outp) v(outn) v(inp) v(inn) v(xinp.xsw.gate) v(botp) v(xflp.xsw.gate) v(vicm) v(xdut.xs1.x1.tail)
 * elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure
 rusage totalcputime
 .endc
