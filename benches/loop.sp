@@ -20,16 +20,32 @@ lservo1 servo1 cmfb1 1e20
 bservo2 servo2 0 v = max(0, min(v(vdd), v(xdut.vc2) + 1e3 * ((v(outp) + v(outn)) / 2 - v(vocm))))
 lservo2 servo2 cmfb2 1e20
 
-* feedback legs, each shifted down by vocm - vicm: outp to inn through the probe, outn to inp through its mirror
+* feedback legs, each shifted down by vocm - vicm: outp to inn, outn to inp
 eshiftp outp fbp vocm vicm 1
 eshiftn outn fbn vocm vicm 1
-vjoin fbp loop_out 0
+
+* differential path through an ideal transformer, broken by the probe
+* the probe reads the differential voltages and current only: with mismatch the output cm moves by up to 5 V per volt of
+* differential input while the cm nets float above 1 Hz, and a probe in one leg reads that cm as part of the loop gain
+edm dm_out 0 fbp fbn 1
+vdm dm_out loop_out 0
+fdmp fbp 0 vdm 1
+fdmn 0 fbn vdm 1
 vprobe loop_in loop_out dc 0 ac 0
-iprobe 0 loop_inject dc 0 ac 0
-vinject loop_inject loop_out 0
-vlink loop_in inn 0
-emirror inp fbn loop_out loop_in 1
-fmirror 0 fbn vinject -1
+iprobe 0 loop_out dc 0 ac 0
+einn inn inn_cm loop_in 0 0.5
+einp inp inp_cm loop_in 0 -0.5
+vinn cm_in inn_cm 0
+vinp cm_in inp_cm 0
+finn loop_in 0 vinn 0.5
+finp 0 loop_in vinp 0.5
+
+* common-mode path, unbroken
+ecmp cm_out cm_half fbp 0 0.5
+ecmn cm_half 0 fbn 0 0.5
+vcmleg cm_out cm_in 0
+fcmp fbp 0 vcmleg 0.5
+fcmn fbn 0 vcmleg 0.5
 
 .control
 set noaskquit
