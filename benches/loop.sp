@@ -43,9 +43,9 @@ finp 0 loop_in vinp 0.5
 * common-mode path, unbroken
 ecmp cm_out cm_half fbp 0 0.5
 ecmn cm_half 0 fbn 0 0.5
-vcmleg cm_out cm_in 0
-fcmp fbp 0 vcmleg 0.5
-fcmn fbn 0 vcmleg 0.5
+vcommon cm_out cm_in 0
+fcmp fbp 0 vcommon 0.5
+fcmn fbn 0 vcommon 0.5
 
 .control
 set noaskquit
