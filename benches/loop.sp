@@ -25,7 +25,7 @@ eshiftp outp fbp vocm vicm 1
 eshiftn outn fbn vocm vicm 1
 
 * differential path through an ideal transformer, broken by the probe
-* the probe reads the differential voltages and current only: with mismatch the output cm moves by up to 5 V per volt of
+* the probe reads the differential voltages and current only: with mismatch the output cm moves by up to 15 V per volt of
 * differential input while the cm nets float above 1 Hz, and a probe in one leg reads that cm as part of the loop gain
 edm dm_out 0 fbp fbn 1
 vdm dm_out loop_out 0
