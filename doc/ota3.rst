@@ -315,7 +315,7 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - bench
      - set-up and figures
    * - ``benches/loop.sp``
-     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the differential loop broken by a Tian probe in the p leg, mirrored in the n leg. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv and psrr_db (see Stretch rows). The complex loop gain is also written to ``loop_gain.txt`` in the run folder
+     - unity feedback with each leg shifted by vocm - vicm, CL = 2 pF, clocks held in phi2, cmfb1 and cmfb2 set at DC by servos behind 1e20 H inductors; the two legs split by ideal transformers into a differential and a CM path, and the differential path alone broken by a Tian probe. gain_db, ugf_mhz and pm_deg from ``benches/loop_measure.sp``, offset_mv and psrr_db (see Stretch rows). The complex loop gain is also written to ``loop_gain.txt`` in the run folder
    * - ``benches/cmloop.sp``
      - ota3's subcells with the CM loop broken at the stage-2 outputs by a Tian probe in each leg, the n leg a copy of the p leg so that only the CM is driven, and the inputs following only the differential output so that their CM stays at vicm; cm_gain_db, cm_ugf_mhz and cm_pm_deg from the same measurement lines under other names. The bench sets gmin to 1e-14 S, because the default shunts on every junction of cmfb2, a node held only by capacitors, make a high-pass near 2 Hz that reads as a phase lead at 1 Hz (1e-15 S sends the operating point into gmin stepping that took 131 s at tt)
    * - ``benches/op.sp``
@@ -323,7 +323,7 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
    * - ``benches/noise.sp``
      - the loop bench's set-up without the probe, with a reference source split between the two feedback legs; noise_nv, the input-referred noise density at 1 MHz, and signal_gain
 
-The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
+The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail. ``tests/test_loop_probe.py`` runs the loop bench's legs, probe and control block on a linear amplifier (``tests/cases/loop_probe_linear.sp``) whose output CM follows its differential input by 5 V/V in either sign, with a path from the input CM to the differential output, loaded inputs and outputs and an input offset. offset_mv, gain_db, ugf_mhz and pm_deg must agree with the closed-form loop gain. On the same network the earlier probe in one leg (``tests/cases/loop_probe_one_leg.sp``) must fail the sign check or read more than 10 dB low, and a reflected current of the wrong sign or an open CM path must be caught.
 
 The device voltage lines of the op bench are written by the netlist writer too, from the hierarchy of ``ota3`` as the cells give it. They take every pair of distinct nodes that a device of any subcell sits across: the six pairs of drain, gate, source and body of each MOS device, the plates of each capacitor, and the ends and body of each resistor, 277 pairs in this release under the bench's names for the nodes (``v(xdut.xs1.x1.tail)``). Node voltages are used rather than device parameters, because signoff renumbers the devices of extracted netlists. device_voltage_v is the largest of these voltages over every point of the transient run, whose first point is the operating point. A pair whose node the run does not hold prints an error line in place of the figure. ``tests/test_device_voltage.py`` checks the lines on a two-level case with known node voltages (``tests/cases/device_voltage.sp``): an inner node beyond every port, the largest pair in either sign, two pairs 10 mV apart in both orders, a peak inside the run and one at the operating point, and a node missing from the run, which must fail. Cells that cannot be read are refused with the line named.
 
@@ -392,7 +392,7 @@ psrr_db is the supply rejection referred to the input, on the differential outpu
 
 With the servos left open, as the earlier definition had them, the output CM followed 0.64 of the supply at 1 kHz at tt (3.9 dB on outp alone). With them closed its supply gain is -98.7 dB. The CMFB capacitors alone therefore do not hold the output CM against the supply in the AC bench.
 
-Without mismatch the two halves are exactly alike and the differential output carries only the solver's residue, so the psrr row reads 244 to 283 dB at the 21 corners (``signoff sim signoff/ota3.toml loop --schematic``). The figure means something only where mismatch or an extracted layout makes the halves differ, which is why ``psrr_mc`` exists.
+Without mismatch the two halves are exactly alike and the differential output carries only the solver's residue, so the psrr row reads 249 to 270 dB at the 21 corners (the loop run named under Figures). The figure means something only where mismatch or an extracted layout makes the halves differ, which is why ``psrr_mc`` exists.
 
 noise_nv is the input-referred noise density at 1 MHz, the spot frequency of the specification's row, in nV/rtHz. ``benches/noise.sp`` keeps the loop bench's set-up (unity feedback with each leg shifted by vocm - vicm, CL = 2 pF per side, clocks held in phi2, the same servos on cmfb1 and cmfb2) and drops the probe. A reference source ``vsignal`` enters half in each leg through noiseless controlled sources, and ngspice refers the differential output noise to it. The bench fails when the analysis is not at 1 MHz, when the reference source reaches the differential output at a gain outside 0.5 to 2 (a source outside the loop or a broken loop), or when the noise is not a positive number.
 
@@ -401,7 +401,7 @@ noise_nv is the input-referred noise density at 1 MHz, the spot frequency of the
 Figures
 ~~~~~~~
 
-From ``signoff sim signoff/ota3.toml noise loop --schematic`` on the cells merged from the CMFB change that feeds the stage-1 CM forward into CMFB 2 (the top cell is not drawn), with 40 samples at tt for the mismatch rows:
+input_noise comes from ``signoff sim signoff/ota3.toml noise --schematic`` on the cells merged from the CMFB change that feeds the stage-1 CM forward into CMFB 2. The loop rows come from ``signoff sim signoff/ota3.toml loop --schematic --samples 40`` on the same cells with the two-path probe described below (21 corners, and 40 mismatch samples at tt). The top cell is not drawn.
 
 .. list-table::
    :header-rows: 1
@@ -415,19 +415,30 @@ From ``signoff sim signoff/ota3.toml noise loop --schematic`` on the cells merge
      - tt
      - measured
    * - psrr
-     - 244 to 283 dB (solver residue, see above)
-     - least at tt_m40_1v32
+     - 249 to 270 dB (solver residue, see above)
+     - least at tt_m40_1v08
      - measured
    * - offset
-     - none counted; from the run logs, mean -0.40 mV and sigma 2.30 mV, so -7.31 to 6.51 mV
+     - mean -0.39 mV, sigma 2.30 mV, so -7.31 to 6.52 mV at 3 sigma; the samples lie between -5.29 and 3.29 mV
      - 40 samples at tt
-     - not measured; the logged figures miss 5 mV
+     - missed, gates nothing
    * - psrr_mc
-     - none counted; from the run logs, 66.5 dB least, 74.3 dB median, 112.1 dB greatest
+     - 66.6 dB least (sample 5), 74.7 dB median, 104.4 dB greatest
      - 40 samples at tt
-     - not measured
+     - measured
 
-signoff counts no mismatch sample at present. The loop measure's sign check fails in 20 of the 40 runs (loop phase 96 to 180 deg away from 0 at 1 Hz), and any error voids the whole run, so the offset and psrr_mc rows get no value. In the same runs the loop gain at 1 Hz lies between 66.7 and 100.3 dB, against 92.4 dB without mismatch. A copy of the run deck of sample 1 with cmfb2 held by its servo at every frequency (lservo2 at 1 mH) passed the sign check with 92.4 dB and 59.4 deg. The same copy with gmin at 1e-15, as in the cm loop bench, still read -180 deg, so the junction gmin on cmfb2 is not the cause. The probe breaks the p leg and copies the injection into the n leg, which gives the differential loop exactly only while the halves are alike. The likely cause is that, once they differ, the CM loop through the CMFB 2 capacitors enters the reading. The loop measure was not changed here. offset_mv and psrr_db are printed by lines outside the loop measure, so the logs of the voided runs still hold them, and the table gives those values. They are not sign-off figures.
+Every one of the 40 samples passes the loop measure's sign check, with gain_db 91.8 to 93.3 dB, ugf_mhz 13.1 to 16.5 MHz and pm_deg 65.1 to 66.8 deg. signoff's table puts 80.2 dB (sample 1) in the worst column of psrr_mc, a row without a limit; the least of the samples is 66.6 dB.
+
+Loop probe under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The earlier loop bench placed the Tian probe in the p leg and copied its voltage and current into the n leg with two controlled sources, and read drive, back and through on the p leg. In ``signoff sim signoff/ota3.toml loop --schematic --samples 40`` with that probe, 16 of the 40 samples failed the sign check (15 of them 165 to 180 deg away from 0 at 1 Hz, sample 35 at 35 deg), so the offset and psrr_mc rows got no value, and the others read 72.7 to 98.9 dB at 1 Hz against 92.9 dB without mismatch.
+
+The CM nets are held at DC in every sample. The servos settle at 0.595 to 0.627 V (cmfb1) and 0.496 to 0.552 V (cmfb2), far inside their clamps, and the stage-1 and output CMs lie within 20 uV of vref1 and vocm. In the AC sweep the servos are open, and the output CM is held only through the CMFB 2 capacitors. ``study/loop_transfers.py`` takes the OTA's transfers from its inputs to its outputs at 1 Hz from two closed-loop AC runs of each sample's run deck, with a source in one leg and then in the other. They give a differential gain Ad of 91.8 to 93.3 dB in every sample and a CM gain Ac of 0.64 to 0.96 in magnitude at about 170 deg, but the output CM follows the differential input by Acd = 0.02 to 14.5 V/V (below 1e-12 without mismatch), because mismatch in stages 2 and 3 turns part of the stage-2 differential swing into CM. outp carries that CM, so a probe in one leg reads (Ad + 2k)/(1 - 2k) with k = Acd/(1 - Ac) in place of Ad. Where 2k exceeds 1 the reading changes sign, and it turns back where Acd rolls off with the dominant pole, which looks like a right-half-plane pole at a few hundred hertz. On the run folders of the earlier bench this expression gives the reading of each of the 40 runs at 1 Hz within 0.01 dB (and the phase of each failing run within 0.1 deg), and 2k exceeds 1 in exactly the 15 samples near 180 deg.
+
+The bench therefore splits the two legs with ideal transformers (controlled sources) into a differential path, from fbp - fbn to inn - inp, and a CM path, from the mean of fbp and fbn to the mean of the inputs, each reflecting its current back into fbp and fbn. The probe breaks the differential path alone, so that it reads the differential voltages and current while the CM path stays closed. The DC point is unity feedback, as before. Without mismatch the reading is unchanged: at the 21 corners gain_db did not move, and ugf_mhz and pm_deg moved by at most 0.001 in the last printed digit (tt_m40_1v08), against the same command run on the earlier bench. Under mismatch gain_db lies within 0.02 dB of the study's Ad in each sample.
+
+The cm loop bench also reads its probe in one leg. A copy of it with the same split, with the CM path broken and the differential path closed, read the 40 samples of ``signoff sim signoff/ota3.toml cmloop --corner tt --schematic --samples 40`` within 0.004 dB, 0.08 MHz and 0.11 deg of the bench, so the bench was left as it is. The noise bench has no probe and reads the differential output only.
 
 The offset spread is close to that of stage 1 alone (9.2 mV at 3 sigma over 20 samples, above), so the input pair and the triode devices dominate it.
 

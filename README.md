@@ -50,7 +50,7 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
 | `benches/` | ngspice testbenches: stage1, stage1_bias (stage 1 on the bias cell, run by hand), latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op, noise (input-referred noise density at 1 MHz) |
-| `study/` | design studies, run outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos; `study/bias`, `study/cmfb`: the bias cell and the CMFB loops) |
+| `study/` | design studies, run outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos; `study/loop_transfers.py`: the OTA's differential and CM transfers in each run deck of a loop bench run; `study/bias`, `study/cmfb`: the bias cell and the CMFB loops) |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
 | `doc/` | design notes of ota3, NMC model record and sizing report (both generated), gm/ID tables, design review table |
