@@ -434,7 +434,7 @@ Loop probe under mismatch
 
 The earlier loop bench placed the Tian probe in the p leg and copied its voltage and current into the n leg with two controlled sources, and read drive, back and through on the p leg. In ``signoff sim signoff/ota3.toml loop --schematic --samples 40`` with that probe, 16 of the 40 samples failed the sign check (15 of them 165 to 180 deg away from 0 at 1 Hz, sample 35 at 35 deg), so the offset and psrr_mc rows got no value, and the others read 72.7 to 98.9 dB at 1 Hz against 92.9 dB without mismatch.
 
-The CM nets are held at DC in every sample. The servos settle at 0.595 to 0.627 V (cmfb1) and 0.496 to 0.552 V (cmfb2), far inside their clamps, and the stage-1 and output CMs lie within 20 uV of vref1 and vocm. In the AC sweep the servos are open, and the output CM is held only through the CMFB 2 capacitors. ``study/loop_transfers.py`` takes the OTA's transfers from its inputs to its outputs at 1 Hz from two closed-loop AC runs of each sample's run deck, with a source in one leg and then in the other. They give a differential gain Ad of 91.8 to 93.3 dB in every sample and a CM gain Ac of 0.64 to 0.96 in magnitude at about 170 deg, but the output CM follows the differential input by Acd = 0.02 to 14.5 V/V (below 1e-12 without mismatch), because mismatch in stages 2 and 3 turns part of the stage-2 differential swing into CM. outp carries that CM, so a probe in one leg reads (Ad + 2k)/(1 - 2k) with k = Acd/(1 - Ac) in place of Ad. Where 2k exceeds 1 the reading changes sign, and it turns back where Acd rolls off with the dominant pole, which looks like a right-half-plane pole at a few hundred hertz. On the run folders of the earlier bench this expression gives the reading of each of the 40 runs at 1 Hz within 0.01 dB (and the phase of each failing run within 0.1 deg), and 2k exceeds 1 in exactly the 15 samples near 180 deg.
+The CM nets are held at DC in every sample (``study/loop_transfers.py`` on the run folders). The servos settle at 0.595 to 0.627 V (cmfb1) and 0.496 to 0.552 V (cmfb2), far inside their clamps, and the stage-1 and output CMs lie within 20 uV of vref1 and vocm. In the AC sweep the servos are open, and the output CM is held only through the CMFB 2 capacitors. ``study/loop_transfers.py`` takes the OTA's transfers from its inputs to its outputs at 1 Hz from two closed-loop AC runs of each sample's run deck, with a source in one leg and then in the other. They give a differential gain Ad of 91.8 to 93.3 dB in every sample and a CM gain Ac of 0.64 to 0.96 in magnitude at about 170 deg, but the output CM follows the differential input by Acd = 0.02 to 14.5 V/V (below 1e-12 without mismatch), because mismatch turns part of the OTA's internal differential swing into CM. outp carries that CM, so a probe in one leg reads (Ad + 2k)/(1 - 2k) with k = Acd/(1 - Ac) in place of Ad. Where 2k exceeds 1 the reading changes sign, and it turns back where Acd rolls off with the dominant pole, which looks like a right-half-plane pole at a few hundred hertz. On the run folders of the earlier bench this expression gives the reading of each of the 40 runs at 1 Hz within 0.01 dB (and the phase of each failing run within 0.1 deg), and 2k exceeds 1 in exactly the 15 samples near 180 deg.
 
 The bench therefore splits the two legs with ideal transformers (controlled sources) into a differential path, from fbp - fbn to inn - inp, and a CM path, from the mean of fbp and fbn to the mean of the inputs, each reflecting its current back into fbp and fbn. The probe breaks the differential path alone, so that it reads the differential voltages and current while the CM path stays closed. The DC point is unity feedback, as before. Without mismatch the reading is unchanged: at the 21 corners gain_db did not move, and ugf_mhz and pm_deg moved by at most 0.001 in the last printed digit (tt_m40_1v08), against the same command run on the earlier bench. Under mismatch gain_db lies within 0.02 dB of the study's Ad in each sample.
 

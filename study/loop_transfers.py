@@ -5,7 +5,8 @@ usage: python study/loop_transfers.py [RUN_FOLDER] from the project root, after
 
 Each deck is run twice in closed loop, with a 1 V source in the inn leg and then in the inp leg, which gives the 2 x 2
 transfer from (inp, inn) to (outp, outn). Ad and Ac are the differential and CM gains, Acd the output CM per volt of
-differential input and Adc the differential output per volt of input CM.
+differential input and Adc the differential output per volt of input CM. The CM nets and errors are those of the
+operating point.
 """
 import re
 import sys
@@ -36,7 +37,10 @@ def print_run(run):
     return "\n".join(lines) + "\n"
 
 
-CONTROL = (".control\nop\nac lin 1 1 1\n" + print_run(1) + "alter @v1[acmag] = 0\nalter @v2[acmag] = 1\nac lin 1 1 1\n"
+HELD = {"cmfb1": "v(cmfb1)", "cmfb2": "v(cmfb2)", "cm1_error": "(v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vref1)",
+        "cm2_error": "(v(outp) + v(outn)) / 2 - v(vocm)"}
+AT_DC = "".join(f"let {name} = {expression}\nprint {name}\n" for name, expression in HELD.items())
+CONTROL = (".control\nop\n" + AT_DC + "ac lin 1 1 1\n" + print_run(1) + "alter @v1[acmag] = 0\nalter @v2[acmag] = 1\nac lin 1 1 1\n"
            + print_run(2) + ".endc\n")
 
 
@@ -63,13 +67,15 @@ def main():
     jobs = [ngspice.Job(deck((folder / "run.sp").read_text()), folder.name, files=(folder / "cells.spice",), name="transfer.sp")
             for folder in folders]
     results = ngspice.run_all(jobs, OUT)
-    print("sample  Ad_db  |Ac|   |Acd|   2k_re  one_leg_db one_leg_deg  bench_gain_db")
+    print("sample  cmfb1  cmfb2  cm1_error_uv cm2_error_uv  Ad_db  |Ac|   |Acd|   2k_re  one_leg_db one_leg_deg  bench_gain_db")
     for folder, result in zip(folders, results):
         t = transfer(result.figures)
         share = t["acd"] / (1 - t["ac"])
         one_leg = (t["ad"] + t["adc"] * share + 2 * share) / (1 - 2 * share)
         printed = re.search(r"^gain_db = (\S+)", (folder / "run.log").read_text(), re.M)
-        print(f"{folder.name.rsplit('_', 1)[1]:>6} {20 * np.log10(abs(t['ad'])):6.2f} {abs(t['ac']):5.3f} {abs(t['acd']):7.3f} "
+        held = {name: result.figures[name][0] for name in HELD}
+        print(f"{folder.name.rsplit('_', 1)[1]:>6} {held['cmfb1']:6.3f} {held['cmfb2']:6.3f} {held['cm1_error'] * 1e6:12.1f} "
+              f"{held['cm2_error'] * 1e6:12.1f} {20 * np.log10(abs(t['ad'])):6.2f} {abs(t['ac']):5.3f} {abs(t['acd']):7.3f} "
               f"{(2 * share).real:7.2f} {20 * np.log10(abs(one_leg)):10.2f} {np.degrees(np.angle(one_leg)):11.1f}  "
               f"{printed.group(1) if printed else '-':>13}")
 
