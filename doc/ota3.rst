@@ -322,6 +322,8 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
      - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, device_voltage_v over the whole run, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
    * - ``benches/noise.sp``
      - the loop bench's set-up without the probe, with a reference source split between the two feedback legs; noise_nv, the input-referred noise density at 1 MHz, and signal_gain
+   * - ``benches/sh.sp``
+     - the flip-around S/H with Cs = 1 pF and CL = 2 pF per side, kit switches and 100 ns clocks (see Sample-and-hold testbench); settle_ns, slew_vus per edge, held_error_pct, the stage-1 CM excursion, M5a/M6a, the VDS of M13 to M16 and device_voltage_v
 
 The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail. ``tests/test_loop_probe.py`` runs the loop bench's legs, probe and control block on a linear amplifier (``tests/cases/loop_probe_linear.sp``) whose output CM follows its differential input by 5 V/V in either sign, with a path from the input CM to the differential output, loaded inputs and outputs and an input offset. offset_mv, gain_db, ugf_mhz and pm_deg must agree with the closed-form loop gain. On the same network the earlier probe in one leg (``tests/cases/loop_probe_one_leg.sp``) must fail the sign check or read more than 10 dB low, and a reflected current of the wrong sign or an open CM path must be caught.
 
@@ -353,6 +355,234 @@ With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r 
 In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool.
 
 Runs: the figures of this section come from batches of the sign-off benches (``benches/op.sp``, ``benches/cmloop.sp``, ``benches/loop.sp``) at the 21 corners on the cells of this release's CM design, made while designing; the sign-off run itself is recorded in ``signoff/pending`` and the closing notes.
+
+Sample-and-hold testbench
+-------------------------
+
+``benches/sh.sp`` places ota3 in the flip-around S/H of the plan. Each side has Cs = 1 pF from its bottom plate to the opposite OTA input (the p side feeds back from outp to inn) and CL = 2 pF on its output, both ideal capacitors of the testbench. The CMFB networks and the output devices load the outputs as they stand in the cells. The clocks are ideal, with a period of 100 ns. The signal is sampled in phi1 and held in phi2, which are also the phases of the CMFB networks, so the CMFB 2 capacitors sit on the outputs during the hold.
+
+.. list-table:: Phases of one period
+   :header-rows: 1
+
+   * - phase
+     - high
+     - switches closed
+   * - phi1e
+     - 1 to 43 ns
+     - reset: each OTA input joined to the opposite output shifted down by vocm - vicm
+   * - phi1
+     - 1 to 45 ns
+     - input switches: each bottom plate on its input
+   * - phi2
+     - 50 to 94 ns
+     - flip-around switches: each bottom plate on its output
+
+phi1e opens the reset 2 ns before the input switches open (bottom-plate sampling). The signal CM is vocm. The input steps through 0, +step, 0 and -step differential, one value a period, and changes in the middle of each hold. The first period only brings the loop to rest from the operating point. The positive edge is the hold from 150 ns and the negative edge the hold from 350 ns, and each follows a zero sample, so both edges start from the reset with the same history. The parameter ``step`` (1 V by default) sets the step, so the same testbench runs a small step that does not slew (``signoff sim signoff/ota3.toml sh --at step=0.05``). The run starts from an operating point set by testbench servos at t = 0, as in the op bench: the CMFB nets and the floating bottom plates are held there and released for the whole run. The solver runs at reltol = 1e-4, because the settling band is 0.5 mV of a 1 V step.
+
+The OTA is reset in phi1 by closing its own loop: each output drives the opposite input through an ideal level shift of vocm - vicm and a transmission gate, as the loop and op benches close it. The inputs then rest at vicm, taken from the OTA's own vicm port, and every inner node returns to its quiescent point before the hold, as in the S/H of the paper (Section 4), whose OTA is reset in phi1. The input CM in the hold is therefore vicm (third review, D5). The OTA's offset is sampled onto Cs as well, so the held output does not carry it. A first version of the testbench instead switched the inputs to vicm and each output to vocm, with the OTA open in between. The OTA then drove its output stage against the output switches (a 40 um nfet at about 20 Ohm), the outputs stayed up to 0.5 V apart at the end of sampling at tt, and each hold began with saturated inner nodes. That version was run at tt and ss_m40_1v08 only and is not committed.
+
+.. list-table:: Switches (sized by an estimate until the bootstrapped switch is sized from the settling budget)
+   :header-rows: 1
+
+   * - switch
+     - kind
+     - size
+   * - input, one a side
+     - bootstrapped nfet, gate at the input plus about 0.9 VDD
+     - 5/0.15, bootstrap capacitor 10 x 10 um MIM
+   * - flip-around, one a side
+     - bootstrapped nfet, tracking the output
+     - 10/0.15, bootstrap capacitor 14 x 14 um MIM
+   * - reset, one a side
+     - transmission gate at vicm
+     - nfet 20/0.15, pfet 40/0.35
+
+Each bootstrapped switch has nine transistors beside its main device. The main device and the device that carries the input to the bootstrap capacitor share an isolated p-well. The well follows the input while the switch is on and sits at vss while it is off, so the gate, which rises to the input plus the boost, sees no more than the boost across the oxide to the well, and no well junction is forward biased when the far terminal lies below the input. A first version with the well tied to the input did just that: the bottom plates leaked through the forward-biased junctions and the switches lost a third of their boost. The gate's pull-down has a cascode whose node is held at vdd while the switch is on. Its pull-down is weak beside the capacitor's, so that the gate falls with the capacitor's top plate before the cascode node falls.
+
+.. list-table:: Figures of the sh bench (positive edge first where a figure is printed per edge)
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - settle_ns
+     - the larger of the two edges' settling times: from the hold start until the differential output stays within 0.05 % of the sampled input of its value at the end of the hold (194 ns and 394 ns), on a 0.1 ns grid; settle_pos_ns and settle_neg_ns give each edge
+   * - slew_vus
+     - printed once per edge: 0.8 times the swing over the time from 10 % to 90 % of the way from the output at the hold start to the sampled input. An edge that never reaches 90 % within the hold prints ``slew_vus = failed``, so the run's slew has no value and the row fails there (the bench's ``may_fail``)
+   * - held_error_pct
+     - the gain error of the S/H from the two edges, abs(1 - (vhold_pos_v - vhold_neg_v) / (sampled positive - sampled negative input)) x 100, which drops the offset (third review, D1)
+   * - vhold_pos_v, vhold_neg_v
+     - the differential output at the end of each hold
+   * - reset_pos_mv, reset_neg_mv
+     - the differential output at the start of each hold
+   * - vx_pos_v, vx_neg_v, vicm_v
+     - the input CM at the end of each hold, and vicm at t = 0
+   * - cm1_excursion_pos_mv, cm1_excursion_neg_mv
+     - the largest distance of the stage-1 output CM from vref1 during each hold
+   * - m5a_rest_ua, m5a_peak_ua, m5a_margin_mv
+     - drain current of M5a at the start of the positive hold and its peak in that hold, and its least VDS - VDSsat there; M5a carries the boost on the positive edge
+   * - m6a_rest_ua, m6a_peak_ua, m6a_margin_mv
+     - the same for M6a on the negative edge
+   * - m13_vds_pos_v to m16_vds_neg_v
+     - VDS of M13 to M16 at the end of each hold (M15 and M16 as vdd less the output)
+   * - device_voltage_v
+     - the largest voltage across two terminals of any device of the testbench, the switches included, over the whole run, from the netlist writer's device voltage block
+
+settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. The project row ``held_error`` (0.05 %, at every corner, and ``held_error_mc`` over the 40 mismatch samples) catches that output, and the calibration, when it is built, must reject any code that misses it (second review, C3).
+
+The measurement lines are ``benches/sh_measure.sp``, pasted into the bench by the netlist writer. ``tests/test_sh_measure.py`` runs them on waveforms given as functions of time (``tests/cases/sh_waveform.sp``) against figures worked out from the same functions in Python: exponential edges of unequal time constants in both orders, a late step of 0.51 mV and of 0.49 mV against the 0.5 mV band, ramps of 150 and 90 V/us in both orders, an edge that stops at 89.5 % and one at 90.5 % of its step, held outputs with an offset on both edges, a gain above one, a 50 mV step, CM dips and current peaks in each hold beside larger ones in the sampling phase, a run that ends inside the second hold, inputs of the wrong sign and a missing vector, which must fail. ``tests/test_sh_bench.py`` runs the bench itself, switches included, around a linear stand-in for ota3 (``tests/cases/sh_linear_ota.spice``, one transconductance of 1 mA/V a side into 500 kOhm with an ideal output CM loop and 0.4 pF on each input). Against the one-pole S/H worked out by hand (feedback factor Cs/(Cs + Cin), loop gain 1000 times that, load CL + Cs Cin/(Cs + Cin)) it read a held error of 0.138 % against 0.140 %, a slew of 226.7 V/us on each edge against 227.6 V/us, a settling time of 13.0 ns against 12.2 ns and an input CM within 4 mV of vicm.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/ota3.toml sh --schematic`` at the 21 corners and 40 mismatch samples at tt, on the cells of this release (one thread per run, 4.3 to 5.7 s a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slew V/us, + / -
+     - held error %
+     - stage-1 CM excursion mV, + / -
+     - input CM in the hold V, + / -
+     - vicm V
+   * - tt
+     - 43.1 / failed
+     - 81.0
+     - 229 / 279
+     - 0.706 / 1.067
+     - 0.662
+   * - tt_m40_1v08
+     - 12.2 / failed
+     - 80.2
+     - 206 / 206
+     - 0.599 / 0.967
+     - 0.475
+   * - tt_m40_1v32
+     - 33.8 / 37.7
+     - 8.37
+     - 246 / 275
+     - 0.669 / 0.726
+     - 0.627
+   * - tt_125_1v08
+     - 35.4 / failed
+     - 61.6
+     - 166 / 233
+     - 1.070 / 1.210
+     - 0.740
+   * - tt_125_1v32
+     - 60.2 / 62.1
+     - 61.3
+     - 234 / 243
+     - 1.373 / 1.419
+     - 0.892
+   * - ss_m40_1v08
+     - failed / failed
+     - 86.6
+     - 174 / 177
+     - 0.515 / 0.885
+     - 0.383
+   * - ss_m40_1v32
+     - 33.1 / failed
+     - 12.4
+     - 210 / 248
+     - 0.595 / 0.969
+     - 0.534
+   * - ss_125_1v08
+     - 31.9 / failed
+     - 14.2
+     - 181 / 119
+     - 0.715 / 0.951
+     - 0.649
+   * - ss_125_1v32
+     - 56.5 / failed
+     - 39.3
+     - 197 / 303
+     - 1.009 / 1.363
+     - 0.799
+   * - ff_m40_1v08
+     - 29.4 / failed
+     - 43.3
+     - 214 / 226
+     - 0.615 / 0.996
+     - 0.568
+   * - ff_m40_1v32
+     - 34.6 / 32.6
+     - 29.2
+     - 282 / 301
+     - 0.740 / 0.954
+     - 0.721
+   * - ff_125_1v08
+     - failed / failed
+     - 85.5
+     - 130 / 148
+     - 1.149 / 1.129
+     - 0.831
+   * - ff_125_1v32
+     - 64.6 / 66.7
+     - 127
+     - 247 / 238
+     - 1.414 / 1.451
+     - 0.984
+   * - sf_m40_1v08
+     - failed / failed
+     - 86.9
+     - 120 / 138
+     - 0.395 / 0.917
+     - 0.322
+   * - sf_m40_1v32
+     - 32.0 / failed
+     - 18.6
+     - 173 / 219
+     - 0.525 / 1.004
+     - 0.473
+   * - sf_125_1v08
+     - 31.8 / failed
+     - 11.0
+     - 162 / 169
+     - 0.629 / 0.891
+     - 0.585
+   * - sf_125_1v32
+     - 54.2 / failed
+     - 62.7
+     - 184 / 241
+     - 0.860 / 1.367
+     - 0.738
+   * - fs_m40_1v08
+     - 28.9 / failed
+     - 51.7
+     - 240 / 258
+     - 0.685 / 1.054
+     - 0.634
+   * - fs_m40_1v32
+     - 33.9 / 40.7
+     - 21.5
+     - 318 / 318
+     - 0.818 / 0.703
+     - 0.786
+   * - fs_125_1v08
+     - failed / failed
+     - 85.1
+     - 149 / 149
+     - 1.050 / 1.029
+     - 0.898
+   * - fs_125_1v32
+     - failed / failed
+     - 112
+     - 200 / 221
+     - 1.420 / 1.345
+     - 1.051
+
+settle_ns is 43.9 to 44 ns, the whole hold, at every corner: no edge settles. Over the 40 mismatch samples at tt settle_ns is 43.8 to 44 ns (mean plus 3 sigma 44.1 ns), the positive edge slews at 37.0 to 51.2 V/us, the negative edge reaches 90 % in 2 samples, and the held error lies between 1.8 % and 82 %. device_voltage_v is 1.28 to 2.10 V (fs_m40_1v32) and passes 1.8 V at 8 of the 10 1.32 V corners. There the OTA inputs reach 2.07 to 2.10 V, across the reset switches to vss, when a hold starts from an output that has not recovered. The switches themselves reach 1.83 V (the flip-around switch's gate or well to its bottom plate at tt_m40_1v32), and 1.75 V is the largest pair at tt.
+
+The figures show the S/H as it fails:
+
+* the stage-1 output CM falls 120 to 318 mV below vref1 during each step, as the third review's E3 predicts. At tt the boost reaches 196 uA in M5a (30 uA at rest) while M5a keeps 125 mV of saturation margin, yet the positive edge slews at only 43.1 V/us, against the tool's 135 V/us from stages 2 and 3 alone;
+* the positive edge overshoots to a rail (1.131 V at the end of the hold at tt, outp 15 mV above vdd) and has not come back when the hold ends, so the following zero sample starts from an overshoot that the reset does not remove within 45 ns. The negative edge then starts 0.54 V from its reset value at tt and runs the wrong way;
+* at the tt, ff and fs corners at 125 C, where vicm already lies at 0.74 to 1.05 V, the input CM in the hold rises 0.13 to 0.53 V above it as the output CM rises, and the input pair leaves its window. The held error there is 61 % to 127 %.
+
+A 50 mV step at tt (``--at step=0.05``, same cells) does not slew and settles linearly in 35.8 ns, with a held error of 0.046 %. So the linear part of the response misses the 25 ns row as well.
+
+With ``tests/faults/m3b_short.patch`` applied (the drain of M3b tied to its source, so the V_L side loses its class AB action) the bench at tt read 42.6 V/us on the positive edge against 43.1 V/us without the fault, and the M5a peak fell from 196 uA to 45 uA. The slew does not rest on the boost in this release, so the fault cannot fail the slew row yet, and its ``[[fault]]`` entry waits for the row to be met (``project:fault:m3b_short``).
 
 Stretch rows
 ------------
@@ -472,9 +702,6 @@ These rules come from the second review of the plan and bind the parts when they
 
 Cm2 bank in AC testbenches
   A DC operating point holds no boost charge, so a bootstrapped switch is off in every AC analysis. The gates of the selected Cm2 units are driven continuously from a pumped rail that is brought out as a test net. AC testbenches set it to the voltage that the transient testbench measures at the same corner. The project row ``pm_code_step`` requires pm_deg to move with every Cm2 code step at tt and ss_m40_1v08.
-
-Held error
-  settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. held_error_pct is a binding project row (``held_error``) at every corner, limited to 0.05 %, the static error of a 66 dB loop gain at unity feedback. The calibration rejects any code that misses it.
 
 Start-up
   No other testbench enters the zero-current state of the bias or an empty CMFB. A start-up testbench ramps vdd from 0 with every capacitor discharged and the clocks running, at every corner, and reports started = 1 only when the supply current and both CM errors reach their op-bench values within a stated time (project row ``startup``).
