@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ota3 was reviewed before any design work, and a second review read the plan and the specification later. The first review's findings came with single-device runs and numeric models. The second review's cases were checked here by reading the plan, because none of their blocks is drawn yet. The last column names the test or run that covers each finding in this project, or says that the part is not built yet.
+The plan of ota3 was reviewed before any design work, a second review read the plan and the specification later, and a third and a fourth read the changes that each review brought. The first review's findings came with single-device runs and numeric models. The later reviews' cases were checked here by reading the plan, until the parts that show them were built. The last column names the test or run that covers each finding in this project, or says that the part is not built yet.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - A 1 V differential step puts each output at vocm +/- 0.5 V, which at 1.08 V leaves the output devices in triode, and settle_ns against the output's own final value can pass a clipped output.
      - blocks sign-off at the 1.08 V corners, or a false pass
      - vocm = VDD/2 in every bench, output devices checked at both ends of the swing, held error printed against the sampled input.
-     - in part: ``serac-miller size`` checks M13 and M15 at vocm - 0.5 V at every corner from the gm/ID tables and lists each miss by device, corner and margin in ``doc/ota3_sizing.rst`` (both miss at every 1.08 V corner and at several 1.2 V and 1.32 V ones); the check's limit cases are in ``tests/test_objective.py``. Not built yet: the sh bench; the second review made the held error binding (C3)
+     - in part: ``serac-miller size`` checks M13 and M15 at vocm - 0.5 V at every corner from the gm/ID tables and lists each miss by device, corner and margin in ``doc/ota3_sizing.rst`` (both miss at every 1.08 V corner and at several 1.2 V and 1.32 V ones); the check's limit cases are in ``tests/test_objective.py``. ``benches/sh.sp`` steps each output to vocm +/- 0.5 V with vocm at VDD/2 and prints the VDS of M13 to M16 at the end of each hold, both held outputs and held_error_pct against the sampled input, at the 21 corners and over 40 samples at tt (ota3 design notes, Sample-and-hold testbench): at tt the positive edge ends with outp 15 mV above vdd and M13 at 84 mV, and the held error is 8.4 % to 127 % at the 21 corners, all pending with the held_error rows (second review, C3)
    * - R3
      - No fixed input CM or stage-1 output CM serves all corners, because VSG of the pMOS pair runs from 0.05 V to 0.63 V over the table.
      - blocks sign-off
@@ -54,7 +54,7 @@ First review
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
      - SR2 = I(M17)/Cm2 and SR3 = (2 I(M15) - I1,peak - I(M17))/CL; slew predicted with the bench's own 10 to 90 % rule.
-     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The comparison with the tt ``sh`` bench comes with the S/H bench (``project:sizing:prediction``)
+     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The sh bench prints slew_vus per edge with that rule (``benches/sh_measure.sp``, tested on ramps and exponentials in ``tests/test_sh_measure.py``, and around a linear stand-in for ota3 against a hand figure in ``tests/test_sh_bench.py``): 43.1 V/us on the positive edge at tt on the schematic, against the tool's 135 V/us from stages 2 and 3. The prediction of the whole slew waits for the settling model (``project:sizing:prediction``)
    * - R9
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off
@@ -97,7 +97,7 @@ Second review
      - settle_ns compares the output with its own final value, so a clipped output that settles early passes while held_error_pct, a stretch row, shows a 1.4 % error.
      - false pass
      - held_error_pct is a binding project row at every corner, limited to 0.05 % (the static error of a 66 dB loop gain), and the calibration rejects codes that miss it.
-     - held by reading the plan; not built yet, row ``held_error`` pending
+     - ``held_error`` (sh.held_error_pct at most 0.05 %) stands at every corner, and ``held_error_mc`` over the 40 mismatch samples at tt. The sh bench prints it beside settle_ns from the same run; at tt the positive edge ends 13 % over its step against a rail while settle_ns reads the whole hold, and the held error misses by 8.4 % to 127 % at the 21 corners (pending). The calibration is not built
    * - C4
      - No bench powers the block up, so a bias that stays at zero current or a CMFB that never charges can pass every row.
      - false pass
@@ -122,7 +122,7 @@ The third review read the changes made after the second one. Its cases are held 
      - held_error as first defined cannot pass the Monte Carlo. The S/H resets its input nodes without storing the OTA's offset, so the held output carries (1 + Cp/Cs) times the offset, and at a feedback factor of 0.93 an OTA of exactly 66 dB holds with a 0.054 % error.
      - blocks sign-off
      - held_error_pct is the gain error from the two edges (half the difference of the positive and negative held outputs), which removes the offset. The 0.05 % limit stays, so the sizing needs about 68 dB of OTA gain.
-     - in part: ``designs/ota3/spec.toml`` sets the sizing's gain target to 68 dB, and the sizing report's least predicted gain is 70.7 dB (fs_125_1v08). The sh bench comes later (row ``held_error`` pending)
+     - in part: ``designs/ota3/spec.toml`` sets the sizing's gain target to 68 dB, and the sizing report's least predicted gain is 70.7 dB (fs_125_1v08). The sh bench prints both held outputs and held_error_pct from the two edges, at every corner and over 40 samples at tt; ``tests/test_sh_measure.py`` shows that an offset on both edges leaves the figure unchanged. The bench resets the OTA through its own loop shifted by vocm - vicm, so the offset is sampled onto Cs as well and the held output does not carry it. The held error misses at every corner and sample (pending), because nothing settles
    * - D2
      - The CMFB 2 loop crosses near gm_cm/Cm2, about 2.5 times the differential unity-gain frequency with a full-strength inverting stage, where stage 3's pole, the right-half-plane zero and the diode node leave about 48 deg (33 deg at the smallest Cm2 code).
      - blocks sign-off
@@ -142,4 +142,44 @@ The third review read the changes made after the second one. Its cases are held 
      - With the signal CM at vicm and the input nodes reset to vicm, the flip-around moves the OTA input CM to about 0.52 V in the hold at sf_m40_1v08, which starves the tail.
      - blocks sign-off at the cold corners
      - the S/H signal CM is vocm and the OTA's input nodes are reset to vicm, so the input stays at vicm in the hold; the sh bench prints it.
-     - not built yet: the sh bench
+     - the sh bench's signal CM is vocm and the OTA's inputs rest at the OTA's own vicm in the reset, through the OTA's loop shifted by vocm - vicm rather than a switch to vicm, because with the OTA open in sampling its inner nodes saturated (ota3 design notes, Sample-and-hold testbench). The bench prints the input CM at the end of each hold: at sf_m40_1v08 0.395 V on the positive edge against vicm 0.322 V, and 0.917 V on the negative edge, which starts from the positive edge's unrecovered overshoot. Around the linear stand-in (``tests/test_sh_bench.py``) it lies within 4 mV of vicm. At the hot corners the input CM in the hold rises 0.13 to 0.53 V above vicm, because the output CM rises during the steps
+
+Fourth review
+-------------
+
+The fourth review read the changes made after the first S/H probe of the whole OTA, which made settling the sizing objective. Its cases are held by reading the plan until the parts named in the last column exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 28 20
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - Moving the stage-1 output CM up to V_L fails at the cold 1.08 V corners, where the pfet pair of stage 2 caps it near 0.30 V while V_L lies near 0.6 V, and an nfet pair at V_L leaves almost nothing across its tail.
+     - blocks sign-off
+     - a cascode in each diode branch, its bias holding the M3a/M4a drains at the CMFB 1 reference, so that both mirror stacks see the same VDS with the stage-1 output CM inside the pfet window.
+     - not built yet: this release's mirror has no cascodes. The op bench prints the margins of M9 and M17, and the stage1_bias bench the ratio on the bias cell (0.949 at sf_m40_1v08 on an earlier bias cell, ota3 design notes)
+   * - E2
+     - The linear model leaves out the nonlinear mirror's small-signal gain (1 + k)/(1 - k) and its lower V_L pole, so a point sized for 60 deg lands near 47 deg at k = 0.095.
+     - wrong result
+     - stage 1 modelled as gm1 (1 + k)/(1 - k) with the pole G (1 - k)/C_VL, k per corner from the tables; stage1_bandwidth reads the differential pole.
+     - not built yet: the settling model and the stage-1 AC comparison
+   * - E3
+     - SR1 = I1,peak/Cm1 is credited although the stage-1 output CM falls by about (dV/2)(1 - I0/I1,peak) Cm1/(Cm1 + C1) during the slew, so the circuit slews near I0/Cm1 while the model passes.
+     - false pass
+     - the model computes the CM fall from the CMFB 1 divider and credits only what M5a/M6a can sink at the lowered CM; CMFB 1's high-frequency path is sized.
+     - in part: the sh bench prints the stage-1 CM excursion of each edge, the rest and peak current and the least saturation margin of M5a (M6a on the negative edge): at tt the CM falls 229 mV on the positive edge while M5a peaks at 196 uA from 30 uA, and 120 to 318 mV at the 21 corners (ota3 design notes, Sample-and-hold testbench). The model and its comparison are not built
+   * - E4
+     - Settling and held error predicted at the quiescent point pass the 1.08 V corners, where the outputs at vocm +/- 0.5 V leave about 40 mV across the device nearest each rail, and the gain target worked out at a feedback factor of 0.93 is too low at 0.77.
+     - false pass, wrong result
+     - each edge linearised around its own held point, the gain target computed per corner from the model's feedback factor.
+     - in part: the sh bench prints the VDS of M13 to M16 at the end of each hold at every corner (at tt_m40_1v08 M13 at 114 mV and M16 at 0 mV on the positive edge). The model and its gain targets are not built
+   * - E5
+     - The model is first compared on a sizing that settles nowhere, so only its slew part is exercised, and later only at tt, where the mirror gain is smallest and the headroom largest.
+     - false pass
+     - compare at tt, ss_m40_1v08, sf_m40_1v08 and the model's worst corner; on a sizing that does not settle, a small step checks the linear part at fixed times in the hold.
+     - in part: the sh bench's ``step`` parameter runs a small step (``signoff sim signoff/ota3.toml sh --at step=0.05``); at tt a 50 mV step settles in 35.8 ns with a held error of 0.046 %. The comparison at the four corners is not built
