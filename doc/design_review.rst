@@ -54,7 +54,7 @@ First review
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
      - SR2 = I(M17)/Cm2 and SR3 = (2 I(M15) - I1,peak - I(M17))/CL; slew predicted with the bench's own 10 to 90 % rule.
-     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The sh bench prints slew_vus per edge with that rule (``benches/sh_measure.sp``, tested on ramps and exponentials in ``tests/test_sh_measure.py``, and around a linear stand-in for ota3 against a hand figure in ``tests/test_sh_bench.py``): 43.1 V/us on the positive edge at tt on the schematic, against the tool's 135 V/us from stages 2 and 3. The prediction of the whole slew waits for the settling model (``project:sizing:prediction``)
+     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The sh bench prints slew_vus per edge with that rule (``benches/sh_measure.sp``, tested on ramps and exponentials in ``tests/test_sh_measure.py``, and around a linear stand-in for ota3 against the closed-form one-pole figure in ``tests/test_sh_bench.py``): 43.1 V/us on the positive edge at tt on the schematic, against the tool's 135 V/us from stages 2 and 3. The prediction of the whole slew waits for the settling model (``project:sizing:prediction``)
    * - R9
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off

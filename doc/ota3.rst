@@ -429,7 +429,7 @@ Each bootstrapped switch has nine transistors beside its main device. The main d
 
 settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. The project row ``held_error`` (0.05 %, at every corner, and ``held_error_mc`` over the 40 mismatch samples) catches that output, and the calibration, when it is built, must reject any code that misses it (second review, C3).
 
-The measurement lines are ``benches/sh_measure.sp``, pasted into the bench by the netlist writer. ``tests/test_sh_measure.py`` runs them on waveforms given as functions of time (``tests/cases/sh_waveform.sp``) against figures worked out from the same functions in Python: exponential edges of unequal time constants in both orders, a late step of 0.51 mV and of 0.49 mV against the 0.5 mV band, ramps of 150 and 90 V/us in both orders, an edge that stops at 89.5 % and one at 90.5 % of its step, held outputs with an offset on both edges, a gain above one, a 50 mV step, CM dips and current peaks in each hold beside larger ones in the sampling phase, a run that ends inside the second hold, inputs of the wrong sign and a missing vector, which must fail. ``tests/test_sh_bench.py`` runs the bench itself, switches included, around a linear stand-in for ota3 (``tests/cases/sh_linear_ota.spice``, one transconductance of 1 mA/V a side into 500 kOhm with an ideal output CM loop and 0.4 pF on each input). Against the one-pole S/H worked out by hand (feedback factor Cs/(Cs + Cin), loop gain 1000 times that, load CL + Cs Cin/(Cs + Cin)) it read a held error of 0.138 % against 0.140 %, a slew of 226.7 V/us on each edge against 227.6 V/us, a settling time of 13.0 ns against 12.2 ns and an input CM within 4 mV of vicm.
+The measurement lines are ``benches/sh_measure.sp``, pasted into the bench by the netlist writer. ``tests/test_sh_measure.py`` runs them on waveforms given as functions of time (``tests/cases/sh_waveform.sp``) against figures worked out from the same functions in Python: exponential edges of unequal time constants in both orders, a late step of 0.51 mV and of 0.49 mV against the 0.5 mV band, ramps of 150 and 90 V/us in both orders, an edge that stops at 89.5 % and one at 90.5 % of its step, held outputs with an offset on both edges, a gain above one, a 50 mV step, CM dips and current peaks in each hold beside larger ones in the sampling phase, a run that ends inside the second hold, inputs of the wrong sign and a missing vector, which must fail. ``tests/test_sh_bench.py`` runs the bench itself, switches included, around a linear stand-in for ota3 (``tests/cases/sh_linear_ota.spice``, one transconductance of 1 mA/V a side into 500 kOhm with an ideal output CM loop and 0.4 pF on each input). Against the closed-form one-pole S/H in the test (feedback factor Cs/(Cs + Cin), loop gain 1000 times that, load CL + Cs Cin/(Cs + Cin)) it read a held error of 0.138 % against 0.140 %, a slew of 226.7 V/us on each edge against 227.6 V/us, a settling time of 13.0 ns against 12.2 ns and an input CM within 4 mV of vicm.
 
 Results
 ~~~~~~~

@@ -1,4 +1,4 @@
-"""The sh bench around a linear stand-in for ota3, against the hand figures of a one-pole S/H."""
+"""The sh bench around a linear stand-in for ota3, against the closed-form figures of a one-pole S/H."""
 
 import math
 import re
