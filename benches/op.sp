@@ -340,9 +340,11 @@ let device_pair_v[284] = vecmax(abs(v(xdut.xf2.san) - v(xdut.xf2.sbn)))
 let device_pair_v[285] = vecmax(abs(v(xdut.xf2.sap) - v(xdut.xf2.sbp)))
 if vecmin(device_pair_v) < 0
   echo "error: a terminal pair of xdut was not found, so device_voltage_v is not printed"
+  unset device_voltage_v
 else
   let device_voltage_v = vecmax(device_pair_v)
   echo "device_voltage_v = $&device_voltage_v"
+  set device_voltage_v = $&device_voltage_v
   unlet device_voltage_v
 end
 unlet device_pair_v

@@ -125,7 +125,8 @@ def block_lines(bench, text, cells, top, source):
     """The block's lines: |v(a) - v(b)| over every point of the current plot for each pair, and their largest.
 
     A pair whose node is missing stays at -1, and the block then prints an error line in place of the figure.
-    The block leaves no vector behind, so that a later linearize finds only the plot's own.
+    The block leaves no vector behind, so that a later linearize finds only the plot's own; the figure stays in the
+    variable of its name for lines that judge it, and that variable is unset when the figure is not printed.
     """
     instance, nets = _instance(bench, text, top)
     pairs = sorted(terminal_pairs(cells, top, nets, instance))
@@ -141,9 +142,11 @@ def block_lines(bench, text, cells, top, source):
     lines += [
         f"if vecmin({VECTOR}) < 0\n",
         f'  echo "error: a terminal pair of {instance} was not found, so {FIGURE} is not printed"\n',
+        f"  unset {FIGURE}\n",
         "else\n",
         f"  let {FIGURE} = vecmax({VECTOR})\n",
         f'  echo "{FIGURE} = $&{FIGURE}"\n',
+        f"  set {FIGURE} = $&{FIGURE}\n",
         f"  unlet {FIGURE}\n",
         "end\n",
         f"unlet {VECTOR}\n",

@@ -358,8 +358,8 @@ def measure_text(bench, text, fragment):
     return text
 
 
-# the device voltage block of op.sp, written from the hierarchy of the cell that the bench holds
-DEVICE_VOLTAGE = {"op.sp": "ota3"}
+# the device voltage blocks, written from the hierarchy of the cell that each bench holds
+DEVICE_VOLTAGE = {"op.sp": "ota3", "startup.sp": "ota3"}
 
 
 def _hierarchy(texts, out_dir):
