@@ -50,7 +50,7 @@ end
 * the run ends a clock period after the slowest corner's bias start-up and CMFB refresh (study/startup/run_length.py)
 alterparam ramp = 1
 reset
-tran 1n 21u
+tran 1n 23.7u
 * begin device voltage
 * written by `serac-miller netlist` from the cell ota3 and its subcells; rerun it to rewrite these lines
 * each of the 286 terminal pairs of the devices of xdut, over every point of the current plot
@@ -355,8 +355,8 @@ unlet device_pair_v
 
 * supply current and cm errors over the last clock period, on an even grid
 linearize
-* half a step below 20.9 us, so that the point at 20.9 us is kept
-let last = time ge (20.9u - 0.5n)
+* half a step below 23.6 us, so that the point at 23.6 us is kept
+let last = time ge (23.6u - 0.5n)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vref1)
 let cm2 = (v(outp) + v(outn)) / 2 - v(vocm)
 let cm1_error_mv = vecmax(abs(cm1) * last) * 1e3

@@ -29,34 +29,44 @@ class StartupError(ValueError):
 
 @dataclass(frozen=True)
 class Refresh:
-    """One CMFB loop at one corner, in F, s and V."""
+    """One CMFB loop at one corner, in F, s and V; reference is the capacitance between the two reference nodes,
+    infinite when both are stiff."""
 
     sample: float
     node: float
     tau: float
     error: float
     limit: float
+    reference: float = math.inf
 
 
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+def _positive(name, value, infinite=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value) or value <= 0 \
+            or (math.isinf(value) and not infinite):
         raise StartupError(f"{name}: expected a positive number, found {value!r}")
     return float(value)
 
 
 def fraction(loop, phase=PHASE):
     """Part of the error that one period removes: the sampling capacitors' share of the control node's charge,
-    times the settling of the two switches in series with them in each of the two phases."""
+    the part of the reference that they take in phi1, and the settling of the two switches in series with them
+    in each of the two phases.
+
+    The reference nodes are taken not to recover within phi1, so the sampling capacitors come only
+    reference / (reference + sample) of the way to the reference voltage.
+    """
     sample = _positive("sampling capacitance", loop.sample)
     node = _positive("control node capacitance", loop.node)
+    reference = _positive("reference capacitance", loop.reference, infinite=True)
     settle = 1 - math.exp(-_positive("phase", phase) / _positive("switch time constant", loop.tau))
-    return sample / (sample + node) * settle ** 2
+    taken = 1.0 if math.isinf(reference) else reference / (reference + sample)
+    return sample / (sample + node) * taken * settle ** 2
 
 
 def periods(error, limit, part):
     """Whole periods after which error (1 - part)^n is within limit."""
     error, limit = _positive("initial error", error), _positive("limit", limit)
-    if not 0 < part < 1:
+    if isinstance(part, bool) or not isinstance(part, (int, float)) or not 0 < part < 1:
         raise StartupError(f"fraction per period: expected a number between 0 and 1, found {part!r}")
     count = max(0, math.ceil(math.log(limit / error) / math.log(1 - part)))
     # the logarithms can round across a whole period
@@ -106,6 +116,31 @@ def slowest(corners, count):
     return [corners[index].name for index in order[:count]]
 
 
+def measured_fraction(values):
+    """Fraction per period of a geometric approach to an end value that is not known, from one sample a period."""
+    import numpy as np
+    from scipy.optimize import curve_fit
+
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 5 or not np.all(np.isfinite(values)):
+        raise StartupError(f"a measured fraction needs at least 5 finite samples, found {values.size}")
+    index = np.arange(len(values))
+
+    def model(k, end, start, part):
+        return end + start * (1 - part) ** k
+
+    try:
+        found, _ = curve_fit(model, index, values, p0=(values[-1], values[0] - values[-1], 0.05), maxfev=20000)
+    except RuntimeError as error:
+        raise StartupError(f"no geometric approach fits the samples ({error})") from None
+    end, start, part = found
+    # a fit that puts the end value far outside the samples has found no approach to it
+    span = np.ptp(values)
+    if not 0 < part < 1 or not values.min() - span <= end <= values.max() + span:
+        raise StartupError(f"the samples fit no decay (fraction {part:.3g} per period, end value {end:.3g})")
+    return float(part)
+
+
 # inputs
 
 def mim_capacitors(text, source, area, growth):
@@ -145,6 +180,19 @@ def control_capacitors(text, source, port, area, growth):
     return sample, node
 
 
+def reference_capacitance(text, source, ports, area, growth):
+    """{port: F} of the capacitors from each port of the bias cell to vss; a port without one is refused."""
+    found = {port: 0.0 for port in ports}
+    for first, second, value in mim_capacitors(text, source, area, growth):
+        for port in ports:
+            if {first, second} == {port, "vss"}:
+                found[port] += value
+    missing = [port for port, value in found.items() if value <= 0]
+    if missing:
+        raise StartupError(f"{source}: no capacitor from {', '.join(missing)} to vss")
+    return found
+
+
 def read_inputs(path):
     """{corner: {column: value}} from the table that study/startup/run_length.py writes."""
     path = Path(path)
@@ -165,9 +213,10 @@ def read_inputs(path):
         entry = {}
         for column, text in zip(COLUMNS[1:], values):
             try:
-                entry[column] = _positive(f"{path}, row {number}, {column}", float(text))
+                value = float(text)
             except ValueError:
                 raise StartupError(f"{path}, row {number}, {column}: '{text}' is not a number") from None
+            entry[column] = _positive(f"{path}, row {number}, {column}", value)
         table[name] = entry
     if not table:
         raise StartupError(f"{path}: no corner")
@@ -185,20 +234,26 @@ def cm_limits(rows):
     return limits
 
 
-def loops_at(entry, cells, limits):
-    """Both loops at one corner: cells gives each loop's (sampling, node) capacitance in F, limits its CM limit in V."""
+def loops_at(entry, cells, limits, references):
+    """Both loops at one corner: cells gives each loop's (sampling, node) capacitance in F, limits its CM limit in V,
+    and references the capacitance of each reference node (F); a node that it does not name is a bench source."""
     vdd, vref1 = entry["vdd"], entry["vref1"]
     errors = {"cm1": max(vref1, vdd - vref1), "cm2": vdd / 2}
     loops = {}
-    for loop, (_, port, references, _) in LOOPS.items():
+    for loop, (_, port, nodes, _) in LOOPS.items():
         sample, node = cells[loop]
         # each side's sampling capacitor, with one gate at each of its nodes in series; the nodes of phi2 sit
         # where those of phi1 do once the loop has settled
-        resistance = sum(entry[f"switch_{reference}_kohm"] for reference in references) * 1e3
-        loops[loop] = Refresh(sample, node + entry[f"gate_{port}_pf"] * 1e-12, resistance * sample / 2, errors[loop], limits[loop])
+        resistance = sum(entry[f"switch_{name}_kohm"] for name in nodes) * 1e3
+        # the two reference nodes' capacitors in series
+        inverse = sum(1 / references.get(name, math.inf) for name in nodes)
+        between = 1 / inverse if inverse > 0 else math.inf
+        loops[loop] = Refresh(sample, node + entry[f"gate_{port}_pf"] * 1e-12, resistance * sample / 2, errors[loop],
+                              limits[loop], between)
     return loops
 
 
-def derive(table, cells, limits, period=PERIOD, phase=PHASE):
+def derive(table, cells, limits, references, period=PERIOD, phase=PHASE):
     """Each corner's time, in the table's order."""
-    return [corner_time(name, entry["bias_us"] * 1e-6, loops_at(entry, cells, limits), period, phase) for name, entry in table.items()]
+    return [corner_time(name, entry["bias_us"] * 1e-6, loops_at(entry, cells, limits, references), period, phase)
+            for name, entry in table.items()]

@@ -122,6 +122,24 @@ def test_a_node_missing_from_the_run_fails(tmp_path):
     assert not re.search(r"^device_voltage_v\s*=", log, re.M)
 
 
+KEPT = '* end device voltage\nif $?device_voltage_v\n  echo "kept_v = $device_voltage_v"\nelse\n  echo "unset_v = 1"\nend\n'
+
+
+def test_the_figure_stays_in_its_variable_after_the_block(tmp_path):
+    figures = run(tmp_path, deck(-0.6, 0.3, 0.8).replace("* end device voltage\n", KEPT))
+    assert figures["kept_v"] == [pytest.approx(2.0, abs=1e-6)]
+
+
+def test_the_variable_is_unset_when_a_node_is_missing(tmp_path):
+    # a value set before the block must not outlive the error line
+    renamed = CELLS_TEXT.replace(" mid ", " centre ")
+    text = deck(0.1, 0.2, 0.3).replace("* begin device voltage\n", "set device_voltage_v = 5\n* begin device voltage\n").replace("* end device voltage\n", KEPT)
+    with pytest.raises(ngspice.NgspiceError):
+        run(tmp_path, text, included=renamed)
+    log = printed(tmp_path)
+    assert re.search(r"^unset_v = 1", log, re.M) and "kept_v" not in log
+
+
 def test_a_run_without_an_analysis_fails(tmp_path):
     with pytest.raises(ngspice.NgspiceError):
         run(tmp_path, deck(0.1, 0.2, 0.3, analysis="* no analysis"))
@@ -187,6 +205,11 @@ def ota3_cells():
 def test_the_op_bench_block_is_up_to_date():
     text = (ROOT / "benches" / "op.sp").read_text()
     assert device_voltage.block_text("op.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
+
+
+def test_the_startup_bench_block_is_up_to_date():
+    text = (ROOT / "benches" / "startup.sp").read_text()
+    assert device_voltage.block_text("startup.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
 
 
 def test_the_op_bench_block_reaches_every_subcell():

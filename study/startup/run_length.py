@@ -100,9 +100,14 @@ def main():
     for loop, (cell, port, *_) in startup.LOOPS.items():
         source = CELLS / f"{cell}.spice"
         cells[loop] = startup.control_capacitors(source.read_text(), source, port, area, growth)
-    corners = startup.derive(table, cells, startup.cm_limits(limits.rows))
+    bias = CELLS / "ota3_bias.spice"
+    ports = re.search(r"^\.subckt ota3_bias (.*)$", bias.read_text(), re.M).group(1).split()
+    nodes = [node for _, _, names, _ in startup.LOOPS.values() for node in names if node in ports]
+    references = startup.reference_capacitance(bias.read_text(), bias, nodes, area, growth)
+    corners = startup.derive(table, cells, startup.cm_limits(limits.rows), references)
     for loop, (sample, node) in cells.items():
         print(f"{loop}: sampling {sample * 1e12:.3f} pF, capacitors on the control node {node * 1e12:.3f} pF")
+    print("reference nodes: " + ", ".join(f"{node} {value * 1e12:.3f} pF" for node, value in references.items()))
     print("corner         bias us  cm1 part  periods  cm2 part  periods  binds  time us")
     for corner in corners:
         bias = table[corner.name]["bias_us"]
