@@ -11,6 +11,11 @@ vsup vdd 0 pwl(0 {vdd * (1 - ramp)} {tramp} {vdd})
 vgnd vss 0 0
 bocm vocm 0 v = v(vdd) / 2
 
+* breakpoints every 0.1 ns over the last ten periods of the start-up run hold its time step to the op bench's there,
+* because the cm errors are peaks at the clock edges (1 ns steps read the output cm error up to 4 mV low)
+vfine fine 0 pulse(0 1 22.7u 0.1n 0.1n 0 0.2n)
+rfine fine 0 1k
+
 * non-overlapping clocks, 100 ns period, 43 ns phases, 5 ns gaps; the high level follows vdd
 vclock1 clock1 0 pulse(0 1 0 1n 1n 43n 100n)
 vclock2 clock2 0 pulse(0 1 50n 1n 1n 43n 100n)
@@ -36,11 +41,13 @@ linearize
 let last = time ge (0.9u - 0.05n)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vref1)
 let cm2 = (v(outp) + v(outn)) / 2 - v(vocm)
-let reference_cm1_mv = vecmax(abs(cm1) * last) * 1e3
-let reference_cm2_mv = vecmax(abs(cm2) * last) * 1e3
+let cm1_error_op_mv = vecmax(abs(cm1) * last) * 1e3
+let cm2_error_op_mv = vecmax(abs(cm2) * last) * 1e3
 let idd_op_ma = -mean(i(vsup) * last) / mean(last) * 1e3
-if reference_cm1_mv < 100
-  if reference_cm2_mv < 100
+echo "cm1_error_op_mv = $&cm1_error_op_mv"
+echo "cm2_error_op_mv = $&cm2_error_op_mv"
+if cm1_error_op_mv < 100
+  if cm2_error_op_mv < 100
     echo "idd_op_ma = $&idd_op_ma"
     set idd_op = $&idd_op_ma
   end
@@ -50,7 +57,7 @@ end
 * the run ends a clock period after the slowest corner's bias start-up and CMFB refresh (study/startup/run_length.py)
 alterparam ramp = 1
 reset
-tran 1n 23.7u
+tran 0.1n 23.7u 0 1n
 * begin device voltage
 * written by `serac-miller netlist` from the cell ota3 and its subcells; rerun it to rewrite these lines
 * each of the 286 terminal pairs of the devices of xdut, over every point of the current plot
@@ -354,9 +361,9 @@ unlet device_pair_v
 * end device voltage
 
 * supply current and cm errors over the last clock period, on an even grid
-linearize
+linearize i(vsup) v(outp) v(outn) v(vocm) v(xdut.o1p) v(xdut.o1n) v(xdut.vref1)
 * half a step below 23.6 us, so that the point at 23.6 us is kept
-let last = time ge (23.6u - 0.5n)
+let last = time ge (23.6u - 0.05n)
 let cm1 = (v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.vref1)
 let cm2 = (v(outp) + v(outn)) / 2 - v(vocm)
 let cm1_error_mv = vecmax(abs(cm1) * last) * 1e3

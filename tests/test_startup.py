@@ -235,11 +235,15 @@ def seconds(text):
 
 def test_the_bench_runs_for_the_derived_length():
     length = startup.run_length(derived())
-    runs = re.findall(r"^tran (\S+) (\S+)$", BENCH, re.M)
+    runs = re.findall(r"^tran (\S+) (\S+)(?: 0 (\S+))?$", BENCH, re.M)
     assert len(runs) == 2
     assert seconds(runs[1][1]) == pytest.approx(length, rel=1e-9)
     window = re.search(r"^let last = time ge \((\S+) - (\S+)\)$", BENCH.split("alterparam")[1], re.M)
     assert seconds(window[1]) == pytest.approx(length - startup.PERIOD, rel=1e-9)
+    # the last ten periods at the op bench's step, on the op bench's grid
+    fine = re.search(r"^vfine fine 0 pulse\(0 1 (\S+) (\S+) (\S+) 0 (\S+)\)$", BENCH, re.M)
+    assert seconds(fine[1]) == pytest.approx(length - 10 * startup.PERIOD, rel=1e-9)
+    assert seconds(fine[2]) == seconds(fine[3]) == seconds(runs[0][0]) == seconds(runs[1][0])
 
 
 def test_the_bench_ramp_and_clocks_match_the_derivation():

@@ -70,8 +70,8 @@ def main():
     names = sys.argv[1].split(",") if len(sys.argv) > 1 else ["tt", *startup.slowest(list(corners.values()), 3)]
     by_name = {corner.name: corner for corner in limits.corners}
     bench = (ROOT / "benches/startup.sp").read_text()
-    length = re.findall(r"^tran \S+ (\S+)$", bench, re.M)[1]
-    bench = bench.replace(f"tran 1n {length}\n", f"tran 1n {length}\nwrite startup.raw {SAVED}\n")
+    run = re.findall(r"^tran .*$", bench, re.M)[1]
+    bench = bench.replace(f"{run}\n", f"{run}\nwrite startup.raw {SAVED}\n")
     jobs = [ngspice.bench_job((HERE / "refresh.sp").read_text(), by_name[name], cells(), ["written"], "refresh.sp") for name in names]
     jobs += [ngspice.bench_job(bench, by_name[name], cells(), ["started"], "startup.sp") for name in names]
     results = ngspice.run_all(jobs, RUNS, workers=int(os.environ.get("SERAC_WORKERS", "2")))
