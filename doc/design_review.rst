@@ -102,7 +102,7 @@ Second review
      - No bench powers the block up, so a bias that stays at zero current or a CMFB that never charges can pass every row.
      - false pass
      - a start-up bench that ramps vdd from 0 with empty capacitors and running clocks at every corner, with a binding row on supply current and both CM errors.
-     - held by reading the plan; not built yet, row ``startup`` pending
+     - ``benches/startup.sp`` on the schematic, in CI at tt and the three corners where start-up is slowest, and once at all 21 corners (started = 1 at 19; 0 at fs_125_1v08 and fs_125_1v32 through the output CM error that the op bench also misses). Row ``startup`` pending while ota3 is not drawn
 
 Third review
 ------------
@@ -137,7 +137,7 @@ The third review read the changes made after the second one. Its cases are held 
      - The start-up bench's length and budget disagree: empty CMFB capacitors lose only Cs/(Cs + Cc) of their error per period and the pump needs about 41 periods, so start-up takes 5 to 8 us, while a short run ends with a large CM error. started also ignored the pump and the device rating during the ramp.
      - CI time-out or false fail, false pass
      - the run's length is derived from these ratios at the worst corner and clocked at the shortest application phase; CI runs tt and the slowest corners, all 21 run outside CI with each release; started also requires vpump within 20 mV and no device past its rating.
-     - not built yet: the start-up bench (row ``startup`` pending)
+     - in part: ``serac_miller.startup`` derives the run length per corner (23.7 us, slowest at sf_m40_1v08), checked against runs with the loops held; CI runs tt and the three slowest corners; started includes the device rating. The pump part waits for the Cm2 bank, and a run takes 16 to 22 s against the 20 s budget (row ``startup`` pending)
    * - D5
      - With the signal CM at vicm and the input nodes reset to vicm, the flip-around moves the OTA input CM to about 0.52 V in the hold at sf_m40_1v08, which starves the tail.
      - blocks sign-off at the cold corners

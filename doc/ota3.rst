@@ -322,10 +322,12 @@ The top cell ``ota3`` joins the three stages, the Miller capacitors, the bias ce
      - unity feedback with 100 ns clocks running for 1 us from an operating point that servos set at t = 0 and then release; VDS - VDSsat of M0, M1, M9 and M13 to M17 at rest, the M13 gate voltage and current, device_voltage_v over the whole run, cm1_error_mv and cm2_error_mv over the last period, and idd_ma only when both CM errors are under 100 mV
    * - ``benches/noise.sp``
      - the loop bench's set-up without the probe, with a reference source split between the two feedback legs; noise_nv, the input-referred noise density at 1 MHz, and signal_gain
+   * - ``benches/startup.sp``
+     - the op bench's set-up and its transient as a reference, then vdd ramped from 0 in 1 us with every node at 0 V, the clocks' high level following vdd and no servo, for 23.7 us; started, idd_ma, cm1_error_mv and cm2_error_mv over the last period beside the reference's, and device_voltage_v over the start-up run (see Start-up)
 
 The measurement lines are pasted into the loop benches by the netlist writer between marker lines. ``tests/test_loop_measure.py`` checks them on a linear three-stage network against the analytic loop gain, including loops whose phase passes -180 deg before the crossing, which must give a negative margin, and a loop of the wrong sign, which must fail.
 
-The device voltage lines of the op bench are written by the netlist writer too, from the hierarchy of ``ota3`` as the cells give it. They take every pair of distinct nodes that a device of any subcell sits across: the six pairs of drain, gate, source and body of each MOS device, the plates of each capacitor, and the ends and body of each resistor, 277 pairs in this release under the bench's names for the nodes (``v(xdut.xs1.x1.tail)``). Node voltages are used rather than device parameters, because signoff renumbers the devices of extracted netlists. device_voltage_v is the largest of these voltages over every point of the transient run, whose first point is the operating point. A pair whose node the run does not hold prints an error line in place of the figure. ``tests/test_device_voltage.py`` checks the lines on a two-level case with known node voltages (``tests/cases/device_voltage.sp``): an inner node beyond every port, the largest pair in either sign, two pairs 10 mV apart in both orders, a peak inside the run and one at the operating point, and a node missing from the run, which must fail. Cells that cannot be read are refused with the line named.
+The device voltage lines of the op bench are written by the netlist writer too, from the hierarchy of ``ota3`` as the cells give it. They take every pair of distinct nodes that a device of any subcell sits across: the six pairs of drain, gate, source and body of each MOS device, the plates of each capacitor, and the ends and body of each resistor, 277 pairs in this release under the bench's names for the nodes (``v(xdut.xs1.x1.tail)``). Node voltages are used rather than device parameters, because signoff renumbers the devices of extracted netlists. device_voltage_v is the largest of these voltages over every point of the transient run, whose first point is the operating point. A pair whose node the run does not hold prints an error line in place of the figure. The start-up bench gets the same lines. After them the figure stays in the ngspice variable device_voltage_v for lines that judge it, and that variable is unset when the figure is not printed. ``tests/test_device_voltage.py`` checks the lines on a two-level case with known node voltages (``tests/cases/device_voltage.sp``): an inner node beyond every port, the largest pair in either sign, two pairs 10 mV apart in both orders, a peak inside the run and one at the operating point, and a node missing from the run, which must fail and leave the variable unset. Cells that cannot be read are refused with the line named.
 
 Each sign-off bench ends with ``rusage totalcputime``, which prints ngspice's elapsed time since its start into the run's log (``Total elapsed time (seconds) = ...`` in ``run.log`` of each run folder under ``build/signoff/ota3/spec``). The line is not read as a figure, because its name has several words. signoff reports only the time of each check (``seconds`` in ``report.json`` and the check's summary line). A bench cannot print its time as a figure, because the vector functions of ngspice 45 have no clock, and a figure that differs from run to run would also hide from signoff a mismatch run whose samples all printed the same.
 
@@ -353,6 +355,254 @@ With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r 
 In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool.
 
 Runs: the figures of this section come from batches of the sign-off benches (``benches/op.sp``, ``benches/cmloop.sp``, ``benches/loop.sp``) at the 21 corners on the cells of this release's CM design, made while designing; the sign-off run itself is recorded in ``signoff/pending`` and the closing notes.
+
+Start-up
+~~~~~~~~
+
+The op bench starts from an operating point that its servos set, so only ``benches/startup.sp`` shows a bias cell or a CMFB loop that never leaves its empty state. The bench holds ota3 in the op bench's set-up (unity feedback with each leg shifted by vocm - vicm, CL = 2 pF per side) and makes two transients in one ngspice run. The first is the op bench's own (servo-set operating point at t = 0, then 1 us of clocks at 0.1 ns steps), and its supply current and CM errors are kept as the reference of the corner, so the mismatch of a sample is the same in both. The bench then sets the parameter ramp and resets. In the start-up run vdd rises linearly from 0 V to its corner value in 1 us, vocm follows as VDD/2, the high level of every clock follows vdd and the servos carry no current. The operating point at t = 0 is that of an unpowered circuit, so every node and every capacitor starts at 0 V. The clocks are the op bench's (100 ns period, 43 ns phases, 5 ns gaps), the shortest phase of the S/H. A supply usually comes up within about a microsecond, and 1 us is the slow end of that range, where a start-up leg must still inject current while vdd only just clears the thresholds.
+
+.. list-table:: Figures of the start-up testbench
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - started
+     - 1 when idd_ma lies within 10 % of idd_op_ma, cm1_error_mv is at most 25 mV, cm2_error_mv is at most 20 mV and device_voltage_v is at most 1.8 V, else 0. The plan's fourth condition (vpump within 20 mV of its sh-bench value) waits for the Cm2 bank and its pump
+   * - idd_ma, cm1_error_mv, cm2_error_mv
+     - supply current averaged over the last clock period of the start-up run, and each CM error as its largest distance over that period, as the op bench takes them
+   * - idd_op_ma, cm1_error_op_mv, cm2_error_op_mv
+     - the same figures of the reference transient, equal to the op bench's at the corner
+   * - device_voltage_v
+     - largest voltage across two terminals of any device over the whole start-up run, from the lines that the netlist writer derives for the op bench
+
+started is not printed, and the row fails, when the reference keeps a CM error of 100 mV or more (the op bench then prints no supply current) or when the device voltage lines find a node missing. The start-up run takes steps of at most 1 ns and, through a dummy pulse source whose edges fall every 0.1 ns, at most 0.1 ns over its last ten periods. The CM errors are peaks at the clock edges: with 1 ns steps throughout, the output CM error at fs_125_1v32 read 18.3 mV, against 22.7 mV with 0.1 ns steps throughout and 22.7 mV with the last ten periods at 0.1 ns.
+
+Run length
+^^^^^^^^^^
+
+The run lasts 23.7 us, one clock period past the time by which, at the slowest corner, the bias cell has started and both CMFB loops have removed their worst initial error down to the op-bench limit. ``serac_miller.startup`` computes that time and ``study/startup/run_length.py`` gathers its inputs at the 21 corners into ``study/startup/length_inputs.csv`` (``tests/test_startup.py`` holds the bench's length, ramp and clocks to them).
+
+* The bias cell's start-up time is that of ``ota3_bias`` alone on the same ramp, until every output stays within 2 mV of its value at 40 us. vc2 is the last output at every corner, 2.36 us (fs_125_1v32) to 6.51 us (sf_m40_1v08), because the M17 replica's current of a few uA charges the gates of the long mirror that sets it.
+* Each period a loop removes the fraction f = Cs / (Cs + Cnode) x Cref / (Cref + Cs) x (1 - exp(-43 ns / tau))^2 of its error. Cs is both sides' sampling capacitors (0.918 pF for CMFB 1, 0.335 pF for CMFB 2) and Cnode every other capacitance on the control node: Cc1 and the gates of M7/M8 on cmfb1 (3.64 pF and 1.41 to 2.50 pF), and Cc2, Cd2, Cf2 and the gate of MI1 on cmfb2 (8.64 pF and 0.06 to 0.09 pF). The MIM values come from the cells and the gate capacitances from the op bench's operating point. Cref is the capacitance between the two nodes that charge the sampling capacitors in phi1 (vref1 and vc1 in series, 0.91 pF, and vc2 alone, 1.82 pF, as vocm is a bench source), which are taken not to recover within the phase. tau is one sampling capacitor with its two transmission gates in series, at the settled node voltages, and counts once in each phase.
+* The worst initial error is max(vref1, VDD - vref1) for the stage-1 CM and VDD/2 for the output CM, a CM net at a rail.
+* A corner's time is the bias start-up time plus the larger number of periods that brings error (1 - f)^n within the limit.
+
+CMFB 2 binds at every corner, with 104 to 170 periods against 44 to 61 for CMFB 1. f is 0.031 for CMFB 2 and 0.065 to 0.077 for CMFB 1 where the gates settle within the phase. At the cold 1.08 V corners the gates at mid-rail do not, and f falls to 0.019 to 0.025 (CMFB 2 at sf_m40_1v08, fs_m40_1v08 and ss_m40_1v08) and 0.050 (CMFB 1 at fs_m40_1v08). The slowest corners are sf_m40_1v08 (23.51 us), fs_m40_1v08 (21.30 us) and ss_m40_1v08 (19.20 us), against 14.65 us at tt, and CI runs the row at these corners and tt.
+
+The fraction describes a loop that cannot move its CM net, as when the net sits at a rail. ``study/startup/refresh.sp`` holds the stage-1 outputs at vref1 and the outputs at vocm, starts each control node 30 mV off and lets the clocks run. Fitted over periods 5 to 59, the held run at the 21 corners removes 1.19 to 1.57 times the derived fraction on cmfb1 and 0.69 to 1.09 times on cmfb2, the lowest at the cold 1.08 V corners where the gates' settling enters (``study/startup/check_length.py``; ``tests/test_startup_compare.py`` holds both loops at tt within a factor of 1.6). Started 100 mV off, the held cmfb2 moved at 0.56 and 0.51 times the derived rate at tt_m40_1v08 and tt_125_1v08, most likely because the gate on cmfb2 conducts less 100 mV away from its settled voltage (its on-resistance was not measured there). Once a loop can move its CM net, the error falls much faster: the stage-1 CM error of the start-up bench falls by 0.13 to 0.25 of itself each period at 18 of the 19 corners that start (0.06 at sf_125_1v08), where Cs1 / (Cs1 + Cc1) is 0.20, and the output CM follows it through Cf2. In the same runs both CM errors and the supply current stay within their limits from 3.1 us (ff_125_1v08) to 7.2 us (ss_m40_1v08, sf_m40_1v08) on, 2.6 to 4.3 times earlier than the derived time of the corner, so the run's length holds every corner that starts with a wide margin.
+
+Results
+^^^^^^^
+
+From one run of ``signoff sim signoff/ota3.toml startup --schematic`` with ``--corner`` naming all 21 corners, outside CI, on this release's cells and bench (two runs at a time on two cores; s is ngspice's elapsed time of each run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - started
+     - idd_ma
+     - idd_op_ma
+     - cm1_error_mv
+     - cm2_error_mv
+     - cm2_error_op_mv
+     - device_voltage_v
+     - s
+   * - tt
+     - 1
+     - 1.3588
+     - 1.3585
+     - 10.2
+     - 8.3
+     - 8.2
+     - 1.360
+     - 17.1
+   * - tt_m40_1v08
+     - 1
+     - 0.9100
+     - 0.9106
+     - 11.7
+     - 8.2
+     - 6.1
+     - 1.344
+     - 17.2
+   * - tt_m40_1v32
+     - 1
+     - 1.0877
+     - 1.0871
+     - 15.2
+     - 9.9
+     - 10.4
+     - 1.556
+     - 17.3
+   * - tt_125_1v08
+     - 1
+     - 1.7189
+     - 1.7199
+     - 5.5
+     - 4.2
+     - 2.9
+     - 1.260
+     - 19.9
+   * - tt_125_1v32
+     - 1
+     - 1.9834
+     - 1.9826
+     - 8.7
+     - 13.8
+     - 14.6
+     - 1.508
+     - 20.2
+   * - ss_m40_1v08
+     - 1
+     - 0.8588
+     - 0.8608
+     - 13.3
+     - 9.0
+     - 2.3
+     - 1.275
+     - 17.8
+   * - ss_m40_1v32
+     - 1
+     - 1.0377
+     - 1.0374
+     - 17.0
+     - 10.0
+     - 10.0
+     - 1.720
+     - 17.8
+   * - ss_125_1v08
+     - 1
+     - 1.6257
+     - 1.6255
+     - 6.8
+     - 4.8
+     - 4.3
+     - 1.231
+     - 18.6
+   * - ss_125_1v32
+     - 1
+     - 1.9015
+     - 1.8995
+     - 8.4
+     - 8.4
+     - 11.2
+     - 1.490
+     - 19.6
+   * - ff_m40_1v08
+     - 1
+     - 0.9637
+     - 0.9642
+     - 10.3
+     - 7.7
+     - 6.1
+     - 1.212
+     - 16.3
+   * - ff_m40_1v32
+     - 1
+     - 1.1414
+     - 1.1407
+     - 13.0
+     - 10.6
+     - 11.6
+     - 1.504
+     - 18.6
+   * - ff_125_1v08
+     - 1
+     - 1.8679
+     - 1.8683
+     - 5.1
+     - 5.1
+     - 4.6
+     - 1.245
+     - 20.9
+   * - ff_125_1v32
+     - 1
+     - 2.1304
+     - 2.1310
+     - 9.4
+     - 19.3
+     - 18.5
+     - 1.498
+     - 20.4
+   * - sf_m40_1v08
+     - 1
+     - 0.7987
+     - 0.8014
+     - 18.9
+     - 8.9
+     - 6.2
+     - 1.310
+     - 19.7
+   * - sf_m40_1v32
+     - 1
+     - 0.9623
+     - 0.9619
+     - 22.6
+     - 10.1
+     - 10.3
+     - 1.799
+     - 19.3
+   * - sf_125_1v08
+     - 1
+     - 1.5924
+     - 1.5921
+     - 10.9
+     - 5.0
+     - 4.7
+     - 1.132
+     - 18.6
+   * - sf_125_1v32
+     - 1
+     - 1.8125
+     - 1.8100
+     - 11.6
+     - 6.0
+     - 9.8
+     - 1.383
+     - 18.3
+   * - fs_m40_1v08
+     - 1
+     - 1.0221
+     - 1.0250
+     - 7.9
+     - 10.8
+     - 4.6
+     - 1.292
+     - 18.0
+   * - fs_m40_1v32
+     - 1
+     - 1.2245
+     - 1.2240
+     - 10.3
+     - 15.3
+     - 16.1
+     - 1.578
+     - 17.8
+   * - fs_125_1v08
+     - 0
+     - 1.9955
+     - 1.9945
+     - 21.4
+     - 23.9
+     - 23.6
+     - 1.239
+     - 22.3
+   * - fs_125_1v32
+     - 0
+     - 2.3499
+     - 2.3467
+     - 19.5
+     - 22.7
+     - 25.5
+     - 1.468
+     - 20.2
+
+fs_125_1v08 and fs_125_1v32 give started = 0, and only through the output CM error, which the op bench misses at the same corners (row ``cm2_error``). The block does start there: the supply current ends within 0.15 % of the reference, the stage-1 CM error within its limit and no CM net at a rail. At every other corner the supply current ends within 0.4 % of the op bench's. The CM errors differ from the op bench's by up to 6.8 mV, because 1 us of clocks from the servo-set point does not settle the CMFB capacitors: at ss_m40_1v08 the output CM error is 2.3 mV in the op bench and 9.0 mV at the end of the start-up run, and at fs_125_1v32 25.5 mV against 22.7 mV. The reference transient alone, run for 10 us at ss_m40_1v08 (a copy of the deck), ended at 13.25 mV, 9.04 mV and 0.8588 mA, the start-up run's own figures, so both runs end in the same state.
+
+device_voltage_v lies between 1.13 V (sf_125_1v08) and 1.799 V (sf_m40_1v32), above the supply at every corner. At tt the largest, 1.36 V, is the floating plate of a CMFB 2 sampling capacitor, pushed above vdd while the outputs sit at vss. At sf_m40_1v32 the bench's own feedback legs drive inp and inn to about -0.48 V during the ramp, so the input pair's gates see 1.799 V to their well, 1 mV under the rating. ss_m40_1v32 reads 1.72 V (pair not traced).
+
+A run takes 16.3 to 22.3 s on one thread of this machine, over the 20 s of the plan's budget at five corners (ff_125_1v08, ff_125_1v32, fs_125_1v08, fs_125_1v32 and tt_125_1v32). The reference transient takes about 4 s of it. The run is not shortened below the derived length. The four corners of CI took 14.8 to 17.8 s in single runs.
 
 Stretch rows
 ------------
@@ -466,4 +716,4 @@ Held error
   settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. held_error_pct is a binding project row (``held_error``) at every corner, limited to 0.05 %, the static error of a 66 dB loop gain at unity feedback. The calibration rejects any code that misses it.
 
 Start-up
-  No other testbench enters the zero-current state of the bias or an empty CMFB. A start-up testbench ramps vdd from 0 with every capacitor discharged and the clocks running, at every corner, and reports started = 1 only when the supply current and both CM errors reach their op-bench values within a stated time (project row ``startup``).
+  ``benches/startup.sp`` (see Start-up above) judges the bias cell and both CMFB loops. Its started figure leaves out the pumped rail, which must lie within 20 mV of its sh-bench value at the end of the run once the Cm2 bank and its pump exist.

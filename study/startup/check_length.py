@@ -5,6 +5,7 @@ usage: python study/startup/check_length.py [CORNER,...] from the project root, 
 """
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -74,8 +75,9 @@ def main():
     bench = bench.replace(f"{run}\n", f"{run}\nwrite startup.raw {SAVED}\n")
     jobs = [ngspice.bench_job((HERE / "refresh.sp").read_text(), by_name[name], cells(), ["written"], "refresh.sp") for name in names]
     jobs += [ngspice.bench_job(bench, by_name[name], cells(), ["started"], "startup.sp") for name in names]
+    shutil.rmtree(RUNS, ignore_errors=True)
     results = ngspice.run_all(jobs, RUNS, workers=int(os.environ.get("SERAC_WORKERS", "2")))
-    folders = sorted(path for path in RUNS.iterdir() if path.is_dir())
+    folders = [next(RUNS.glob(f"{index:03d}_*")) for index in range(len(jobs))]
     cm = {"cm1": 25e-3, "cm2": 20e-3}
     print("corner         loop  derived  held run  held / derived")
     for index, name in enumerate(names):

@@ -1,4 +1,4 @@
-refresh check: ota3 with its stage-1 outputs held at vref1 and its outputs at vocm, each control node started 100 mV off
+refresh check: ota3 with its stage-1 outputs held at vref1 and its outputs at vocm, each control node started 30 mV off
 
 xdut inp inn outp outn vdd vss vocm vicm phi1 phi1b phi2 phi2b cmfb1 cmfb2 ota3
 cl1 outp 0 2p
@@ -22,9 +22,10 @@ eoutn outn 0 vocm 0 1
 eshiftp inp 0 vicm 0 1
 eshiftn inn 0 vicm 0 1
 
-* control nodes 100 mV above their references at t = 0, then free
-bstart1 0 cmfb1 i = time > 0 ? 0 : 1e-3 * (v(xdut.vc1) + 0.1 - v(cmfb1))
-bstart2 0 cmfb2 i = time > 0 ? 0 : 1e-3 * (v(xdut.vc2) + 0.1 - v(cmfb2))
+* control nodes 30 mV above their references at t = 0, then free; the gates' on-resistance stays near its value
+* at the settled node, where the derivation takes it
+bstart1 0 cmfb1 i = time > 0 ? 0 : 1e-3 * (v(xdut.vc1) + 0.03 - v(cmfb1))
+bstart2 0 cmfb2 i = time > 0 ? 0 : 1e-3 * (v(xdut.vc2) + 0.03 - v(cmfb2))
 
 .control
 set noaskquit

@@ -1,6 +1,6 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op and noise benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners and the output CM error misses at two corners (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop and checks the CMFB switches.
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op, noise and start-up benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners and the output CM error misses at two corners (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop and checks the CMFB switches.
 
 ## Sizing core
 
@@ -44,13 +44,13 @@ The machine must provide ngspice, Magic, Netgen, KLayout, the SKY130 PDK under `
 
 | path | holds |
 |---|---|
-| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, fit of a bench's loop gain to that model (`loop_fit.py`), batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer with the device voltage lines of the op bench (`device_voltage.py`), command line |
+| `serac_miller/` | the tool: NMC model (`nmc.py`) and its record, fit of a bench's loop gain to that model (`loop_fit.py`), batch ngspice runner (`ngspice.py`), gm/ID tables (`gmid.py`), stage models (`stages.py`), sizing (`sizing.py`), netlist writer with the device voltage lines of the op and start-up benches (`device_voltage.py`), run length of the start-up bench (`startup.py`), command line |
 | `serac_miller/layout/` | layers and rules, primitives, placement, router, blocks, GDS writer, ring and layer check |
 | `designs/ota3/spec.toml` | the design's targets and device choices for the sizing |
 | `designs/ota3/sizing.json` | device sizes, written by `serac-miller size` |
 | `cells/` | SPICE schematics, written by `serac-miller netlist` |
-| `benches/` | ngspice testbenches: stage1, stage1_bias (stage 1 on the bias cell, run by hand), latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op, noise (input-referred noise density at 1 MHz) |
-| `study/` | design studies, run outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos; `study/bias`, `study/cmfb`: the bias cell and the CMFB loops) |
+| `benches/` | ngspice testbenches: stage1, stage1_bias (stage 1 on the bias cell, run by hand), latch, loop and cmloop (the differential and the CMFB 2 loop, with the measurement lines of `loop_measure.sp`), op, noise (input-referred noise density at 1 MHz), startup (power-up from an empty state against the op bench's figures) |
+| `study/` | design studies, run outside CI (`study/loop_ideal.py`: open loop with ideal bias and CM servos; `study/bias`, `study/cmfb`: the bias cell and the CMFB loops; `study/startup`: the inputs of the start-up bench's run length and its check) |
 | `signoff/` | `ota3.toml`, the locked `ota3.limits.toml`, `pending` |
 | `tests/` | pytest, with `cases/` (inputs written here, among them the ngspice deck of the linear model) and `faults/` (deliberate test bugs) |
 | `doc/` | design notes of ota3, NMC model record and sizing report (both generated), gm/ID tables, design review table |
