@@ -6,6 +6,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import curve_fit
+
 RAMP = 1e-6
 PERIOD = 100e-9
 PHASE = 43e-9
@@ -118,9 +121,6 @@ def slowest(corners, count):
 
 def measured_fraction(values):
     """Fraction per period of a geometric approach to an end value that is not known, from one sample a period."""
-    import numpy as np
-    from scipy.optimize import curve_fit
-
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or len(values) < 5 or not np.all(np.isfinite(values)):
         raise StartupError(f"a measured fraction needs at least 5 finite samples, found {values.size}")
