@@ -375,7 +375,7 @@ The op bench starts from an operating point that its servos set, so only ``bench
    * - device_voltage_v
      - largest voltage across two terminals of any device over the whole start-up run, from the lines that the netlist writer derives for the op bench
 
-started is not printed, and the row fails, when the reference keeps a CM error of 100 mV or more (the op bench then prints no supply current) or when the device voltage lines find a node missing. The start-up run takes steps of at most 1 ns and, through a dummy pulse source whose edges fall every 0.1 ns, at most 0.1 ns over its last ten periods. The CM errors are peaks at the clock edges: with 1 ns steps throughout, the output CM error at fs_125_1v32 read 18.3 mV, against 22.7 mV with 0.1 ns steps throughout and 22.7 mV with the last ten periods at 0.1 ns.
+started is not printed, and the row fails, when the reference keeps a CM error of 100 mV or more (the op bench then prints no supply current) or when the device voltage lines find a node missing. The start-up run takes steps of at most 1 ns and, through a dummy pulse source whose edges fall every 0.1 ns, at most 0.1 ns over its last ten periods. The CM errors are peaks at the clock edges: with 1 ns steps throughout, the output CM error at fs_125_1v32 read 18.3 mV, against 22.7 mV with 0.1 ns steps throughout and 22.7 mV with the last ten periods at 0.1 ns. ``tests/test_startup_bench.py`` runs the bench's own lines from the last period on to started on known waveforms: each limit just inside and just past, the supply current above and below its reference, a peak before the last period, and a missing reference or device voltage, which must leave started unprinted.
 
 Run length
 ^^^^^^^^^^
