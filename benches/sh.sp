@@ -519,9 +519,11 @@ let device_pair_v[418] = vecmax(abs(v(xinp.xsw.gate) - v(xinp.xsw.well)))
 let device_pair_v[419] = vecmax(abs(v(xinp.xsw.pull) - v(xinp.xsw.top)))
 if vecmin(device_pair_v) < 0
   echo "error: a terminal pair of xdut was not found, so device_voltage_v is not printed"
+  unset device_voltage_v
 else
   let device_voltage_v = vecmax(device_pair_v)
   echo "device_voltage_v = $&device_voltage_v"
+  set device_voltage_v = $&device_voltage_v
   unlet device_voltage_v
 end
 unlet device_pair_v

@@ -202,7 +202,7 @@ def measure_text(bench, text, fragment, blocks=None, source=MEASURE):
 
 
 # the device voltage blocks, written from the hierarchy of the cell that each bench holds and the bench's own devices
-DEVICE_VOLTAGE = {"op.sp": "ota3", "sh.sp": "ota3"}
+DEVICE_VOLTAGE = {"op.sp": "ota3", "sh.sp": "ota3", "startup.sp": "ota3"}
 
 
 def _hierarchy(texts, out_dir):
