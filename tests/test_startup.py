@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import si, sizing, startup
+from serac_miller import si, stage_sizing, startup, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -219,8 +219,8 @@ def test_a_broken_table_is_refused(case, message):
 # the bench
 
 def derived():
-    area, growth = sizing.mim_constants(os.environ["PDK_ROOT"])
-    limits = sizing.read_limits(ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3.toml")
+    area, growth = stage_sizing.mim_constants(os.environ["PDK_ROOT"])
+    limits = targets.read_limits(ROOT / "signoff" / "ota3.limits.toml", ROOT / "signoff" / "ota3.toml")
     cells = {}
     for name, (cell, port, *_) in startup.LOOPS.items():
         cells[name] = startup.control_capacitors((ROOT / "cells" / f"{cell}.spice").read_text(), cell, port, area, growth)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from serac_miller import ngspice, sizing, startup
+from serac_miller import ngspice, stage_sizing, startup, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
@@ -21,8 +21,8 @@ LOWEST, HIGHEST = 1 / 1.6, 1.6
 
 
 def derived_at(name):
-    limits = sizing.read_limits(LIMITS, PROJECT)
-    area, growth = sizing.mim_constants(os.environ["PDK_ROOT"])
+    limits = targets.read_limits(LIMITS, PROJECT)
+    area, growth = stage_sizing.mim_constants(os.environ["PDK_ROOT"])
     cells = {}
     for loop, (cell, port, *_) in startup.LOOPS.items():
         cells[loop] = startup.control_capacitors((ROOT / "cells" / f"{cell}.spice").read_text(), cell, port, area, growth)

@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from serac_miller import ngspice, sizing, startup
+from serac_miller import ngspice, stage_sizing, startup, targets
 
 HERE = Path(__file__).resolve().parent
 RUNS = ROOT / "build/study/startup_check"
@@ -29,8 +29,8 @@ def cells():
 
 
 def derived():
-    limits = sizing.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
-    area, growth = sizing.mim_constants(os.environ["PDK_ROOT"])
+    limits = targets.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
+    area, growth = stage_sizing.mim_constants(os.environ["PDK_ROOT"])
     capacitors = {}
     for loop, (cell, port, *_) in startup.LOOPS.items():
         source = CELLS / f"{cell}.spice"

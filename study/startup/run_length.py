@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from serac_miller import ngspice, sizing, startup
+from serac_miller import ngspice, stage_sizing, startup, targets
 
 TABLE = ROOT / "study/startup/length_inputs.csv"
 RUNS = ROOT / "build/study/startup_length"
@@ -91,11 +91,11 @@ def simulate(corners):
 
 
 def main():
-    limits = sizing.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
+    limits = targets.read_limits(ROOT / "signoff/ota3.limits.toml", ROOT / "signoff/ota3.toml")
     if "--table" not in sys.argv[1:]:
         simulate(limits.corners)
     table = startup.read_inputs(TABLE)
-    area, growth = sizing.mim_constants(os.environ["PDK_ROOT"])
+    area, growth = stage_sizing.mim_constants(os.environ["PDK_ROOT"])
     cells = {}
     for loop, (cell, port, *_) in startup.LOOPS.items():
         source = CELLS / f"{cell}.spice"
