@@ -95,7 +95,7 @@ save all @m.xdut.xs1.x2.xm5a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xs1.x2.xm5
 tran 0.1n 396n
 * begin device voltage
 * written by `serac-miller netlist` from the cell ota3 and its subcells; rerun it to rewrite these lines
-* each of the 420 terminal pairs of the devices of xdut and of the bench's own switches, over every point of the current plot
+* each of the 420 terminal pairs of the devices of xdut and of the bench's own devices, over every point of the current plot
 let device_pair_v = vector(420) * 0 - 1
 let device_pair_v[0] = vecmax(abs(v(botn) - v(outn)))
 let device_pair_v[1] = vecmax(abs(v(botn) - v(vinn)))

@@ -158,7 +158,7 @@ def block_lines(bench, text, cells, top, source):
     pairs = sorted(terminal_pairs(everything, bench, [], ""))
     if not pairs:
         raise SizingError(f"{bench}: {top} holds no device with two distinct nodes")
-    held = f"{instance} and of the bench's own switches" if others else instance
+    held = f"{instance} and of the bench's own devices" if others else instance
     lines = [
         f"* written by `serac-miller netlist` from {source}; rerun it to rewrite these lines\n",
         f"* each of the {len(pairs)} terminal pairs of the devices of {held}, over every point of the current plot\n",

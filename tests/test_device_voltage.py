@@ -71,6 +71,55 @@ def test_ground_nets_are_one_node():
     assert "v(0)" not in lines and "abs(0 - v(a))" in lines
 
 
+# the bench's own devices
+
+OWN_BENCH = """title
+xdut a b c vss dv_top
+xsw a d bench_switch
+xm9 d c vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+r1 a c 1k
+.subckt bench_switch p q
+xc p q sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.ends
+.control
+let unused = 1
+.endc
+"""
+
+
+def test_the_bench_own_subcircuits_and_kit_devices_are_counted():
+    lines = device_voltage.block_lines("bench", OWN_BENCH, device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
+    found = set(re.findall(r"abs\((\S+) - (\S+)\)\)$", lines, re.M))
+    hand = {tuple(sorted(pair)) for pair in HAND_PAIRS}
+    hand |= {("a", "d"), ("c", "d"), ("d", "vss"), ("c", "vss")}
+    assert found == {(f"v({first})", f"v({second})") for first, second in sorted(hand)}
+    assert "of the devices of xdut and of the bench's own devices" in lines
+
+
+def test_the_bench_ideal_elements_carry_no_pair():
+    lines = device_voltage.block_lines("bench", OWN_BENCH.replace("r1 a c 1k", "r1 a e 1k"),
+                                       device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
+    assert "v(e)" not in lines
+
+
+def test_a_bench_subcircuit_named_as_a_cell_is_refused():
+    with pytest.raises(elements.SizingError, match="own .subckt dv_leg has the name of a cell"):
+        device_voltage.block_lines("bench", OWN_BENCH.replace("bench_switch", "dv_leg"),
+                                   device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
+
+
+def test_a_bench_subcircuit_with_an_ideal_element_is_refused():
+    text = OWN_BENCH.replace("xc p q sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "c1 p q 1p")
+    with pytest.raises(elements.SizingError, match="cannot read 'c1 p q 1p'"):
+        device_voltage.block_lines("bench", text, device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
+
+
+def test_a_bench_instance_of_an_unknown_cell_is_refused():
+    with pytest.raises(elements.SizingError, match="xsw: nowhere is neither a cell of the hierarchy nor a kit device"):
+        device_voltage.block_lines("bench", OWN_BENCH.replace("xsw a d bench_switch", "xsw a d nowhere"),
+                                   device_voltage.read_cells({"c": CELLS_TEXT}), "dv_top", SOURCE)
+
+
 # ngspice runs
 
 def test_known_largest_voltage_at_the_operating_point(tmp_path):
@@ -205,6 +254,19 @@ def ota3_cells():
 def test_the_op_bench_block_is_up_to_date():
     text = (ROOT / "benches" / "op.sp").read_text()
     assert device_voltage.block_text("op.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
+
+
+def test_the_sh_bench_block_is_up_to_date():
+    text = (ROOT / "benches" / "sh.sp").read_text()
+    assert device_voltage.block_text("sh.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
+
+
+def test_the_sh_bench_block_reaches_its_switches():
+    text = (ROOT / "benches" / "sh.sp").read_text()
+    lines = device_voltage.block_lines("sh.sp", text, ota3_cells(), "ota3", "x")
+    # a bootstrapped switch's gate to its well, the reset gate's nfet, and M13 of the ota
+    for first, second in [("xinp.xsw.gate", "xinp.xsw.well"), ("inn", "phi1e"), ("outn", "xdut.o2p")]:
+        assert f"abs(v({first}) - v({second}))" in lines
 
 
 def test_the_startup_bench_block_is_up_to_date():
