@@ -53,10 +53,10 @@ xrsn shn inp phi1e phi1eb vdd vss sh_gate
 xflp outp botp phi2 phi2b vdd vss sh_boot_out
 xfln outn botn phi2 phi2b vdd vss sh_boot_out
 
-* switches sized by an estimate (ron times cs about 0.25 ns at ss, -40 C, 1.08 V) until the bootstrapped
-* switch is sized from the settling budget. the main device and the one that carries the input to the capacitor
+* switches sized by an estimate until the bootstrapped switch is sized from the settling budget: ron times cs
+* is 0.29 to 0.33 ns for the input switch and 0.14 to 0.15 ns for the flip-around switch at ss_m40_1v08. the main device and the one that carries the input to the capacitor
 * share an isolated p-well that follows the input while the switch is on and sits at vss while it is off, so that
-* the gate, which rises to the input plus vdd, never sees more than vdd to the well, and no junction to the well
+* the gate, which rises to the input plus about vdd, never sees more than that to the well, and no junction to the well
 * is forward biased when the far terminal lies below the input. the cascode node of the gate's pull-down is
 * held at vdd while the switch is on, and its pull-down is weak beside the capacitor's, so that the gate
 * falls with the capacitor's top plate before the cascode node falls, for the same reason

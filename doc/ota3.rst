@@ -647,7 +647,7 @@ The OTA is reset in phi1 by closing its own loop: each output drives the opposit
      - transmission gate at vicm
      - nfet 20/0.15, pfet 40/0.35
 
-Each bootstrapped switch has nine transistors beside its main device. The main device and the device that carries the input to the bootstrap capacitor share an isolated p-well. The well follows the input while the switch is on and sits at vss while it is off, so the gate, which rises to the input plus the boost, sees no more than the boost across the oxide to the well, and no well junction is forward biased when the far terminal lies below the input. A first version with the well tied to the input did just that: the bottom plates leaked through the forward-biased junctions and the switches lost a third of their boost. The gate's pull-down has a cascode whose node is held at vdd while the switch is on. Its pull-down is weak beside the capacitor's, so that the gate falls with the capacitor's top plate before the cascode node falls.
+With Cs, the input switch has a time constant of 0.29 to 0.33 ns and the flip-around switch 0.14 to 0.15 ns at ss_m40_1v08 over inputs of 0.04 to 1.04 V (0.25 to 0.27 ns and 0.13 ns at tt), from a step into Cs once the gate is up (the deck of ``tests/test_sh_bench.py``, which holds each within a tenth of the 43 ns phase to 0.05 %, 0.57 ns). Each bootstrapped switch has eleven transistors beside its main device. The main device and the device that carries the input to the bootstrap capacitor share an isolated p-well. The well follows the input while the switch is on and sits at vss while it is off, so the gate, which rises to the input plus the boost, sees no more than the boost across the oxide to the well, and no well junction is forward biased when the far terminal lies below the input. A first version with the well tied to the input did just that: the bottom plates leaked through the forward-biased junctions and the switches lost a third of their boost. The gate's pull-down has a cascode whose node is held at vdd while the switch is on. Its pull-down is weak beside the capacitor's, so that the gate falls with the capacitor's top plate before the cascode node falls.
 
 .. list-table:: Figures of the sh bench (positive edge first where a figure is printed per edge)
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""The sh bench around a linear stand-in for ota3, against the closed-form figures of a one-pole S/H."""
+"""The sh bench around a linear stand-in for ota3 against the closed-form one-pole S/H, and its switches into Cs."""
 
 import math
 import re
@@ -78,3 +78,49 @@ def test_each_edge_starts_from_reset(figures):
     # the loop is open from the end of the reset to the hold start, so the output drifts by a few tens of mV
     assert abs(figures["reset_pos_mv"][0]) < 25
     assert abs(figures["reset_neg_mv"][0]) < 25
+
+
+# switches
+
+SWITCHES = BENCH[BENCH.index(".subckt sh_boot in"):BENCH.index(".control")]
+PHASE = 43e-9
+
+
+def switch_deck(switch, vin, vdd, step):
+    """One switch of the bench turned on into Cs, then its input stepped once the gate is up."""
+    return f"""switch time constant
+.include corner.spice
+.param vdd={vdd!r}
+{SWITCHES}
+vsup vdd 0 {vdd!r}
+vgnd vss 0 0
+vin in 0 pwl(0 {vin!r} 20n {vin!r} 20.01n {vin + step!r})
+vck clk 0 pulse(0 {vdd!r} 5n 0.2n 0.2n 100n 200n)
+vckb clkb 0 pulse({vdd!r} 0 5n 0.2n 0.2n 100n 200n)
+xs in out clk clkb vdd vss {switch}
+cs out 0 1p
+.control
+tran 1p 30n
+meas tran crossing when v(out)={vin + step * (1 - math.exp(-1))!r} from=20n
+let tau_ns = (crossing - 20n) * 1e9
+print tau_ns
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_m40_1v08"])
+def test_each_switch_charges_cs_within_a_tenth_of_the_phase(tmp_path, name):
+    """Ron times Cs of the input and flip-around switches, settled to 0.05 % in a tenth of a 43 ns phase."""
+    at = corner(name)
+    jobs = []
+    for switch in ("sh_boot_in", "sh_boot_out"):
+        for vin in (0.04, at.vdd / 2, at.vdd - 0.04):
+            step = -0.05 if vin > at.vdd / 4 else 0.05
+            files = (("corner.spice", ngspice.header(at.process, at.temp)),)
+            jobs.append(ngspice.Job(switch_deck(switch, vin, at.vdd, step), name, files=files, expect=("tau_ns",),
+                                    name=f"{switch}_{vin:.2f}.sp"))
+    results = ngspice.run_all(jobs, tmp_path, workers=2)
+    limit = PHASE / 10 / math.log(1 / 0.0005) * 1e9
+    for job, result in zip(jobs, results):
+        assert 0 < result.figures["tau_ns"][0] < limit, job.name
