@@ -251,14 +251,10 @@ def ota3_cells():
     return device_voltage.read_cells({path: path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))})
 
 
-def test_the_op_bench_block_is_up_to_date():
-    text = (ROOT / "benches" / "op.sp").read_text()
-    assert device_voltage.block_text("op.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
-
-
-def test_the_sh_bench_block_is_up_to_date():
-    text = (ROOT / "benches" / "sh.sp").read_text()
-    assert device_voltage.block_text("sh.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
+@pytest.mark.parametrize("bench", ["op.sp", "sh.sp", "startup.sp"])
+def test_the_bench_block_is_up_to_date(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    assert device_voltage.block_text(bench, text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
 
 
 def test_the_sh_bench_block_reaches_its_switches():
@@ -267,11 +263,6 @@ def test_the_sh_bench_block_reaches_its_switches():
     # a bootstrapped switch's gate to its well, the reset gate's nfet, and M13 of the ota
     for first, second in [("xinp.xsw.gate", "xinp.xsw.well"), ("inn", "phi1e"), ("outn", "xdut.o2p")]:
         assert f"abs(v({first}) - v({second}))" in lines
-
-
-def test_the_startup_bench_block_is_up_to_date():
-    text = (ROOT / "benches" / "startup.sp").read_text()
-    assert device_voltage.block_text("startup.sp", text, ota3_cells(), "ota3", "the cell ota3 and its subcells") == text
 
 
 def test_the_op_bench_block_reaches_every_subcell():
