@@ -42,10 +42,11 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def parse(text, deck, corner=""):
+def parse(text, deck, corner="", may_fail=()):
     """Every 'name = number' line, as lists of floats by name; an unreadable value or an error line raises.
 
-    A measure that found nothing prints 'name = failed', as the sign-off tool reads it, and gives nan.
+    A measure that found nothing prints 'name = failed', as the sign-off tool reads it; a name in may_fail then
+    gives nan, and any other name raises, so that no caller computes on with a value that is not there.
     """
     where = f"{deck}" + (f" at {corner}" if corner else "")
     figures = {}
@@ -56,7 +57,7 @@ def parse(text, deck, corner=""):
         if not match:
             continue
         name, value = match.groups()
-        if value == "failed":
+        if value == "failed" and name in may_fail:
             figures.setdefault(name, []).append(math.nan)
             continue
         if not FLOAT.match(value):
@@ -144,6 +145,7 @@ class Job:
     files: tuple = ()
     expect: tuple = ()
     name: str = ""
+    may_fail: tuple = ()
 
 
 @dataclass
@@ -250,7 +252,7 @@ def run_all(jobs, folder, workers=None, max_runs=MAX_RUNS):
             name, run_folder = prepared[index]
             where = f"{name} at {job.corner}"
             try:
-                figures = parse(execute(program, name, run_folder, where), name, job.corner)
+                figures = parse(execute(program, name, run_folder, where), name, job.corner, job.may_fail)
                 if not figures:
                     raise NgspiceError(f"{where}: ngspice printed no result")
                 missing = [wanted for wanted in job.expect if wanted not in figures]

@@ -80,18 +80,25 @@ def test_unreadable_or_missing_output_fails(tmp_path, line, message):
         ngspice.run_all([ngspice.Job(deck, "tt", name="odd.sp")], tmp_path, workers=1)
 
 
-def test_a_failed_measure_reads_as_no_value(tmp_path):
+def test_a_failed_measure_that_may_fail_reads_as_no_value(tmp_path):
     deck = DIVIDER.replace('echo "middle = $&middle"', 'echo "middle = $&middle"\necho "middle = failed"')
-    figures = ngspice.run_all([ngspice.Job(deck, "tt", name="failed.sp")], tmp_path, workers=1)[0].figures
+    job = ngspice.Job(deck, "tt", name="failed.sp", may_fail=("middle",))
+    figures = ngspice.run_all([job], tmp_path, workers=1)[0].figures
     assert len(figures["middle"]) == 2
     assert math.isfinite(figures["middle"][0]) and math.isnan(figures["middle"][1])
+
+
+def test_a_failed_measure_that_may_not_fail_is_refused(tmp_path):
+    deck = DIVIDER.replace('echo "middle = $&middle"', 'echo "middle = $&middle"\necho "middle = failed"')
+    with pytest.raises(ngspice.NgspiceError, match="cannot read 'middle = failed'"):
+        ngspice.run_all([ngspice.Job(deck, "tt", name="failed.sp", may_fail=("other",))], tmp_path, workers=1)
 
 
 @pytest.mark.parametrize("value", ["failed!", "Failed", "fail"])
 def test_only_the_word_failed_reads_as_no_value(tmp_path, value):
     deck = DIVIDER.replace('echo "middle = $&middle"', f'echo "middle = {value}"')
     with pytest.raises(ngspice.NgspiceError, match="cannot read"):
-        ngspice.run_all([ngspice.Job(deck, "tt", name="odd.sp")], tmp_path, workers=1)
+        ngspice.run_all([ngspice.Job(deck, "tt", name="odd.sp", may_fail=("middle",))], tmp_path, workers=1)
 
 
 def test_an_expected_figure_must_be_printed(tmp_path):

@@ -33,7 +33,7 @@ def deck(values, stop="396n"):
 
 def run(folder, changes=(), stop="396n"):
     values = {**DEFAULTS, **dict(changes)}
-    job = ngspice.Job(deck(values, stop), "waveform", name="sh_waveform.sp")
+    job = ngspice.Job(deck(values, stop), "waveform", name="sh_waveform.sp", may_fail=("slew_vus",))
     return ngspice.run_all([job], folder, workers=1)[0].figures, values
 
 
