@@ -23,6 +23,7 @@ class Operating:
     figures: dict
     margins: dict
     point: object
+    parts: dict = field(default_factory=dict)
 
 
 def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.0, 0.0), caps=None):
@@ -87,7 +88,10 @@ def evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale, loads=(0.
     else:
         margins["M13 swing"] = low
         margins["M15 swing"] = low
-    return Operating(name, figures, margins, point)
+    parts = {"first": first, "m7": m7, "m9": m9, "m11": m11, "m13": m13, "m15": m15, "m17": m17, "node2": node2,
+             "stage2": stage2, "stage3": stage3, "tail": tail, "vocm": vocm, "vdd": vdd, "loads": loads,
+             "caps": caps or {}, "devices": devices, "cl": spec.cl}
+    return Operating(name, figures, margins, point, parts)
 
 
 # closing gain, phase margin and current together
@@ -174,3 +178,36 @@ def close(tables, spec, limits, corners, scale, devices, lengths, area, growth, 
     binding, checks = judge(spec, limits, operating, scale)
     return Result(devices_out, currents, (side1, count1, cm1), (side2, count2, cm2), ratio, pm_target, operating, checks,
                   binding, 0)
+
+
+# the operating points of a written record
+
+def from_record(tables, record, spec, limits, names, pdk_root, folder=None):
+    """The sized OTA of a sizing record at the named corners, as the sizing tool saw it."""
+    from .sizing_record import check
+    from .support_sizing import BIAS_RUNS, bias_cell_scale, bias_scale, support_caps, support_loads
+    from .stage_sizing import mim_constants
+
+    check(record)
+    known = {corner.name: corner for corner in limits.corners}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise stages.StageError(f"corner {unknown[0]}: not a corner of the specification ({', '.join(known)})")
+    corners = [known[name] for name in names]
+    area, growth = mim_constants(pdk_root)
+    devices = {name: stages.Device(entry["kind"], entry["l"], entry["w"] / entry["fingers"], entry["fingers"])
+               for name, entry in record["devices"].items()}
+    bias = record["bias"]
+    currents = {"tail": bias["tail_ua"] * 1e-6, "stage2": bias["stage2_tail_ua"] * 1e-6, "stage3": bias["stage3_ua"] * 1e-6}
+    cm1, cm2 = (mim_value(entry["w"], area, growth, entry.get("count", 1)) for entry in
+                (record["capacitors"]["Cm1"], record["capacitors"]["Cm2"]))
+    support = record.get("support", {})
+    if support:
+        scale = bias_cell_scale(support, corners, spec.m17_share, folder or BIAS_RUNS)
+        for name, value in bias_scale(tables, spec, corners).items():
+            scale[name]["tail"] = value
+    else:
+        scale = {name: {branch: value for branch in ("tail", "stage2", "stage3", "bias")}
+                 for name, value in bias_scale(tables, spec, corners).items()}
+    loads, caps = support_loads(support, area, growth), support_caps(support, area, growth)
+    return [evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale[corner.name], loads, caps) for corner in corners]

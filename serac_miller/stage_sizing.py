@@ -126,7 +126,8 @@ def stage1_at(tables, corner, devices, tail, vo1=None):
         "stack": stack, "output": output, "pair": pair, "source": source, "vl": vl, "vicm": vicm, "leak": leak,
         "tail": current,
         "ratio": quiescent / (half + leak), "boost": raised.top.id / bench.top.id, "ratio_ota": output.top.id / half, "latch": stages.latch_gain(stack, pair, source),
-        "mirror_pole": conductance / (2 * math.pi * capacitance),
+        "mirror_pole": conductance / (2 * math.pi * capacitance), "node_capacitance": capacitance,
+        "mirror_gain": stages.output_transconductance(output) / conductance,
         "gm1": pair.gm * stages.output_transconductance(output) / conductance,
     }
     return figures
