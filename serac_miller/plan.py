@@ -194,6 +194,8 @@ def from_record(tables, record, spec, limits, names, pdk_root, folder=None):
     if unknown:
         raise stages.StageError(f"corner {unknown[0]}: not a corner of the specification ({', '.join(known)})")
     corners = [known[name] for name in names]
+    # every branch scales by its tt value
+    scaled = corners if "tt" in names else [known["tt"], *corners]
     area, growth = mim_constants(pdk_root)
     devices = {name: stages.Device(entry["kind"], entry["l"], entry["w"] / entry["fingers"], entry["fingers"])
                for name, entry in record["devices"].items()}
@@ -203,11 +205,11 @@ def from_record(tables, record, spec, limits, names, pdk_root, folder=None):
                 (record["capacitors"]["Cm1"], record["capacitors"]["Cm2"]))
     support = record.get("support", {})
     if support:
-        scale = bias_cell_scale(support, corners, spec.m17_share, folder or BIAS_RUNS)
-        for name, value in bias_scale(tables, spec, corners).items():
+        scale = bias_cell_scale(support, scaled, spec.m17_share, folder or BIAS_RUNS)
+        for name, value in bias_scale(tables, spec, scaled).items():
             scale[name]["tail"] = value
     else:
         scale = {name: {branch: value for branch in ("tail", "stage2", "stage3", "bias")}
-                 for name, value in bias_scale(tables, spec, corners).items()}
+                 for name, value in bias_scale(tables, spec, scaled).items()}
     loads, caps = support_loads(support, area, growth), support_caps(support, area, growth)
     return [evaluate(tables, corner, devices, currents, cm1, cm2, spec, scale[corner.name], loads, caps) for corner in corners]

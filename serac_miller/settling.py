@@ -38,6 +38,7 @@ SH = SampleHold()
 STEP_TIME = 0.05e-9
 LONG = 400e-9
 SIDE_ITERATIONS = 60
+TABLE_VGS, TABLE_VDS, TABLE_VSB = 1.318, 1.348, 0.398
 
 
 # gain that held_error needs
@@ -193,10 +194,10 @@ def stack_current(tables, corner, top, bottom, gate_top, gate_bottom, drain):
     """Current of Mxa over the triode Mxb with their own gate voltages and the Mxa drain held."""
 
     def error(x):
-        return (stages.operate(tables, corner, bottom, gate_bottom, x).id
-                - stages.operate(tables, corner, top, max(gate_top - x, 0.0), drain - x, x).id)
+        return (within(tables, corner, bottom, gate_bottom, x).id
+                - within(tables, corner, top, gate_top - x, drain - x, x).id)
 
-    high = min(drain - 0.005, stages.HIGHEST_VSB)
+    high = min(drain - stages.LOWEST_VDS, stages.HIGHEST_VSB)
     low = stages.LOWEST_VDS
     if high <= low:
         return 0.0
@@ -212,17 +213,27 @@ def stack_current(tables, corner, top, bottom, gate_top, gate_bottom, drain):
     return stages.operate(tables, corner, bottom, gate_bottom, x).id
 
 
-def pair_split(tables, corner, device, tail, vicm, vid, drain_on, drain_off):
+def within(tables, corner, device, vgs, vds, vsb=0.0):
+    """The device at a bias clipped into the tables, where a step of the time loop can briefly leave them."""
+    vgs = min(max(vgs, 0.0), TABLE_VGS)
+    vds = min(max(vds, stages.LOWEST_VDS), TABLE_VDS)
+    vsb = min(max(vsb, 0.0), TABLE_VSB)
+    return stages.operate(tables, corner, device, vgs, vds, vsb)
+
+
+def pair_split(tables, corner, device, tail, vicm, vid, drain_on, drain_off, vdd):
     """Currents of the input devices, the one on the lower gate first, sharing the tail at one source node."""
     low, high = vicm - abs(vid) / 2, vicm + abs(vid) / 2
 
     def current(gate, source, drain):
-        return stages.operate(tables, corner, device, max(source - gate, 0.0), max(source - drain, 0.01)).id
+        # below the tables' least VDS the current falls to 0 with VDS, as in triode
+        fraction = min(max((source - drain) / stages.LOWEST_VDS, 0.0), 1.0)
+        return within(tables, corner, device, source - gate, source - drain, vdd - source).id * fraction
 
     def error(source):
         return current(low, source, drain_on) + current(high, source, drain_off) - tail
 
-    top = min(low + 1.3, 1.6)
+    top = vdd
     if error(top) < 0:
         return current(low, top, drain_on), current(high, top, drain_off)
     source = optimize.brentq(error, low, top, xtol=1e-6, maxiter=stages.SOLVE_ITERATIONS)
@@ -287,13 +298,13 @@ def edge(tables, operating, beta, sides, sh=SH):
             vod = final - (final - start) * (1 - np.interp(t - switch, grid, normal))
         spread = apart if slewing else 0.0
         drain_on, drain_off = max(vo1 + cm - spread / 2, 0.01), max(vo1 + cm + spread / 2, 0.01)
-        into_on, into_off = pair_split(tables, name, pair, tail, vicm, beta * (final - vod), v_on, v_off)
+        into_on, into_off = pair_split(tables, name, pair, tail, vicm, beta * (final - vod), v_on, v_off, vdd)
         diode_on = stack_current(tables, name, top, bottom, v_on, v_off, v_on)
         diode_off = stack_current(tables, name, top, bottom, v_off, v_on, v_off)
         out_on = stack_current(tables, name, top, bottom, v_on, v_on, drain_on)
         out_off = stack_current(tables, name, top, bottom, v_off, v_off, drain_off)
         gate7 = m7.vgs - divider * cm
-        loads = sum(stages.operate(tables, name, devices["M7"], gate7, max(vdd - drain, 0.01)).id
+        loads = sum(within(tables, name, devices["M7"], gate7, vdd - drain).id
                     for drain in (drain_on, drain_off))
         times.append(t)
         vods.append(vod)
