@@ -30,7 +30,14 @@ ed5 d5 0 xdut.x2.x5 0 1
 eg6 g6 0 vr 0 1
 ed6 d6 0 xdut.x2.x6 0 1
 
-* the sized tail current ibias, and replicas of the sized devices: xbias (M0) and xr3b to xr6b (M3b to M6b)
+* replica of the input device M1 on copies of its four terminal voltages, for its gm at rest
+* the extracted netlist renumbers the devices inside xdut, so the gm is read from this replica
+eg1 g1 0 inp 0 1
+ed1 d1 0 vl 0 1
+es1 s1 0 xdut.x1.tail 0 1
+eb1 b1 0 vdd 0 1
+
+* the sized tail current ibias, and replicas of the sized devices: xbias (M0), xr3b to xr6b (M3b to M6b) and xr1 (M1)
 * begin replicas: written by `serac-miller netlist` from designs/ota3/sizing.json; rerun it to rewrite these lines
 ibias vbp 0 80u
 xbias vbp vbp bsup bsup sky130_fd_pr__pfet_01v8_lvt w=225 l=0.5 nf=50
@@ -38,6 +45,7 @@ xr3b d3 g3 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
 xr4b d4 g4 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
 xr5b d5 g5 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
 xr6b d6 g6 0 0 sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=12
+xr1 d1 g1 s1 b1 sky130_fd_pr__pfet_01v8_lvt w=126 l=0.35 nf=28
 * end replicas
 
 .control
@@ -69,6 +77,9 @@ echo "io1p_ua = $&iop"
 echo "io1n_ua = $&ion"
 echo "vl = $&vl_q"
 echo "vr = $&vr_q"
+let gm_pair = @m.xr1.msky130_fd_pr__pfet_01v8_lvt[gm] * 1e6
+set gm_pair_us = "$&gm_pair"
+echo "gm_pair_us = $gm_pair_us"
 
 * triode state at rest: vdsat - vds, positive in triode
 let t3 = @m.xr3b.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(xdut.x2.x3)
@@ -153,6 +164,8 @@ let bw_mhz = bw_hz / 1e6
 echo "gm_us = $&gm_us"
 echo "bw_mhz = $&bw_mhz"
 * end of stage bandwidth
+let mirror_gain = gm_us / $gm_pair_us
+echo "mirror_gain = $&mirror_gain"
 * elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure
 rusage totalcputime
 .endc

@@ -122,6 +122,38 @@ Stage-1 testbench
      - differential current delivered into the output sources over the differential input, at rest and 1 kHz
    * - bw_mhz, bw_hz
      - frequency at which that transconductance is 3 dB below its 1 kHz value, from a sweep of 1 kHz to 10 GHz at 50 points a decade (the run fails when it does not fall that far)
+   * - gm_pair_us
+     - gm of the input device M1 at rest, from a bench replica of M1 on copies of its terminal voltages
+   * - mirror_gain
+     - gm_us over gm_pair_us
+
+The replica is there because the extracted netlist renumbers the devices inside the cell, so the device's own operating point cannot be read by name. A one-off run of the bench on the schematic that also printed the gm of M1 itself gave the same value to the printed digit at tt, ss_m40_1v08 and sf_m40_1v08 (490.5, 431.5 and 426.4 uS). Under mismatch it carries its own sample and not that of M1, so gm_pair_us and mirror_gain of a mismatch run are only approximate.
+
+``tests/test_stage1_compare.py`` holds the sizing tool's stage-1 model to this bench on the schematic within 10 %. The figures below are the ones it printed:
+
+.. list-table:: Stage-1 model against the stage-1 testbench (schematic)
+   :header-rows: 1
+
+   * - corner
+     - mirror gain, model
+     - mirror gain, bench
+     - mirror pole, model
+     - bw_mhz, bench
+   * - tt
+     - 1.348
+     - 1.346
+     - 63.2 MHz
+     - 67.1 MHz
+   * - ss_m40_1v08
+     - 1.424
+     - 1.423
+     - 54.2 MHz
+     - 57.5 MHz
+   * - sf_m40_1v08
+     - 1.331
+     - 1.321
+     - 56.7 MHz
+     - 61.0 MHz
 
 The bench arithmetic was checked by hand once against its own sweep table (extracted netlist of the earlier hand-written sizes, tt): io1p is 430.9 uA at vid = -0.3 V and 34.30 uA at rest, so boost is 12.56, and the tail is 69.09 uA, so ratio is 0.9927, as printed.
 

@@ -133,9 +133,11 @@ def cell_text(cell, record, source):
 BENCH_REPLICAS = {
     "stage1.sp": [("ibias", "vbp", "0"), ("xbias", "M0", "vbp", "vbp", "bsup", "bsup"),
                   ("xr3b", "M3b", "d3", "g3", "0", "0"), ("xr4b", "M4b", "d4", "g4", "0", "0"),
-                  ("xr5b", "M5b", "d5", "g5", "0", "0"), ("xr6b", "M6b", "d6", "g6", "0", "0")],
+                  ("xr5b", "M5b", "d5", "g5", "0", "0"), ("xr6b", "M6b", "d6", "g6", "0", "0"),
+                  ("xr1", "M1", "d1", "g1", "s1", "b1")],
     "stage1_bias.sp": [("xr3b", "M3b", "d3", "g3", "0", "0"), ("xr4b", "M4b", "d4", "g4", "0", "0"),
-                       ("xr5b", "M5b", "d5", "g5", "0", "0"), ("xr6b", "M6b", "d6", "g6", "0", "0")],
+                       ("xr5b", "M5b", "d5", "g5", "0", "0"), ("xr6b", "M6b", "d6", "g6", "0", "0"),
+                       ("xr1", "M1", "d1", "g1", "s1", "b1")],
     "latch.sp": [("ibias", "vbp", "0"), ("xbias", "M0", "vbp", "vbp", "bsup", "bsup")],
 }
 BEGIN = "* begin replicas"

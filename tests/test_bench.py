@@ -28,6 +28,11 @@ def test_triode_replicas_follow_the_sizing():
         assert instance(replica, BIAS_BENCH) == size(device)
 
 
+def test_input_replica_follows_the_sizing():
+    assert instance("xr1") == size("M1")
+    assert instance("xr1", BIAS_BENCH) == size("M1")
+
+
 def test_tail_replica_and_bias_follow_the_sizing():
     assert instance("xbias") == size("M0")
     current = re.search(r"^ibias vbp 0 (\S+)u$", BENCH, re.M)
