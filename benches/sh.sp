@@ -551,7 +551,7 @@ echo "vicm_v = $&vicm_v"
 * begin sh measure
 * written by `serac-miller netlist` from benches/sh_measure.sp; rerun it to rewrite these lines
 *ng_script
-* settling, slew and held error of a flip-around s/h, two edges
+* settling, slew, held error and error at fixed times of a flip-around s/h, two edges
 * the first line lets a deck run this file with source as well as paste it into its .control block
 * the deck must hold, after linearize, on an even time grid:
 *   vod, vid      differential output and differential input source
@@ -729,6 +729,34 @@ if sh_ok = 1
   echo "m14_vds_neg_v = $&m14_vds_neg_v"
   echo "m15_vds_neg_v = $&m15_vds_neg_v"
   echo "m16_vds_neg_v = $&m16_vds_neg_v"
+
+  * two-edge error at fixed times into the holds, signed, so an overshoot reads negative
+  * as in held_error_pct, the offset and the charge injection common to both edges cancel in the difference
+  foreach delay_ns 5 10 15 20 30
+    let delay = $delay_ns * 1e-9
+    let sh_at = vector(2) * 0
+    let inside = 1
+    let edge = 0
+    while edge < 2
+      let at = hold_start[edge] + delay
+      if at > hold_end[edge] + 1e-3 * sh_dt
+        let inside = 0
+      else
+        let k = floor((at - time[0]) / sh_dt)
+        if k > sh_points - 2
+          let k = sh_points - 2
+        end
+        let sh_at[edge] = vod[k] + (vod[k + 1] - vod[k]) * (at - time[k]) / sh_dt
+      end
+      let edge = edge + 1
+    end
+    if inside = 1
+      let error_pct = (1 - (sh_at[0] - sh_at[1]) / (sh_sampled[0] - sh_sampled[1])) * 100
+      echo "error_{$delay_ns}ns_pct = $&error_pct"
+    else
+      echo "error: error_{$delay_ns}ns_pct is not printed, $delay_ns ns after a hold start lies past its end"
+    end
+  end
 end
 * end sh measure
 * elapsed time since ngspice started, for the sign-off log; ngspice prints it under 'totalcputime', as no figure

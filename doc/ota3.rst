@@ -660,6 +660,8 @@ With Cs, the input switch has a time constant of 0.29 to 0.33 ns and the flip-ar
      - printed once per edge: 0.8 times the swing over the time from 10 % to 90 % of the way from the output at the hold start to the sampled input. An edge that never reaches 90 % within the hold prints ``slew_vus = failed``, so the run's slew has no value and the row fails there (the bench's ``may_fail``)
    * - held_error_pct
      - the gain error of the S/H from the two edges, abs(1 - (vhold_pos_v - vhold_neg_v) / (sampled positive - sampled negative input)) x 100, which drops the offset (third review, D1)
+   * - error_5ns_pct to error_30ns_pct
+     - the same two-edge gain error, signed, with the differential output taken 5, 10, 15, 20 and 30 ns after each hold start (linear interpolation between points), so an output past the sampled input reads negative. A time past the end of either hold prints an error line in place of the figure
    * - vhold_pos_v, vhold_neg_v
      - the differential output at the end of each hold
    * - reset_pos_mv, reset_neg_mv
@@ -679,7 +681,7 @@ With Cs, the input switch has a time constant of 0.29 to 0.33 ns and the flip-ar
 
 settle_ns compares the output with its own value at the end of the hold, so an output that settles to a clipped value passes it. The project row ``held_error`` (0.05 %, at every corner, and ``held_error_mc`` over the 40 mismatch samples) catches that output, and the calibration, when it is built, must reject any code that misses it (second review, C3).
 
-The measurement lines are ``benches/sh_measure.sp``, pasted into the bench by the netlist writer. ``tests/test_sh_measure.py`` runs them on waveforms given as functions of time (``tests/cases/sh_waveform.sp``) against figures worked out from the same functions in Python: exponential edges of unequal time constants in both orders, a late step of 0.51 mV and of 0.49 mV against the 0.5 mV band, ramps of 150 and 90 V/us in both orders, an edge that stops at 89.5 % and one at 90.5 % of its step, held outputs with an offset on both edges, a gain above one, a 50 mV step, CM dips and current peaks in each hold beside larger ones in the sampling phase, a run that ends inside the second hold, inputs of the wrong sign and a missing vector, which must fail. ``tests/test_sh_bench.py`` runs the bench itself, switches included, around a linear stand-in for ota3 (``tests/cases/sh_linear_ota.spice``, one transconductance of 1 mA/V a side into 500 kOhm with an ideal output CM loop and 0.4 pF on each input). Against the closed-form one-pole S/H in the test (feedback factor Cs/(Cs + Cin), loop gain 1000 times that, load CL + Cs Cin/(Cs + Cin)) it read a held error of 0.138 % against 0.140 %, a slew of 226.7 V/us on each edge against 227.6 V/us, a settling time of 13.0 ns against 12.2 ns and an input CM within 4 mV of vicm.
+The measurement lines are ``benches/sh_measure.sp``, pasted into the bench by the netlist writer. ``tests/test_sh_measure.py`` runs them on waveforms given as functions of time (``tests/cases/sh_waveform.sp``) against figures worked out from the same functions in Python: exponential edges of unequal time constants in both orders, a late step of 0.51 mV and of 0.49 mV against the 0.5 mV band, ramps of 150 and 90 V/us in both orders, an edge that stops at 89.5 % and one at 90.5 % of its step, held outputs with an offset on both edges, a gain above one, a 50 mV step, one-pole edges read at fixed times that mostly fall between the points of a 0.3 ns grid, unequal edges in both orders, an output that overshoots by 1 % and returns, a hold of 29.9 ns and one of 30 ns for the 30 ns figure, CM dips and current peaks in each hold beside larger ones in the sampling phase, a run that ends inside the second hold, inputs of the wrong sign and a missing vector, which must fail. ``tests/test_sh_bench.py`` runs the bench itself, switches included, around a linear stand-in for ota3 (``tests/cases/sh_linear_ota.spice``, one transconductance of 1 mA/V a side into 500 kOhm with an ideal output CM loop and 0.4 pF on each input). Against the closed-form one-pole S/H in the test (feedback factor Cs/(Cs + Cin), loop gain 1000 times that, load CL + Cs Cin/(Cs + Cin)) it read a held error of 0.138 % against 0.140 %, a slew of 226.7 V/us on each edge against 227.6 V/us, a settling time of 13.0 ns against 12.2 ns and an input CM within 4 mV of vicm.
 
 Results
 ~~~~~~~

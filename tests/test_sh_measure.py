@@ -21,19 +21,19 @@ DEFAULTS = {
 }
 
 
-def deck(values, stop="396n"):
+def deck(values, stop="396n", step="0.1n"):
     text = re.sub(r"(?m)^\.param .*\n", "", CASE)
     parameters = " ".join(f"{name}={value!r}" for name, value in values.items())
     text = text.replace(".func hump", f".param {parameters}\n\n.func hump", 1)
-    text = text.replace("tran 0.1n 396n", f"tran 0.1n {stop}")
+    text = text.replace("tran 0.1n 396n", f"tran {step} {stop}")
     lines = FRAGMENT.read_text().splitlines()
     assert lines[0] == "*ng_script"
     return text + "\n".join(lines) + "\n.endc\n.end\n"
 
 
-def run(folder, changes=(), stop="396n"):
+def run(folder, changes=(), stop="396n", step="0.1n"):
     values = {**DEFAULTS, **dict(changes)}
-    job = ngspice.Job(deck(values, stop), "waveform", name="sh_waveform.sp", may_fail=("slew_vus",))
+    job = ngspice.Job(deck(values, stop, step), "waveform", name="sh_waveform.sp", may_fail=("slew_vus",))
     return ngspice.run_all([job], folder, workers=1)[0].figures, values
 
 
@@ -169,6 +169,78 @@ def test_a_smaller_step_is_judged_against_its_own_size(tmp_path):
     figures, values = run(tmp_path, changes)
     assert figures["held_error_pct"] == [pytest.approx(0.1, abs=1e-3)]
     assert figures["settle_pos_ns"][0] == pytest.approx(hand_settle(values, 1) * 1e9, abs=0.11)
+
+
+# error at fixed times into the holds
+
+DELAYS = (5, 10, 15, 20, 30)
+
+
+def one_pole_error_pct(values, delay):
+    """The two-edge error of exponential edges from their reset values, in percent of the step."""
+    t = delay * 1e-9
+    positive = values["offset"] + values["s1"] + (values["a1"] - values["s1"]) * (1 - math.exp(-t / values["tau1"]))
+    negative = values["offset"] + values["s2"] + (values["a2"] - values["s2"]) * (1 - math.exp(-t / values["tau2"]))
+    return (1 - (positive - negative) / (values["sp"] - values["sn"])) * 100
+
+
+def test_error_at_fixed_times_follows_the_one_pole_edges(tmp_path):
+    # most reading times fall between the points of a 0.3 ns grid, so the figures must interpolate
+    changes = {"tau1": 4e-9, "tau2": 6e-9, "s1": -0.1, "s2": 0.05, "offset": 0.005}
+    figures, values = run(tmp_path, changes, step="0.3n")
+    for delay in DELAYS:
+        assert figures[f"error_{delay}ns_pct"] == [pytest.approx(one_pole_error_pct(values, delay), abs=0.1)]
+    assert one_pole_error_pct(values, 30) > 0.1
+
+
+@pytest.mark.parametrize("taus", [(3e-9, 7e-9), (7e-9, 3e-9)])
+def test_unequal_edges_are_read_each_from_its_own_hold(tmp_path, taus):
+    changes = {"tau1": taus[0], "tau2": taus[1], "s1": -0.3, "s2": 0.0, "a1": 0.999, "a2": -0.998}
+    figures, values = run(tmp_path, changes)
+    swapped = {**values, "tau1": taus[1], "tau2": taus[0]}
+    for delay in DELAYS:
+        hand = one_pole_error_pct(values, delay)
+        assert figures[f"error_{delay}ns_pct"] == [pytest.approx(hand, abs=0.1)]
+    assert abs(one_pole_error_pct(values, 10) - one_pole_error_pct(swapped, 10)) > 1
+
+
+def test_an_output_past_the_input_reads_as_a_negative_error(tmp_path):
+    changes = {"tau1": 1e-9, "tau2": 1e-9, "a1": 1.01, "a2": -1.01, "bump1": -0.01, "bump2": 0.01,
+               "tb1": 12e-9, "tb2": 12e-9}
+    figures, values = run(tmp_path, changes)
+    assert one_pole_error_pct(values, 10) == pytest.approx(-1.0, abs=0.01)
+    assert figures["error_5ns_pct"] == [pytest.approx(one_pole_error_pct(values, 5), abs=0.1)]
+    assert figures["error_10ns_pct"] == [pytest.approx(one_pole_error_pct(values, 10), abs=0.1)]
+    assert figures["error_10ns_pct"][0] < -0.9
+    assert figures["error_20ns_pct"] == [pytest.approx(0, abs=0.01)]
+
+
+def test_a_small_step_is_judged_against_its_own_size(tmp_path):
+    changes = {"sp": 0.05, "sn": -0.05, "a1": 0.05, "a2": -0.05, "tau1": 12e-9, "tau2": 9e-9}
+    figures, values = run(tmp_path, changes)
+    for delay in DELAYS:
+        assert figures[f"error_{delay}ns_pct"] == [pytest.approx(one_pole_error_pct(values, delay), abs=0.1)]
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_a_hold_just_too_short_for_30_ns_leaves_that_figure_out(tmp_path, index):
+    start = (150, 350)[index]
+    text = deck(DEFAULTS).replace(f"let hold_end[{index}] = {start + 44}n", f"let hold_end[{index}] = {start + 29.9}n")
+    job = ngspice.Job(text, "waveform", name="sh_waveform.sp", expect=("error_30ns_pct",))
+    with pytest.raises(ngspice.NgspiceError, match="error_30ns_pct is not printed"):
+        ngspice.run_all([job], tmp_path, workers=1)
+    log = log_of(tmp_path)
+    assert re.search(r"(?m)^error_20ns_pct = ", log)
+    assert not re.search(r"(?m)^error_30ns_pct = ", log)
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_a_hold_of_exactly_30_ns_gives_the_figure(tmp_path, index):
+    start = (150, 350)[index]
+    text = deck(DEFAULTS).replace(f"let hold_end[{index}] = {start + 44}n", f"let hold_end[{index}] = {start + 30}n")
+    job = ngspice.Job(text, "waveform", name="sh_waveform.sp", expect=("error_30ns_pct",))
+    figures = ngspice.run_all([job], tmp_path, workers=1)[0].figures
+    assert figures["error_30ns_pct"] == [pytest.approx(one_pole_error_pct(DEFAULTS, 30), abs=0.1)]
 
 
 # stage-1 cm and the output devices, each from its own hold
