@@ -204,6 +204,11 @@ def run_size(args):
         entry = binding[row]
         print(f"{row} = {entry['value']:.4g} {entry['unit']} at {entry['corner']} (limit {entry['limit']:g}, target {entry['target']:g})")
     print(f"binds = {binding['binds']}")
+    plan = record["plan"]
+    for name, figure, unit in (("settle", "settle_ns", "ns"), ("slew", "slew_vus", "V/us"), ("held_error", "held_error_pct", "%")):
+        value = plan.get(f"predicted_{figure}")
+        shown = "none" if value is None else f"{value:g} {unit}"
+        print(f"predicted {figure} = {shown} at {plan.get(f'predicted_{name}_corner')}")
     print(f"failed_checks = {sum(1 for check in result.checks if check.margin < 0)}")
     print(f"wrote {args.out}")
     print(f"wrote {args.report}")

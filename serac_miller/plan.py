@@ -109,6 +109,7 @@ class Result:
     binding: dict
     mirror_candidates: int
     support: dict = field(default_factory=dict)
+    predictions: list = field(default_factory=list)
 
 
 def _plan(tables, spec, devices, tail, stage3, vo1, pm_target, ratio=None, loads=(0.0, 0.0)):
@@ -203,7 +204,8 @@ def from_record(tables, record, spec, limits, names, pdk_root, folder=None):
     currents = {"tail": bias["tail_ua"] * 1e-6, "stage2": bias["stage2_tail_ua"] * 1e-6, "stage3": bias["stage3_ua"] * 1e-6}
     cm1, cm2 = (mim_value(entry["w"], area, growth, entry.get("count", 1)) for entry in
                 (record["capacitors"]["Cm1"], record["capacitors"]["Cm2"]))
-    support = record.get("support", {})
+    # the bias run and the CM networks' loads as the sizing took them, from the design's support table
+    support = spec.support
     if support:
         scale = bias_cell_scale(support, scaled, spec.m17_share, folder or BIAS_RUNS)
         for name, value in bias_scale(tables, spec, scaled).items():

@@ -35,7 +35,7 @@ class SampleHold:
 
 
 SH = SampleHold()
-STEP_TIME = 0.05e-9
+STEP_TIME = 0.1e-9
 LONG = 400e-9
 SIDE_ITERATIONS = 60
 TABLE_VGS, TABLE_VDS, TABLE_VSB = 1.318, 1.348, 0.398
@@ -210,7 +210,8 @@ def stack_current(tables, corner, top, bottom, gate_top, gate_bottom, drain):
             x = optimize.brentq(error, low, high, xtol=1e-6, maxiter=stages.SOLVE_ITERATIONS)
     except TableError:
         return 0.0
-    return stages.operate(tables, corner, bottom, gate_bottom, x).id
+    # at a clipped end the device that cannot follow sets the current
+    return min(within(tables, corner, bottom, gate_bottom, x).id, within(tables, corner, top, gate_top - x, drain - x, x).id)
 
 
 def within(tables, corner, device, vgs, vds, vsb=0.0):
@@ -246,37 +247,65 @@ class Edge:
     vod: np.ndarray
     cm: np.ndarray
     on: np.ndarray
+    nodes: np.ndarray
     end_of_slew: float
     final: float
 
 
-def edge(tables, operating, beta, sides, sh=SH):
+def cmfb1_divider(caps, m7):
+    """Share of a stage-1 output CM step that reaches the M7/M8 gates through Cc1 and Cs1 (Cs1 as in phi2)."""
+    coupling = caps.get("Cc1", 0.0) + caps.get("Cs1", 0.0)
+    return coupling, (2 * coupling / (2 * coupling + 2 * m7.cgg) if coupling else 0.0)
+
+
+def cm_capacitance(cm1, c1, coupling, divider):
+    """Capacitance of each stage-1 output to the CM current, the outputs moving differentially."""
+    return cm1 + c1 - coupling * divider
+
+
+def advance(vod, cm, rate, loads, sink, capacitance):
+    """One time step of the output and of the stage-1 output CM, which the loads raise and the outputs sink."""
+    return vod + STEP_TIME * rate, cm + STEP_TIME * (loads - sink) / (2 * capacitance)
+
+
+def frozen_fall(step, quiescent, peak, cm1, c1):
+    """The CM fall over a slew of step at peak / cm1 with the loads frozen at their quiescent sum, integrated as the
+    model integrates it: (step / 2) (1 - quiescent / peak) cm1 / (cm1 + c1)."""
+    vod = cm = 0.0
+    while vod < step:
+        rate = min(peak / cm1, (step - vod) / STEP_TIME)
+        vod, cm = advance(vod, cm, rate, quiescent, peak * rate / (peak / cm1), cm_capacitance(cm1, c1, 0.0, 0.0))
+    return -cm
+
+
+def edge(tables, operating, beta, sides, sh=SH, frozen=False):
     """One edge from reset: the output, the diode nodes and the stage-1 output CM in time over the hold.
 
     The input devices share the tail at the input that the output leaves, beta (final - vod). The output devices
-    sink what their gates and their drains allow, and the loads follow the CMFB 1 divider. While the output moves
-    at the least of the stage-1 rate so found, I17 / Cm2 and (2 I15 - I1 - I17) / CL, it slews; from where the
-    linear response of the remaining step would first move faster than that rate, it follows that response.
+    sink what their gates and their drains allow, and the loads follow the CMFB 1 divider (frozen: held at rest).
+    While the output moves at the least of the stage-1 rate so found, I17 / Cm2 and (2 I15 - I1 - I17) / CL, it
+    slews; from where the linear response of the remaining step would first move faster than that rate, it follows
+    that response.
     """
     parts, point = operating.parts, operating.point
     name, vdd = operating.corner, parts["vdd"]
-    devices, first, caps = parts["devices"], parts["first"], parts["caps"]
+    devices, first = parts["devices"], parts["first"]
     top, bottom, pair = devices["M3a"], devices["M3b"], devices["M1"]
     tail, node, vicm = first["tail"], first["node_capacitance"], first["vicm"]
     vo1 = operating.figures["vo1"]
     cm1, cm2 = point.cm1, point.cm2
     points = [hold_point(side["point"], beta, sh) for side in sides]
     load = points[0].cl
-
-    # cmfb 1: the control net follows the outputs' CM through Cc1 and Cs1 against the load gates
-    coupling = caps.get("Cc1", 0.0) + caps.get("Cs1", 0.0)
     m7 = parts["m7"]
-    divider = 2 * coupling / (2 * coupling + 2 * m7.cgg) if coupling else 0.0
-    cm_capacitance = cm1 + point.c1 - coupling * divider
+    coupling, divider = cmfb1_divider(parts["caps"], m7)
+    if frozen:
+        divider = 0.0
+    capacitance = cm_capacitance(cm1, point.c1, coupling, divider)
 
-    # stage 2 steered fully parts the stage-1 outputs by sqrt(2) overdrives of M9
+    # stage 2 takes an input difference that drives Cm2 at the output's rate, at most the sqrt(2) overdrives of M9 that
+    # steer its pair fully; this lowers the drain of the boosted output device
     m9 = parts["m9"]
-    apart = math.sqrt(2) * 2 * m9.id / m9.gm
+    steered = math.sqrt(2) * 2 * m9.id / m9.gm
     sr2 = parts["stage2"] / cm2
     stage3 = parts["m15"].id
 
@@ -288,40 +317,63 @@ def edge(tables, operating, beta, sides, sh=SH):
 
     v_on = v_off = first["vl"]
     cm = vod = 0.0
-    t = 0.0
-    slewing, switch, start = True, sh.hold, 0.0
-    times, vods, cms, ons = [], [], [], []
-    steps = int(round(sh.hold / STEP_TIME))
-    for index in range(steps + 1):
+    slewing, switch, start, rate = True, sh.hold, 0.0, 0.0
+    times, vods, cms, ons, nodes = [], [], [], [], []
+    for index in range(int(round(sh.hold / STEP_TIME)) + 1):
         t = index * STEP_TIME
         if not slewing:
             vod = final - (final - start) * (1 - np.interp(t - switch, grid, normal))
-        spread = apart if slewing else 0.0
+        spread = min(cm2 * rate / m9.gm, steered) if slewing else 0.0
         drain_on, drain_off = max(vo1 + cm - spread / 2, 0.01), max(vo1 + cm + spread / 2, 0.01)
         into_on, into_off = pair_split(tables, name, pair, tail, vicm, beta * (final - vod), v_on, v_off, vdd)
         diode_on = stack_current(tables, name, top, bottom, v_on, v_off, v_on)
         diode_off = stack_current(tables, name, top, bottom, v_off, v_on, v_off)
         out_on = stack_current(tables, name, top, bottom, v_on, v_on, drain_on)
         out_off = stack_current(tables, name, top, bottom, v_off, v_off, drain_off)
-        gate7 = m7.vgs - divider * cm
-        loads = sum(within(tables, name, devices["M7"], gate7, vdd - drain).id
-                    for drain in (drain_on, drain_off))
+        if frozen:
+            loads = 2 * m7.id
+        else:
+            gate7 = m7.vgs - divider * cm
+            loads = sum(within(tables, name, devices["M7"], gate7, vdd - drain).id for drain in (drain_on, drain_off))
         times.append(t)
         vods.append(vod)
         cms.append(cm)
         ons.append(out_on)
+        nodes.append((v_on, v_off))
         if slewing:
             sr1 = (out_on - out_off) / cm1
             sr3 = (2 * stage3 - out_on - parts["stage2"]) / load
             rate = max(min(sr1, sr2, sr3), 0.0)
             if rate > 0 and (final - vod) * unit <= rate:
-                slewing, switch, start = False, t, vod
-            else:
-                vod += STEP_TIME * rate
+                slewing, switch, start, rate = False, t, vod, 0.0
+        vod, cm = advance(vod, cm, rate if slewing else 0.0, loads, out_on + out_off, capacitance)
         v_on += STEP_TIME * (into_on - diode_on) / node
         v_off += STEP_TIME * (into_off - diode_off) / node
-        cm += STEP_TIME * (loads - out_on - out_off) / (2 * cm_capacitance)
-    return Edge(np.array(times), np.array(vods), np.array(cms), np.array(ons), switch, final)
+    return Edge(np.array(times), np.array(vods), np.array(cms), np.array(ons), np.array(nodes), switch, final)
+
+
+def release(tables, operating, v_on, v_off, settle=0.05, sh=SH):
+    """Time for a boosted diode node to fall within settle of its rest once the whole tail turns to the other side.
+
+    The node discharges through its own stack, whose triode device's gate is the other node, so a low other node
+    holds it up; inf when it does not come back within LONG.
+    """
+    parts = operating.parts
+    name, vdd = operating.corner, parts["vdd"]
+    devices, first = parts["devices"], parts["first"]
+    top, bottom = devices["M3a"], devices["M3b"]
+    tail, node, rest = first["tail"], first["node_capacitance"], first["vl"]
+    t = 0.0
+    while v_on - rest > settle:
+        if t >= LONG:
+            return math.inf
+        diode_on = stack_current(tables, name, top, bottom, v_on, v_off, v_on)
+        diode_off = stack_current(tables, name, top, bottom, v_off, v_on, v_off)
+        v_on -= STEP_TIME * diode_on / node
+        v_off += STEP_TIME * (tail - diode_off) / node
+        v_off = min(v_off, vdd)
+        t += STEP_TIME
+    return t
 
 
 # the whole edge
@@ -332,7 +384,7 @@ class Prediction:
     beta: float
     cin: float
     cp: float
-    slew_vus: float
+    slew_vus: dict
     settle_ns: float
     held_error_pct: float
     cm1_excursion_mv: float
@@ -342,18 +394,33 @@ class Prediction:
     held_vds: dict
     short_mv: float
     end_of_slew_ns: float
+    release_ns: float
     errors: dict
+
+    def row(self):
+        """The figures of the sizing report, by name."""
+        return {"slew_vus": min(self.slew_vus.values()), "settle_ns": self.settle_ns, "held_error_pct": self.held_error_pct,
+                "cm1_excursion_mv": self.cm1_excursion_mv, "gain_db": self.gain_db, "gain_target_db": self.gain_target_db,
+                "release_ns": self.release_ns, "beta": self.beta}
+
+
+def static_error(points, beta):
+    """1 / (1 + beta A) of the held point."""
+    gain = dc_gain(points)
+    return 1 / (1 + beta * gain)
 
 
 def predict(tables, operating, sh=SH):
-    """slew_vus, settle_ns and held_error_pct of one corner's OTA in the S/H, with the figures that explain them."""
+    """slew_vus of each edge, settle_ns and held_error_pct of one corner's OTA in the S/H, with the figures that
+    explain them. The two edges of a symmetric OTA hold the same pair of half circuits, one side high and one low,
+    so they give the same figures; both are reported."""
     beta, cin, cp = feedback(tables, operating, sh)
     sides = held_sides(tables, operating, sh.step / 2)
     points = [hold_point(side["point"], beta, sh) for side in sides]
     gain = dc_gain(points)
     moved = edge(tables, operating, beta, sides, sh)
 
-    # settling past the hold follows the linear response from where the hold ends
+    # settling past the hold follows the linear response from where the steered part ends
     times, vod, final = moved.times, moved.vod, moved.final
     if moved.end_of_slew < sh.hold:
         _, grid, output = step_response(points, beta, [LONG])
@@ -377,14 +444,31 @@ def predict(tables, operating, sh=SH):
     high, low = vocm + held / 2, vocm - held / 2
     held_vds = {"M13": low, "M14": high, "M15": vdd - low, "M16": vdd - high}
 
+    peak = int(np.argmax(moved.nodes[:, 0]))
+    released = release(tables, operating, *moved.nodes[peak], sh=sh)
     rest = points_at_rest(operating, beta, sh)
     errors = dict(zip(sh.times, linear_errors(rest, beta, sh.times)))
     return Prediction(
-        corner=operating.corner, beta=beta, cin=cin, cp=cp, slew_vus=slew_vus, settle_ns=settle * 1e9,
-        held_error_pct=held_error, cm1_excursion_mv=-float(np.min(moved.cm)) * 1e3,
+        corner=operating.corner, beta=beta, cin=cin, cp=cp, slew_vus={"pos": slew_vus, "neg": slew_vus},
+        settle_ns=settle * 1e9, held_error_pct=held_error, cm1_excursion_mv=-float(np.min(moved.cm)) * 1e3,
         m5a_peak_ua=float(np.max(moved.on)) * 1e6, gain_db=20 * math.log10(gain),
         gain_target_db=gain_target_db(beta, sh.limit, sh.injection), held_vds=held_vds, short_mv=short * 1e3,
-        end_of_slew_ns=moved.end_of_slew * 1e9, errors=errors)
+        end_of_slew_ns=moved.end_of_slew * 1e9, release_ns=released * 1e9, errors=errors)
+
+
+def least_slew(prediction):
+    """The slower edge; an edge that never reaches 90 % counts as 0."""
+    values = [value if math.isfinite(value) else 0.0 for value in prediction.slew_vus.values()]
+    return min(values)
+
+
+def worst(predictions):
+    """The prediction with the longest settling, the larger held error on a tie; the first on a full tie."""
+    found = predictions[0]
+    for item in predictions[1:]:
+        if (item.settle_ns, item.held_error_pct) > (found.settle_ns, found.held_error_pct):
+            found = item
+    return found
 
 
 def points_at_rest(operating, beta, sh=SH):

@@ -2,7 +2,7 @@
 
 import math
 
-from . import nmc, stages
+from . import nmc, settling, stages
 from .objective import JUDGED, SWING
 from .plan import close
 from .sizing_record import CAPACITOR_KIND
@@ -55,6 +55,7 @@ def size(spec, limits, tables, pdk_root):
                         if spec.support:
                             result.support, switches = size_switches(result.support, corners, scale, area, growth)
                             result.checks = result.checks + switches
+                        result.predictions = [settling.predict(tables, item) for item in result.operating]
                         return result
                     attempts.append(result.binding["misses"][0])
     short, row, corner = min(attempts, key=lambda item: item[0])
@@ -101,7 +102,26 @@ def record_of(result, command, spec_path, limits_path, project_path, tables_key)
             "mirror_pole_mhz": round(tt.figures["mirror_pole"] * 1e-6, 3),
             "stage1_bandwidth_min_mhz": round(STAGE1_BANDWIDTH_RATIO * tt.figures["ugf"] * 1e-6, 3),
             "binds": result.binding["binds"],
+            **settling_plan(result.predictions),
         },
+    }
+
+
+def _finite(value, digits):
+    return round(float(value), digits) if math.isfinite(value) else None
+
+
+def settling_plan(predictions):
+    """The S/H figures at their worst corners, as the record keeps them; null where the model finds no value."""
+    if not predictions:
+        return {}
+    worst = settling.worst(predictions)
+    slew = min(predictions, key=lambda item: settling.least_slew(item))
+    held = max(predictions, key=lambda item: item.held_error_pct)
+    return {
+        "predicted_settle_ns": _finite(worst.settle_ns, 1), "predicted_settle_corner": worst.corner,
+        "predicted_slew_vus": _finite(settling.least_slew(slew), 1), "predicted_slew_corner": slew.corner,
+        "predicted_held_error_pct": _finite(held.held_error_pct, 3), "predicted_held_error_corner": held.corner,
     }
 
 
@@ -132,6 +152,37 @@ def _least(checks, corner, prefix):
     found = [check for check in checks if check.corner == corner and
              (check.name.startswith(prefix + " ") if prefix in ("saturation", "swing") else check.name == prefix)]
     return min(found, key=lambda check: check.margin)
+
+
+def _shown(value, digits):
+    return f"{value:.{digits}f}" if math.isfinite(value) else "none"
+
+
+def settling_section(predictions):
+    """Predicted slew, settling and held error of the S/H at each corner, with the figures behind them."""
+    lines = ["Settling in the S/H", "-------------------", "",
+             "Predicted by the settling model (serac_miller/settling.py) for the flip-around S/H of the sh bench, Cs 1 pF",
+             "and CL 2 pF per side, a 1 V differential step from reset and a 44 ns hold. Slew follows the bench's 10 to",
+             "90 % rule on the modelled edge (none: 90 % is not reached within 400 ns), settle is the time to 0.05 %",
+             "of the step around the model's final value (none: not within 400 ns), and held is the gain error at the",
+             "end of the hold. CM is the stage-1 output CM fall, peak the boosted output device's largest current,",
+             "gain the OTA gain at the held outputs against the gain that held_error needs at the model's beta, and",
+             "release the time that the boosted diode node takes to return within 50 mV of rest once the tail turns",
+             "to the other side. The two edges give the same figures in this symmetric model.", ""]
+    rows = []
+    for item in predictions:
+        rows.append([item.corner, _shown(least_slew_or_nan(item), 1), _shown(item.settle_ns, 1), f"{item.held_error_pct:.3f}",
+                     f"{item.cm1_excursion_mv:.0f}", f"{item.m5a_peak_ua:.0f}", f"{item.gain_db:.1f}",
+                     f"{item.gain_target_db:.1f}", f"{item.beta:.3f}", _shown(item.release_ns, 1)])
+    header = ["corner", "slew V/us", "settle ns", "held %", "CM mV", "peak uA", "gain dB", "needed dB", "beta",
+              "release ns"]
+    lines += [_rst_table(header, rows), ""]
+    return lines
+
+
+def least_slew_or_nan(item):
+    values = list(item.slew_vus.values())
+    return math.nan if any(not math.isfinite(value) for value in values) else min(values)
 
 
 def _rst_table(header, rows):
@@ -217,6 +268,8 @@ def report_text(result, record, spec, limits, command):
         rows = [[item.corner, f"{item.figures['cm_net_us']:.0f}", f"{item.figures['cm_ugf'] * 1e-6:.1f}",
                  f"{item.figures['cm_cancel']:.2f}"] for item in result.operating]
         lines += [_rst_table(["corner", "net uS", "crossing MHz", "feed-forward"], rows), ""]
+    if result.predictions:
+        lines += settling_section(result.predictions)
     failed = [check for check in result.checks if check.margin < 0]
     lines += ["Failed checks", "-------------", ""]
     if failed:
