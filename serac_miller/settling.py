@@ -447,7 +447,7 @@ def predict(tables, operating, sh=SH):
     peak = int(np.argmax(moved.nodes[:, 0]))
     released = release(tables, operating, *moved.nodes[peak], sh=sh)
     rest = points_at_rest(operating, beta, sh)
-    errors = dict(zip(sh.times, linear_errors(rest, beta, sh.times)))
+    errors = {round(time * 1e9, 3): float(error) for time, error in zip(sh.times, linear_errors(rest, beta, sh.times))}
     return Prediction(
         corner=operating.corner, beta=beta, cin=cin, cp=cp, slew_vus={"pos": slew_vus, "neg": slew_vus},
         settle_ns=settle * 1e9, held_error_pct=held_error, cm1_excursion_mv=-float(np.min(moved.cm)) * 1e3,
