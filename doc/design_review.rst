@@ -54,7 +54,7 @@ First review
      - Equation (2) keeps the device numbers of Fig. 1, so SR2 read with the names of Fig. 2 is half, and a 10 to 90 % slew reads 18 % low.
      - wrong result
      - SR2 = I(M17)/Cm2 and SR3 = (2 I(M15) - I1,peak - I(M17))/CL; slew predicted with the bench's own 10 to 90 % rule.
-     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The sh bench prints slew_vus per edge with that rule (``benches/sh_measure.sp``, tested on ramps and exponentials in ``tests/test_sh_measure.py``, and around a linear stand-in for ota3 against the closed-form one-pole figure in ``tests/test_sh_bench.py``): 43.1 V/us on the positive edge at tt on the schematic, against the tool's 135 V/us from stages 2 and 3. The prediction of the whole slew waits for the settling model (``project:sizing:prediction``)
+     - ``tests/test_nmc.py``: 0.37 mA into 1.74 pF gives 213 V/us for SR2, and the 10 to 90 % figure of a step whose slewing ends before 90 % is checked against a hand calculation (151.7 V/us at 200 V/us and a 2 ns time constant). The sh bench prints slew_vus per edge with that rule (``benches/sh_measure.sp``, tested on ramps and exponentials in ``tests/test_sh_measure.py``, and around a linear stand-in for ota3 against the closed-form one-pole figure in ``tests/test_sh_bench.py``): 43.1 V/us on the positive edge at tt on the schematic. The settling model (``serac_miller/settling.py``) predicts the whole edge with the same rule, 35.3 V/us at tt, within 25 % of the bench in ``tests/test_settling_compare.py``, so ``project:sizing:prediction`` is closed; SR2 and SR3 alone gave 135 V/us
    * - R9
      - Gain, phase margin and current do not close together: intrinsic gain is 8 to 9 at ff_125, and the worst current corner is ss_125_1v32.
      - blocks sign-off
@@ -167,19 +167,19 @@ The fourth review read the changes made after the first S/H probe of the whole O
      - The linear model leaves out the nonlinear mirror's small-signal gain (1 + k)/(1 - k) and its lower V_L pole, so a point sized for 60 deg lands near 47 deg at k = 0.095.
      - wrong result
      - stage 1 modelled as gm1 (1 + k)/(1 - k) with the pole G (1 - k)/C_VL, k per corner from the tables; stage1_bandwidth reads the differential pole.
-     - not built yet: the settling model and the stage-1 AC comparison
+     - ``tests/test_stage1_compare.py``: the stage-1 bench's mirror gain (its differential transconductance over the input device's gm) and its -3 dB frequency against the model's (1 + k)/(1 - k) and differential pole at tt, ss_m40_1v08 and sf_m40_1v08, all within 10 % (gain within 0.7 %, pole 6 to 7 % low), and the square-law mirror at the paper's triode ratio of 2, which gives 1.58 against the 1.57 that the paper's GBW implies. The loop bench's unity-gain frequency and damping at tt agree with the plan within 25 % (``tests/test_prediction.py``); the loop bench at ss_m40_1v08 and sf_m40_1v08 is not compared
    * - E3
      - SR1 = I1,peak/Cm1 is credited although the stage-1 output CM falls by about (dV/2)(1 - I0/I1,peak) Cm1/(Cm1 + C1) during the slew, so the circuit slews near I0/Cm1 while the model passes.
      - false pass
      - the model computes the CM fall from the CMFB 1 divider and credits only what M5a/M6a can sink at the lowered CM; CMFB 1's high-frequency path is sized.
-     - in part: the sh bench prints the stage-1 CM excursion of each edge, the rest and peak current and the least saturation margin of M5a (M6a on the negative edge): at tt the CM falls 229 mV on the positive edge while M5a peaks at 196 uA from 30 uA, and 120 to 318 mV at the 21 corners (ota3 design notes, Sample-and-hold testbench). The model and its comparison are not built
+     - ``tests/test_settling.py``: with CMFB 1 frozen the model's integration gives (dV/2)(1 - I0/I1,peak) Cm1/(Cm1 + C1) within 1 % at three boosts, and at tt the real model falls 386 mV frozen against 281 mV with CMFB 1 acting. ``tests/test_settling_compare.py``: the model's CM fall against the sh bench's positive edge within 25 % at tt (281 against 230 mV), ss_m40_1v08, sf_m40_1v08 and sf_125_1v08. The output device's current is taken at the lowered drain in every time step. CMFB 1's divider is not yet sized
    * - E4
      - Settling and held error predicted at the quiescent point pass the 1.08 V corners, where the outputs at vocm +/- 0.5 V leave about 40 mV across the device nearest each rail, and the gain target worked out at a feedback factor of 0.93 is too low at 0.77.
      - false pass, wrong result
      - each edge linearised around its own held point, the gain target computed per corner from the model's feedback factor.
-     - in part: the sh bench prints the VDS of M13 to M16 at the end of each hold at every corner (at tt_m40_1v08 M13 at 114 mV and M16 at 0 mV on the positive edge). The model and its gain targets are not built
+     - ``tests/test_settling.py``: the gain target is 70.8 dB at beta 0.77 and 69.2 dB at 0.93, and at tt an output device at 40 mV gives a held error of 0.118 %, above the 0.05 % limit, where 100 mV gives 0.027 %. ``tests/test_settling_compare.py`` compares the end-of-hold VDS of M13 to M16 with the sh bench at the four corners; 7 of 16 miss, listed in ``signoff/pending`` with their causes (the bench's edges overshoot to the rail or end unsettled)
    * - E5
      - The model is first compared on a sizing that settles nowhere, so only its slew part is exercised, and later only at tt, where the mirror gain is smallest and the headroom largest.
      - false pass
      - compare at tt, ss_m40_1v08, sf_m40_1v08 and the model's worst corner; on a sizing that does not settle, a small step checks the linear part at fixed times in the hold.
-     - in part: the sh bench's ``step`` parameter runs a small step (``signoff sim signoff/ota3.toml sh --at step=0.05``); at tt a 50 mV step settles in 35.8 ns with a held error of 0.046 %. The comparison at the four corners is not built
+     - ``tests/test_settling_compare.py`` at tt, ss_m40_1v08, sf_m40_1v08 and the model's worst corner by the sizing record (sf_125_1v08), with both figures printed: slew, CM fall, held error and the output devices' VDS on a 1 V step, and the two-edge error at 5, 10, 15, 20 and 30 ns on a 50 mV step, which the sh bench prints. The linear part agrees within 25 % at every corner up to 20 ns, and misses at 30 ns at tt and ss_m40_1v08. ``tests/test_sh_linear_model.py`` runs the same linear model as an ngspice deck and agrees within 6e-5 of the step. The misses are listed in ``signoff/pending``

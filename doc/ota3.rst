@@ -868,6 +868,93 @@ A 50 mV step at tt (``--at step=0.05``, same cells) does not slew and settles li
 
 With ``tests/faults/m3b_short.patch`` applied (the drain of M3b tied to its source, so the V_L side loses its class AB action) the bench at tt read 42.6 V/us on the positive edge against 43.1 V/us without the fault, and the M5a peak fell from 196 uA to 45 uA. The slew does not rest on the boost in this release, so the fault cannot fail the slew row yet, and its ``[[fault]]`` entry waits for the row to be met (``project:fault:m3b_short``).
 
+Settling model
+--------------
+
+The sizing tool predicts the S/H's slew, settling and held error with ``serac_miller/settling.py``, from the operating point of each corner that ``plan.evaluate`` finds on the gm/ID tables. Nothing in it is simulated. ``serac-miller size`` prints the three figures at their worst corners, the sizing record keeps them under ``plan``, and the sizing report lists them per corner (ota3 sizing report, Settling in the S/H). The objective of the sizing does not use them yet.
+
+The S/H is the sh bench's, per side: Cs 1 pF, CL 2 pF, a 1 V differential step from reset and a 44 ns hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 60
+
+   * - quantity
+     - taken from
+   * - feedback factor
+     - beta = Cs / (Cs + Cin + Cp), with Cin the input device's gate capacitance at its bias and Cp the drain capacitance of the bench's reset switch (nfet 20/0.15 and pfet 40/0.35 um, off), both from the tables; 0.84 to 0.90 over the corners
+   * - load in the hold
+     - CL, the CMFB 2 capacitors, the output devices' drains and (1 - beta) Cs
+   * - held point
+     - each output at vocm +/- 0.5 V: M15 on its gate at rest at the new VSD, M13 at that current and VDS, M9 and M11 at the gate voltage that M13 needs. A side that the devices cannot hold is taken at the nearest output they reach, and the shortfall adds to the held error
+   * - linear part
+     - the closed-loop response of the NMC model, -beta A / (1 - beta A), with A the mean of the two sides' gains at the held point (equation (3) with both zeros, the node capacitances and the mirror pole, whose gain holds (1 + k)/(1 - k))
+   * - steered part
+     - a time loop in 0.1 ns steps: the input devices share the tail at the input beta (final - vod), the two diode nodes charge on their own capacitance, the output devices sink what their gates and lowered drains allow, the loads M7 and M8 follow the CMFB 1 divider (Cc1 and Cs1 against their gates), and the output moves at the least of the stage-1 rate, I17/Cm2 and (2 I15 - I1 - I17)/CL until the linear response of the rest would move faster
+   * - figures
+     - slew_vus with the bench's 10 to 90 % rule on the modelled edge, settle_ns to 0.05 % of the step around the model's final value, held_error_pct at the end of the hold, the stage-1 CM fall, the gain at the held point and the gain that held_error needs (the limit less the 0.0125 % charge-injection share, so 70.8 dB at beta 0.77)
+
+The two edges of this symmetric model hold the same pair of half circuits, so they give the same figures.
+
+Against the sh bench
+~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_settling_compare.py`` runs the sh bench on the schematic at tt, ss_m40_1v08, sf_m40_1v08 and the model's worst corner (sf_125_1v08, where the model finds no settling within 400 ns), with a 1 V and a 50 mV step, eight runs in all. Each figure must agree within 25 %. The figures of one run of that test follow (bench figures of the positive edge).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - figure, model / bench
+     - tt
+     - ss_m40_1v08
+     - sf_m40_1v08
+     - sf_125_1v08
+   * - slew_vus
+     - 35.3 / 43.2
+     - 25.1 / none
+     - 22.3 / none
+     - 17.7 / 31.8
+   * - stage-1 CM fall (mV)
+     - 281 / 230
+     - 189 / 174
+     - 143 / 120
+     - 187 / 162
+   * - held_error_pct
+     - 0.23 / 81.0
+     - 4.2 / 86.6
+     - 12.3 / 86.9
+     - 20.3 / 11.0
+   * - error at 5 ns, 50 mV step (%)
+     - 91.8 / 97.2
+     - 98.0 / 96.6
+     - 98.5 / 100.6
+     - 92.2 / 98.1
+   * - error at 10 ns (%)
+     - 57.2 / 61.2
+     - 75.3 / 80.3
+     - 78.1 / 85.1
+     - 58.0 / 65.5
+   * - error at 20 ns (%)
+     - 13.5 / 11.2
+     - 25.7 / 24.9
+     - 31.6 / 33.2
+     - 15.8 / 17.6
+   * - error at 30 ns (%)
+     - 1.94 / 0.95
+     - 3.63 / 1.46
+     - 8.46 / 6.82
+     - 3.48 / 3.92
+   * - M13 VDS at the end (mV)
+     - 99 / 84
+     - 61 / 186
+     - 102 / 233
+     - 142 / 98
+
+The linear part holds within 25 % up to 20 ns at all four corners. At 30 ns the model's error is about twice the bench's at tt and ss_m40_1v08, and the cause has not been found. The CM fall holds at all four corners and the slew at tt. The held error misses everywhere because the bench's edges do not behave as steps from rest. After a positive edge the boosted diode node (V_R) stays near 1.07 V while V_L sits near 0.45 V, which keeps the V_R side's triode device M4b almost off, so V_R can only discharge slowly. When the input reverses, the stage keeps driving the old way. At tt the positive edge overshoots to the rail and the output rings through the following resets, and the negative edges start away from reset (0.54 V at tt) or run the wrong way (sf_m40_1v08). At ss_m40_1v08 the reset before the positive edge already rang, so that edge starts 0.30 V from reset. The model takes each edge from rest and leaves this memory out. Every miss is listed in ``signoff/pending`` with both figures.
+
+``tests/test_sh_linear_model.py`` runs the linear part once more as ngspice decks (``tests/cases/sh_linear_model.sp`` and its two-sided variant) and agrees with the Python response within 6e-5 of the step at the plan's tt point, an overshooting point and two unequal sides. The unit cases of ``tests/test_settling.py`` cover the gain targets, the CM fall with CMFB 1 frozen and an output device near triode.
+
 Stretch rows
 ------------
 

@@ -222,7 +222,8 @@ def report_text(result, record, spec, limits, command):
                      f"{entry['target']:g}", unit])
     lines += [_rst_table(header, rows), "",
               "slew_rate is the smaller of the stage-2 and stage-3 slew rates, I17/Cm2 and (2 I15 - I17)/CL; the row",
-              "is judged by the S/H bench, and the tool does not close it.", ""]
+              "is judged by the S/H bench, and the tool does not close it. The settling model's slew of a whole edge",
+              "is listed under Settling in the S/H.", ""]
     lines += ["Per corner", "----------", "",
               "Saturation and swing give the least VDS - VDSsat of the devices checked and the device; the swing",
               f"check holds M13 and M15 at vocm - {SWING:g} V. Latch is the loop gain of the triode pair at rest,",

@@ -36,6 +36,7 @@ The sizing is split over these modules of `serac_miller/`. Each corner's figures
 | `support_sizing.py` | the bias cell's own run and its scale of each stage's current, the constant-gm model, the CMFB switches, the replicas, the CM loads and the model of the CMFB 2 loop |
 | `plan.py` | the OTA at each corner through the NMC model, the plan at tt, and the loop that closes phase margin and supply current |
 | `objective.py` | the rows that the sizing closes, judged at their worst corners against limits and targets, and the checks of every corner |
+| `settling.py` | slew, settling and held error of the OTA in the flip-around S/H at each corner: the steered part of an edge in time on the tables, then the NMC model's closed-loop response around the held point |
 | `support_cells.py` | the SPICE text of the bias cell and the CM loop cells, written by both the sizing's bias run and the netlist writer |
 | `elements.py` | the kit elements of the support cells by kind and terminal count, and the error of a bad record or cell |
 
