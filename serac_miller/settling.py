@@ -6,6 +6,7 @@ closed-loop response of the NMC model at the feedback factor, around the operati
 """
 
 import math
+import warnings
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -30,7 +31,6 @@ class SampleHold:
     limit: float = 0.0005         # held_error
     injection: float = 0.000125   # share of the held-error limit left to charge injection
     reset_switch: tuple = (("nfet_01v8_lvt", 0.15, 20.0), ("pfet_01v8_lvt", 0.35, 40.0))
-    small: float = 0.05
     times: tuple = (5e-9, 10e-9, 15e-9, 20e-9, 30e-9)
 
 
@@ -110,7 +110,11 @@ def step_response(points, beta, times):
     poles = np.roots(den)
     if np.any(poles.real >= 0):
         raise SettlingError("closed loop: a pole lies in the right half-plane, so the S/H does not settle")
-    a, b, c, d = signal.tf2ss(num, den)
+    # scipy flags the numerator's tiny leading terms as badly conditioned; the state-space form below agrees with
+    # an ngspice run of the same model within 1e-4 of the step (tests/test_sh_linear_model.py)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", signal.BadCoefficients)
+        a, b, c, d = signal.tf2ss(num, den)
     grid = np.arange(0.0, times.max() * 1e9 + 2 * STEP_TIME * 1e9, STEP_TIME * 1e9)
     size = a.shape[0]
     block = np.zeros((size + 1, size + 1))
