@@ -951,7 +951,14 @@ Against the sh bench
      - 102 / 233
      - 142 / 98
 
-The linear part holds within 25 % up to 20 ns at all four corners. At 30 ns the model's error is about twice the bench's at tt and ss_m40_1v08, and the cause has not been found. The CM fall holds at all four corners and the slew at tt. The held error misses everywhere because the bench's edges do not behave as steps from rest. After a positive edge the boosted diode node (V_R) stays near 1.07 V while V_L sits near 0.45 V, which keeps the V_R side's triode device M4b almost off, so V_R can only discharge slowly. When the input reverses, the stage keeps driving the old way. At tt the positive edge overshoots to the rail and the output rings through the following resets, and the negative edges start away from reset (0.54 V at tt) or run the wrong way (sf_m40_1v08). At ss_m40_1v08 the reset before the positive edge already rang, so that edge starts 0.30 V from reset. The model takes each edge from rest and leaves this memory out. Every miss is listed in ``signoff/pending`` with both figures.
+The linear part holds within 25 % up to 20 ns at all four corners. At 30 ns the model's error is about twice the bench's at tt and ss_m40_1v08, and the cause has not been found. The CM fall holds at all four corners and the slew at tt.
+
+The node voltages of the bench at tt, written out in a run of the same deck, show what limits the positive edge and why the misses arise:
+
+* the rising output is driven by M16 alone. The stage-2 output on that side falls to the rail (o2n 0.067 V at 170 ns), so M14 is off, and M16's current charges CL, Cm1 and Cm2 together. With Cm1 at 7.2 pF this allows about 41 V/us on that output. The falling output follows at half that rate, and the output CM rises by 53 mV. The stage-1 outputs part by about 200 mV in the process, and their differential capacitance (C1, Cc1, Cs1 and Cf2 besides Cm1) takes a share of the boosted current. The model's 35.3 V/us at tt therefore agrees with the bench's 43.2 V/us without modelling this path, and the agreement should not be read as a check of the stage-1 rate;
+* after a positive edge the boosted diode node (V_R) stays near 1.07 V while V_L sits near 0.45 V, which keeps the V_R side's triode device M4b almost off, so V_R discharges slowly. At tt the stage keeps driving past the target, the output overshoots to the rail, and the output rings through the following resets. The negative edges then start away from reset (0.54 V at tt), and at sf_m40_1v08 the summing nodes are thrown to 0.79 and 1.30 V at the start of the hold, above the input pair's CM window, so the pair carries almost no current and the stage cannot leave its latched state. At ss_m40_1v08 the reset before the positive edge already rang, so that edge starts 0.30 V from reset.
+
+The model takes each edge from rest and leaves out both effects, so the held errors, the output devices' VDS at the end of the hold and the slews at the three colder corners miss. Every miss is listed in ``signoff/pending`` with both figures.
 
 ``tests/test_sh_linear_model.py`` runs the linear part once more as ngspice decks (``tests/cases/sh_linear_model.sp`` and its two-sided variant) and agrees with the Python response within 6e-5 of the step at the plan's tt point, an overshooting point and two unequal sides. The unit cases of ``tests/test_settling.py`` cover the gain targets, the CM fall with CMFB 1 frozen and an output device near triode.
 
