@@ -1,6 +1,6 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op, noise, start-up and sh benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners, the output CM error misses at two corners, and in the flip-around S/H of the sh bench no edge settles, slews at 100 V/us or holds within 0.05 % (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop and checks the CMFB switches.
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op, noise, start-up and sh benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners, the output CM error misses at two corners, and in the flip-around S/H of the sh bench no edge settles, slews at 100 V/us or holds within 0.05 % (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop, checks the CMFB switches and predicts the S/H's slew, settling and held error at every corner, a model compared with the sh bench at four corners (`doc/ota3.rst`, Settling model).
 
 ## Sizing core
 
@@ -23,7 +23,7 @@ The phase margin is 180 deg plus the loop-gain phase unwrapped from below the do
 
 `make tables` sweeps nfet_01v8_lvt and pfet_01v8_lvt in ngspice at the eleven device conditions of the corner table and writes about 73 MB of gm/ID tables into `build/tables/`, which is not committed (grid and checks in `doc/gmid_tables.rst`). The build is cached on the model files and the sweep grid; from empty it took 38 s under `taskset -c 0,1`, two cores of this machine. `serac-miller gmid nfet_01v8_lvt --l 0.5 --vgs 0.7 --vds 0.6 --corner ss_m40_1v08` prints one looked-up point.
 
-`make size` (`serac-miller size --spec designs/ota3/spec.toml`) reads the design's targets and device choices from `designs/ota3/spec.toml` and the specification's limits from `signoff/ota3.limits.toml` and `signoff/ota3.toml`. It writes every W, L and finger count of stages 1 to 3 and Cm1 and Cm2 into `designs/ota3/sizing.json` and a per-corner report into `doc/ota3_sizing.rst`, both generated, and prints the rows at their worst corners and the binding row. A rerun writes the same files byte for byte. An infeasible specification is refused with the binding row and corner named, and nothing is written. The predictions are the tool's: the benches judge the rows.
+`make size` (`serac-miller size --spec designs/ota3/spec.toml`) reads the design's targets and device choices from `designs/ota3/spec.toml` and the specification's limits from `signoff/ota3.limits.toml` and `signoff/ota3.toml`. It writes every W, L and finger count of stages 1 to 3 and Cm1 and Cm2 into `designs/ota3/sizing.json` and a per-corner report into `doc/ota3_sizing.rst`, both generated, and prints the rows at their worst corners, the binding row, and the settling model's predicted settle_ns, slew_vus and held_error_pct of the S/H at their worst corners (none where the model finds no value within 400 ns). A rerun writes the same files byte for byte. An infeasible specification is refused with the binding row and corner named, and nothing is written. The predictions are the tool's: the benches judge the rows.
 
 The sizing is split over these modules of `serac_miller/`. Each corner's figures come from `plan.evaluate`, which calls the NMC model of `nmc.py`, and the rows that the sizing closes, their targets and the checks of each corner are given in `objective.py`. No sizing module imports the netlist writer (`tests/test_imports.py`).
 
