@@ -167,7 +167,7 @@ The fourth review read the changes made after the first S/H probe of the whole O
      - The linear model leaves out the nonlinear mirror's small-signal gain (1 + k)/(1 - k) and its lower V_L pole, so a point sized for 60 deg lands near 47 deg at k = 0.095.
      - wrong result
      - stage 1 modelled as gm1 (1 + k)/(1 - k) with the pole G (1 - k)/C_VL, k per corner from the tables; stage1_bandwidth reads the differential pole.
-     - ``tests/test_stage1_compare.py``: the stage-1 bench's mirror gain (its differential transconductance over the input device's gm) and its -3 dB frequency against the model's (1 + k)/(1 - k) and differential pole at tt, ss_m40_1v08 and sf_m40_1v08, all within 10 % (gain within 0.7 %, pole 6 to 7 % low), and the square-law mirror at the paper's triode ratio of 2, which gives 1.58 against the 1.57 that the paper's GBW implies. The loop bench's unity-gain frequency and damping at tt agree with the plan within 25 % (``tests/test_prediction.py``); the loop bench at ss_m40_1v08 and sf_m40_1v08 is not compared
+     - ``tests/test_stage1_compare.py``: the stage-1 bench's mirror gain (its differential transconductance over the input device's gm) and its -3 dB frequency against the model's (1 + k)/(1 - k) and differential pole at tt, ss_m40_1v08 and sf_m40_1v08, all within 10 % (gain within 0.7 %, pole 6 to 7 % low), and the square-law mirror at the paper's triode ratio of 2, which gives 1.58 against the 1.57 that the paper's GBW implies. The loop bench's unity-gain frequency and damping agree with the tool within 25 % at tt, ss_m40_1v08 and sf_m40_1v08 (``tests/test_prediction.py``: 11.30 against 10.82 MHz and 0.826 against 0.863 at ss_m40_1v08, 10.25 against 9.34 MHz and 0.820 against 0.913 at sf_m40_1v08), and the mirror pole fitted to the loop gain lies within 2 % of the tool's there
    * - E3
      - SR1 = I1,peak/Cm1 is credited although the stage-1 output CM falls by about (dV/2)(1 - I0/I1,peak) Cm1/(Cm1 + C1) during the slew, so the circuit slews near I0/Cm1 while the model passes.
      - false pass

@@ -1,13 +1,14 @@
 """The sizing's planned unity-gain frequency and damping against the loop bench at tt, on the schematic."""
 
 import math
+import os
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from serac_miller import loop_fit, ngspice, nmc, sizing_record, targets
+from serac_miller import gmid, loop_fit, ngspice, nmc, plan, sizing_record, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -50,6 +51,30 @@ def test_plan_agrees_with_the_loop_bench_at_tt(tmp_path):
     misses = [f"{name}: plan {planned:.4g}, bench {bench:.4g}"
               for name, planned, bench in (("ugf_mhz", plan["ugf_mhz"], fitted.ugf / 1e6), ("zeta", plan["zeta"], fitted.zeta))
               if not loop_fit.agrees(name, planned, bench)]
+    assert not misses, "; ".join(misses)
+
+
+# the tool's corner figures against the loop bench at the cold 1.08 V corners, where the mirror gain is largest
+
+@pytest.fixture(scope="module")
+def tables():
+    gmid.build(ROOT / "build" / "tables", limits=LIMITS)
+    return stages.Interpolated(gmid.Tables(ROOT / "build" / "tables"))
+
+
+@pytest.mark.parametrize("name", ["ss_m40_1v08", "sf_m40_1v08"])
+def test_corner_figures_agree_with_the_loop_bench(name, tables, tmp_path):
+    spec = targets.read_spec(ROOT / "designs" / "ota3" / "spec.toml")
+    limits = targets.read_limits(LIMITS, PROJECT)
+    operating = plan.from_record(tables, RECORD, spec, limits, [name], os.environ["PDK_ROOT"], tmp_path / "bias")[0]
+    folder, printed = run_bench(tmp_path, corner(name))
+    fitted = loop_fit.fit(*loop_fit.read_loop_gain(folder / "loop_gain.txt"))
+    tool = {"ugf_mhz": operating.figures["ugf"] / 1e6, "zeta": operating.figures["zeta"]}
+    bench = {"ugf_mhz": fitted.ugf / 1e6, "zeta": fitted.zeta}
+    print(f"{name}: tool ugf {tool['ugf_mhz']:.3f} MHz, zeta {tool['zeta']:.3f}; bench ugf {bench['ugf_mhz']:.3f} MHz, "
+          f"zeta {bench['zeta']:.3f}, mirror {fitted.mirror / 1e6:.1f} MHz against the tool's "
+          f"{operating.figures['mirror_pole'] / 1e6:.1f} MHz")
+    misses = [f"{key}: tool {tool[key]:.4g}, bench {bench[key]:.4g}" for key in tool if not loop_fit.agrees(key, tool[key], bench[key])]
     assert not misses, "; ".join(misses)
 
 
