@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -125,3 +126,21 @@ def test_garbled_record_is_refused(tables, tmp_path, change, message):
     change(record)
     with pytest.raises(SizingError, match=message):
         operating_at(tables, ["tt"], tmp_path, record)
+
+
+# the model's S/H is the sh bench's
+
+def test_sample_and_hold_follows_the_sh_bench():
+    bench = (ROOT / "benches" / "sh.sp").read_text()
+    gate = re.search(r"(?s)^\.subckt sh_gate .*?^\.ends", bench, re.M).group(0)
+    devices = tuple((f"{kind}_01v8_lvt", float(l), float(w)) for kind, w, l in
+                    re.findall(r"sky130_fd_pr__(nfet|pfet)_01v8_lvt w=([0-9.]+) l=([0-9.]+)", gate))
+    assert devices == settling.SH.reset_switch
+    assert re.search(r"^csp botp inn 1p$", bench, re.M) and re.search(r"^csn botn inp 1p$", bench, re.M)
+    assert settling.SH.cs == 1e-12
+    assert re.search(r"^cl1 outp 0 2p$", bench, re.M)
+    starts = [float(value) for value in re.findall(r"^let hold_start\[\d\] = ([0-9.]+)n$", bench, re.M)]
+    ends = [float(value) for value in re.findall(r"^let hold_end\[\d\] = ([0-9.]+)n$", bench, re.M)]
+    assert len(starts) == len(ends) == 2, "the bench's hold times are not found"
+    assert all(math.isclose((end - start) * 1e-9, settling.SH.hold) for start, end in zip(starts, ends))
+    assert targets.read_spec(SPEC).cl == 2e-12
