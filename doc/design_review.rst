@@ -64,7 +64,7 @@ First review
      - The planned CI takes about 60 minutes on two cores.
      - CI time-out
      - committed gm/ID tables, noise at tt only, saved CMFB operating points, per-bench run limits.
-     - gm/ID tables over 73 MB are built by ``make tables`` in 38 s under ``taskset -c 0,1`` and cached in ``build/tables``. The sh and op benches start from operating points that testbench servos set at t = 0, and each bench logs its ngspice time. ``.ci/run`` on a clean clone of a8da901 (the sh bench at the 21 corners and 40 samples, the start-up bench at four corners, the loop bench's 40 samples) took 2043 s under ``taskset -c 0,1``, within the 45 minutes; 1865 s of it were the spec rows of ``signoff run``, where the ngspice runs added up to 1644 s for the 21 cm loop runs, 1440 s for the 41 extracted stage-1 runs, 242 s for op, 233 s for sh (3.8 s a run), 81 s for loop and 62 s for the four start-up runs. An earlier clean run of the same work without the start-up bench took 2322 s on two cores while other simulations ran on the machine's other cores
+     - gm/ID tables over 73 MB are built by ``make tables`` in 38 s under ``taskset -c 0,1`` and cached in ``build/tables``. The sh and op benches start from operating points that testbench servos set at t = 0, and each bench logs its ngspice time. ``.ci/run`` on a clean clone of a8da901 (the sh bench at the 21 corners and 40 samples, the start-up bench at four corners, the loop bench's 40 samples) took 2043 s under ``taskset -c 0,1``, within the 45 minutes; 1865 s of it were the spec rows of ``signoff run``, where the ngspice runs added up to 1644 s for the 21 cm loop runs, 1440 s for the 41 extracted stage-1 runs, 242 s for op, 233 s for sh (3.8 s a run), 81 s for loop and 62 s for the four start-up runs. An earlier clean run of the same work without the start-up bench took 2322 s on two cores while other simulations ran on the machine's other cores. With the settling model and its comparisons (8 sh runs, 3 stage-1 runs and 2 loop runs in pytest, the predictions in both runs of ``serac-miller size``) a clean clone of 882ef5f took 2649 s under ``taskset -c 0,1``, 51 s inside the 45 minutes: pytest took 149 s and the spec rows 2369 s, where the cm loop runs added up to 2117 s and the extracted stage-1 runs to 1897 s. Those two benches did not change in their analyses and ran about 29 % slower than in the a8da901 run, so the margin depends on the machine's speed on the day
    * - R11
      - In this kit's fs section the nfet_01v8_lvt is the slow device and the pfet_01v8_lvt the fast one.
      - wrong result if assumed
