@@ -3,10 +3,11 @@
 import math
 from dataclasses import dataclass, field
 
-from . import nmc, stages
+from . import nmc, sizing_record, stages
 from .objective import SWING, judge, worst_corner
-from .stage_sizing import TWINS, mim_split, mim_value, sized, sized_mirror, stage1_at, stage2_devices
-from .support_sizing import bias_supply, cm_loop, mirrored
+from .stage_sizing import TWINS, mim_constants, mim_split, mim_value, sized, sized_mirror, stage1_at, stage2_devices
+from .support_sizing import (BIAS_RUNS, bias_cell_scale, bias_scale, bias_supply, cm_loop, mirrored, support_caps,
+                             support_loads)
 from .targets import Corner
 
 PM_ITERATIONS = 20
@@ -185,11 +186,7 @@ def close(tables, spec, limits, corners, scale, devices, lengths, area, growth, 
 
 def from_record(tables, record, spec, limits, names, pdk_root, folder=None):
     """The sized OTA of a sizing record at the named corners, as the sizing tool saw it."""
-    from .sizing_record import check
-    from .support_sizing import BIAS_RUNS, bias_cell_scale, bias_scale, support_caps, support_loads
-    from .stage_sizing import mim_constants
-
-    check(record)
+    sizing_record.check(record)
     known = {corner.name: corner for corner in limits.corners}
     unknown = [name for name in names if name not in known]
     if unknown:

@@ -278,7 +278,7 @@ def frozen_fall(step, quiescent, peak, cm1, c1):
     vod = cm = 0.0
     while vod < step:
         rate = min(peak / cm1, (step - vod) / STEP_TIME)
-        vod, cm = advance(vod, cm, rate, quiescent, peak * rate / (peak / cm1), cm_capacitance(cm1, c1, 0.0, 0.0))
+        vod, cm = advance(vod, cm, rate, quiescent, rate * cm1, cm_capacitance(cm1, c1, 0.0, 0.0))
     return -cm
 
 
@@ -401,12 +401,6 @@ class Prediction:
     release_ns: float
     errors: dict
 
-    def row(self):
-        """The figures of the sizing report, by name."""
-        return {"slew_vus": min(self.slew_vus.values()), "settle_ns": self.settle_ns, "held_error_pct": self.held_error_pct,
-                "cm1_excursion_mv": self.cm1_excursion_mv, "gain_db": self.gain_db, "gain_target_db": self.gain_target_db,
-                "release_ns": self.release_ns, "beta": self.beta}
-
 
 def static_error(points, beta):
     """1 / (1 + beta A) of the held point."""
@@ -450,7 +444,7 @@ def predict(tables, operating, sh=SH):
 
     peak = int(np.argmax(moved.nodes[:, 0]))
     released = release(tables, operating, *moved.nodes[peak], sh=sh)
-    rest = points_at_rest(operating, beta, sh)
+    rest = [hold_point(operating.point, beta, sh)]
     errors = {round(time * 1e9, 3): float(error) for time, error in zip(sh.times, linear_errors(rest, beta, sh.times))}
     return Prediction(
         corner=operating.corner, beta=beta, cin=cin, cp=cp, slew_vus={"pos": slew_vus, "neg": slew_vus},
@@ -473,10 +467,6 @@ def worst(predictions):
         if (item.settle_ns, item.held_error_pct) > (found.settle_ns, found.held_error_pct):
             found = item
     return found
-
-
-def points_at_rest(operating, beta, sh=SH):
-    return [hold_point(operating.point, beta, sh)]
 
 
 def _slew(times, vod, step):

@@ -120,7 +120,7 @@ def settling_plan(predictions):
     held = max(predictions, key=lambda item: item.held_error_pct)
     return {
         "predicted_settle_ns": _finite(worst.settle_ns, 1), "predicted_settle_corner": worst.corner,
-        "predicted_slew_vus": _finite(settling.least_slew(slew), 1), "predicted_slew_corner": slew.corner,
+        "predicted_slew_vus": _finite(settling.least_slew(slew) or math.nan, 1), "predicted_slew_corner": slew.corner,
         "predicted_held_error_pct": _finite(held.held_error_pct, 3), "predicted_held_error_corner": held.corner,
     }
 
@@ -171,18 +171,13 @@ def settling_section(predictions):
              "to the other side. The two edges give the same figures in this symmetric model.", ""]
     rows = []
     for item in predictions:
-        rows.append([item.corner, _shown(least_slew_or_nan(item), 1), _shown(item.settle_ns, 1), f"{item.held_error_pct:.3f}",
+        rows.append([item.corner, _shown(settling.least_slew(item) or math.nan, 1), _shown(item.settle_ns, 1), f"{item.held_error_pct:.3f}",
                      f"{item.cm1_excursion_mv:.0f}", f"{item.m5a_peak_ua:.0f}", f"{item.gain_db:.1f}",
                      f"{item.gain_target_db:.1f}", f"{item.beta:.3f}", _shown(item.release_ns, 1)])
     header = ["corner", "slew V/us", "settle ns", "held %", "CM mV", "peak uA", "gain dB", "needed dB", "beta",
               "release ns"]
     lines += [_rst_table(header, rows), ""]
     return lines
-
-
-def least_slew_or_nan(item):
-    values = list(item.slew_vus.values())
-    return math.nan if any(not math.isfinite(value) for value in values) else min(values)
 
 
 def _rst_table(header, rows):

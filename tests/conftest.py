@@ -7,6 +7,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 
+@pytest.fixture(scope="session")
+def tables():
+    """The gm/ID tables, built once if missing, with the sizing loops' fast lookups; a test file may define its own."""
+    from serac_miller import gmid, stages
+
+    folder = ROOT / "build" / "tables"
+    gmid.build(folder, limits=ROOT / "signoff" / "ota3.limits.toml")
+    return stages.Interpolated(gmid.Tables(folder))
+
+
 def _listed_misses():
     """Test ids listed as known misses under tests: in signoff/pending."""
     misses = {}

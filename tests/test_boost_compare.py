@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, sizing_record, stage_sizing, stages, targets
+from serac_miller import ngspice, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "stage1.sp").read_text()
@@ -12,15 +12,8 @@ CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota3_pair", "ota3_m
 RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
-FOLDER = ROOT / "build" / "tables"
 # the estimate stood 1.09 to 1.36 times below the bench for ten mirror sizes at fs_125_1v08
 LOWEST, HIGHEST = 1.0, 1.5
-
-
-@pytest.fixture(scope="session")
-def tables():
-    gmid.build(FOLDER, limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(FOLDER))
 
 
 def corner(name):

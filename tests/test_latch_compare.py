@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, sizing_record, stage_sizing, stages, targets
+from serac_miller import ngspice, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "latch.sp").read_text()
@@ -11,16 +11,9 @@ CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota3_pair", "ota3_m
 RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
-FOLDER = ROOT / "build" / "tables"
 PRINTED = 'echo "latch_gain = $&latch_gain"'
 FIGURES = ("gate_passes", "latch_gain", "itail_ua")
 TOLERANCE = 0.10
-
-
-@pytest.fixture(scope="session")
-def tables():
-    gmid.build(FOLDER, limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(FOLDER))
 
 
 def corner(name):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from serac_miller import gmid, loop_fit, ngspice, nmc, plan, sizing_record, stages, targets
+from serac_miller import loop_fit, ngspice, nmc, plan, sizing_record, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -55,12 +55,6 @@ def test_plan_agrees_with_the_loop_bench_at_tt(tmp_path):
 
 
 # the tool's corner figures against the loop bench at the cold 1.08 V corners, where the mirror gain is largest
-
-@pytest.fixture(scope="module")
-def tables():
-    gmid.build(ROOT / "build" / "tables", limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(ROOT / "build" / "tables"))
-
 
 @pytest.mark.parametrize("name", ["ss_m40_1v08", "sf_m40_1v08"])
 def test_corner_figures_agree_with_the_loop_bench(name, tables, tmp_path):

@@ -20,12 +20,6 @@ PROJECT = ROOT / "signoff" / "ota3.toml"
 FOLDER = ROOT / "build" / "tables"
 
 
-@pytest.fixture(scope="session")
-def tables():
-    gmid.build(FOLDER, limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(FOLDER))
-
-
 def operating_at(tables, names, folder, record=RECORD):
     spec = targets.read_spec(SPEC)
     limits = targets.read_limits(LIMITS, PROJECT)

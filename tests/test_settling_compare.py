@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, plan, settling, sizing_record, stages, targets
+from serac_miller import ngspice, plan, settling, sizing_record, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "sh.sp").read_text()
@@ -17,7 +17,6 @@ RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 SPEC = ROOT / "designs" / "ota3" / "spec.toml"
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
-FOLDER = ROOT / "build" / "tables"
 TOLERANCE = 0.25
 SMALL = 0.05
 FIXED = ("tt", "ss_m40_1v08", "sf_m40_1v08")
@@ -55,12 +54,6 @@ def bench_text(step):
     text = BENCH.replace(".param step = 1\n", f".param step = {step!r}\n")
     assert text != BENCH or step == 1
     return text
-
-
-@pytest.fixture(scope="session")
-def tables():
-    gmid.build(FOLDER, limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(FOLDER))
 
 
 @pytest.fixture(scope="session")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from serac_miller import gmid, ngspice, sizing_record, stage_sizing, stages, targets
+from serac_miller import ngspice, sizing_record, stage_sizing, stages, targets
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "stage1.sp").read_text()
@@ -13,7 +13,6 @@ CELLS = tuple(ROOT / "cells" / f"{name}.spice" for name in ("ota3_pair", "ota3_m
 RECORD = sizing_record.load(ROOT / "designs" / "ota3" / "sizing.json")
 LIMITS = ROOT / "signoff" / "ota3.limits.toml"
 PROJECT = ROOT / "signoff" / "ota3.toml"
-FOLDER = ROOT / "build" / "tables"
 CORNERS = ("tt", "ss_m40_1v08", "sf_m40_1v08")
 FIGURES = ("gm_us", "bw_mhz", "gm_pair_us", "mirror_gain")
 TOLERANCE = 0.10
@@ -25,12 +24,6 @@ def agrees(model, bench, tolerance):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"agrees: {name} {value!r} must be a positive number")
     return abs(bench - model) <= tolerance * model
-
-
-@pytest.fixture(scope="session")
-def tables():
-    gmid.build(FOLDER, limits=LIMITS)
-    return stages.Interpolated(gmid.Tables(FOLDER))
 
 
 def corner(name):
