@@ -386,7 +386,7 @@ Three changes close the loops:
 
 With the CM loop broken at the stage-2 outputs, the loop gain at mid band is (r gm11 (a_c + a_f k1) - k1 gm2cm / 2) / (s Cm2), where a_c and a_f divide the output and stage-1 CMs onto cmfb2 and r is the inverting stage's gain. The bench reads a crossing of 4.7 MHz (fs_125_1v08) to 30.3 MHz and a phase margin of 65.0 deg (sf_125_1v32, sign-off run) to 77.4 deg; the model reads 22.1 MHz at tt against 24.7 MHz (``tests/test_cm_model.py``). The crossing lies above the differential unity-gain frequency at most corners, against the aim of the third review's D2; the margin is what the row judges, and D2 names this.
 
-In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool.
+In the op bench the CM errors over the last clock period are 5.0 to 23.2 mV for stage 1 (limit 25 mV) and 2.3 to 25.5 mV for the outputs (limit 20 mV), which miss at fs_125_1v08 (23.6 mV) and fs_125_1v32 (25.5 mV). There the replica of vc2 sits 15 mV from the loop's own gate voltage, because the long mirror that copies the M17 replica's current runs at a drain voltage that follows vdd, and the SC switches add a ripple of about +-6 mV. Supply current is printed at every corner, 0.80 to 2.35 mA (fs_125_1v32), within 1 % of the tool, with typical resistors and capacitors; with both low it fails the specification's 2.5 mA at fs_125_1v32 and ff_125_1v32.
 
 Runs: the figures of this section come from batches of the sign-off benches (``benches/op.sp``, ``benches/cmloop.sp``, ``benches/loop.sp``) at the 21 corners on the cells of this release's CM design, made while designing; the sign-off run itself is recorded in ``signoff/pending`` and the closing notes.
 

@@ -1,6 +1,6 @@
 # serac-miller
 
-serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op, noise, start-up and sh benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners, the output CM error misses at two corners, and in the flip-around S/H of the sh bench no edge settles, slews at 100 V/us or holds within 0.05 % (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop, checks the CMFB switches and predicts the S/H's slew, settling and held error at every corner, a model compared with the sh bench at four corners (`doc/ota3.rst`, Settling model).
+serac-miller sizes, draws and signs off three-stage nested-Miller OTAs whose input stage is class AB through a nonlinear current mirror (triode devices M3b to M6b under M3a to M6a). Its first block is `ota3`, a fully differential OTA on SKY130 (lvt devices, 1.2 V), built cell by cell. This release holds the class AB input stage (the input pair with its tail, the nonlinear mirror, the stage-1 loads and the stage that joins them, each drawn with the project's own primitives and carried through DRC, LVS and RC extraction), the sizing core (the symbolic three-pole model, its compensation formulas and the phase margin of its full response), gm/ID tables swept by the tool, and the sizing of every device of stages 1 to 3 and of both Miller capacitors over the 21 corners. Stages 2 and 3, the Miller capacitors, the bias cell, both switched-capacitor CMFB loops and the top cell `ota3` exist as schematics only; the whole OTA is judged by the loop, cmloop, op, noise, start-up and sh benches on the schematic, where DC gain, phase margin, supply current and the CM loop margin are met at the 21 corners with typical resistors and capacitors (the supply current fails with both low at fs_125_1v32 and ff_125_1v32), the output CM error misses at two corners, and in the flip-around S/H of the sh bench no edge settles, slews at 100 V/us or holds within 0.05 % (`doc/ota3.rst`, `signoff/pending`). The sizing simulates the bias cell alone for each stage's current, models the CMFB 2 loop, checks the CMFB switches and predicts the S/H's slew, settling and held error at every corner, a model compared with the sh bench at four corners (`doc/ota3.rst`, Settling model).
 
 ## Sizing core
 
