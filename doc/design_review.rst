@@ -137,7 +137,7 @@ The third review read the changes made after the second one. Its cases are held 
      - The start-up bench's length and budget disagree: empty CMFB capacitors lose only Cs/(Cs + Cc) of their error per period and the pump needs about 41 periods, so start-up takes 5 to 8 us, while a short run ends with a large CM error. started also ignored the pump and the device rating during the ramp.
      - CI time-out or false fail, false pass
      - the run's length is derived from these ratios at the worst corner and clocked at the shortest application phase; CI runs tt and the slowest corners, all 21 run outside CI with each release; started also requires vpump within 20 mV and no device past its rating.
-     - in part: ``serac_miller.startup`` derives the run length per corner (23.7 us, slowest at sf_m40_1v08), checked against runs with the loops held; CI runs tt and the three slowest corners; started includes the device rating. The pump part waits for the Cm2 bank, and a run takes 16 to 22 s against the 20 s budget (row ``startup`` pending)
+     - in part: ``serac_miller.startup`` derives the run length per corner (23.7 us, slowest at sf_m40_1v08), checked against runs with the loops held; CI runs tt and the three slowest corners; started includes the device rating. The pump part waits for the Cm2 bank, and a run takes 24 to 37 s against the 20 s budget (row ``startup`` pending)
    * - D5
      - With the signal CM at vicm and the input nodes reset to vicm, the flip-around moves the OTA input CM to about 0.52 V in the hold at sf_m40_1v08, which starves the tail.
      - blocks sign-off at the cold corners

@@ -636,7 +636,7 @@ fs_125_1v08 and fs_125_1v32 give started = 0, and only through the output CM err
 
 device_voltage_v lies between 1.13 V (sf_125_1v08) and 1.799 V (sf_m40_1v32), above the supply at every corner. At tt the largest, 1.36 V, is the floating plate of a CMFB 2 sampling capacitor, pushed above vdd while the outputs sit at vss. At sf_m40_1v32 the bench's own feedback legs drive inp and inn to about -0.48 V during the ramp, so the input pair's gates see 1.799 V to their well, 1 mV under the rating. ss_m40_1v32 reads 1.72 V (pair not traced).
 
-A run takes 16.3 to 22.3 s on one thread of this machine, over the 20 s of the plan's budget at five corners (ff_125_1v08, ff_125_1v32, fs_125_1v08, fs_125_1v32 and tt_125_1v32). The reference transient takes about 4 s of it. The run is not shortened below the derived length. The four corners of CI took 14.8 to 17.8 s in single runs.
+A run takes 24.8 to 37.2 s at the 21 corners run eight at a time on the machine's eight cores (``signoff sim`` on 4ba4f4e) and 27.9 s at tt run alone, over the 20 s of the plan's budget at every corner. The four corners of CI took 23.5 to 26.2 s in the CI run of 4ba4f4e. The run is not shortened below the derived length.
 
 Sample-and-hold testbench
 -------------------------
@@ -856,7 +856,7 @@ From ``signoff sim signoff/ota3.toml sh --schematic`` at the 21 corners and 40 m
      - 1.420 / 1.345
      - 1.051
 
-settle_ns is 43.9 to 44 ns, the whole hold, at every corner: no edge settles. Over the 40 mismatch samples at tt settle_ns is 43.8 to 44 ns (mean plus 3 sigma 44.1 ns), the positive edge slews at 37.0 to 51.2 V/us, the negative edge reaches 90 % in 2 samples, and the held error lies between 1.8 % and 82 %. device_voltage_v is 1.28 to 2.10 V (fs_m40_1v32) and passes 1.8 V at 8 of the 10 1.32 V corners. There the OTA inputs reach 2.07 to 2.10 V, across the reset switches to vss, when a hold starts from an output that has not recovered. The switches themselves reach 1.83 V (the flip-around switch's gate or well to its bottom plate at tt_m40_1v32), and 1.75 V is the largest pair at tt.
+settle_ns is 43.9 to 44 ns, the whole hold, at every corner: no edge settles. Over the 40 mismatch samples at tt settle_ns is 43.8 to 44 ns (mean plus 3 sigma 44.1 ns), the positive edge slews at 37.0 to 51.2 V/us, the negative edge reaches 90 % in 2 samples, and the held error lies between 1.8 % and 82 %. device_voltage_v is 1.28 to 2.10 V (fs_m40_1v32) and passes 1.8 V at 8 of the 10 1.32 V corners. There the OTA inputs reach 1.94 to 2.10 V, across the reset switches to vss, when a hold starts from an output that has not recovered. The switches themselves reach 1.83 V (the flip-around switch's gate or well to its bottom plate at tt_m40_1v32), and 1.75 V is the largest pair at tt.
 
 The figures show the S/H as it fails:
 
